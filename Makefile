@@ -1,0 +1,50 @@
+# ==========================================================================
+# Makefile  tests, sign-off and the typical lock run
+# ==========================================================================
+
+SIGNOFF  ?= signoff
+TCLSH    ?= tclsh
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: test unit signoff sim runtime lock-check cases
+
+# ---- what CI runs
+test: unit signoff
+
+unit:
+	$(TCLSH) tests/all.tcl
+
+# Each configuration runs whole; the verdict line decides, and only
+# SIGNOFF PASS or SIGNOFF OPEN (every failure on the pending list) passes.
+signoff:
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    echo "==== signoff run $$config"; \
+	    $(SIGNOFF) run $$config > build/signoff.$$(basename $$config .toml).log 2>&1; \
+	    code=$$?; \
+	    cat build/signoff.$$(basename $$config .toml).log; \
+	    verdict=$$(tail -n 1 build/signoff.$$(basename $$config .toml).log); \
+	    case "$$verdict" in \
+	        "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
+	        *) echo "make: $$config ended '$$verdict' (exit $$code)"; status=1 ;; \
+	    esac; \
+	done; \
+	echo "==== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+# ---- the main job: the whole circuit locking at typical
+sim:
+	$(SIGNOFF) sim signoff/ometune.toml lock --corner tt
+
+# ---- seconds of CPU per simulated microsecond of the typical lock run
+runtime:
+	@mkdir -p build
+	@start=$$(date +%s); \
+	$(SIGNOFF) sim signoff/ometune.toml lock --corner tt > build/runtime.log 2>&1 || { cat build/runtime.log; exit 1; }; \
+	stop=$$(date +%s); \
+	cat build/runtime.log; \
+	echo "runtime: lock at tt, 200 us simulated, $$((stop - start)) s, $$(echo "scale=2; ($$stop - $$start) / 200" | bc) s/us"
+
+# ---- regenerate the trim picker's test cases
+cases:
+	cd tests/cases && $(TCLSH) make_trim_cases.tcl

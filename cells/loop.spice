@@ -1,0 +1,25 @@
+* ==========================================================================
+* loop.spice  phase-locked tuning loop around the master VCO
+* ==========================================================================
+
+.subckt loop ref vcop vcon vctl ibp ibn vdd vss
+
+* ---- edges
+xrefbuf    ref  refb  vdd vss                     refbuf    $ squares the bench reference
+xlimiter   vcop vcon  fb ibn vdd vss              limiter   $ VCO sine to rail-to-rail edges
+
+* ---- detector and pump
+xpfd       refb fb  up upb dn dnb  vdd vss        pfd
+xcp        up upb dn dnb  vctl  ibp ibn vdd vss   cp
+
+* ---- loop filter
+xlf        vctl vss                               lf
+
+* ---- wire loads
+xwire_refb refb vss cparasitic c=20f                        $ estimated clock wiring
+xwire_fb   fb   vss cparasitic c=20f
+xwire_up   up   vss cparasitic c=20f
+xwire_upb  upb  vss cparasitic c=20f
+xwire_dn   dn   vss cparasitic c=20f
+xwire_dnb  dnb  vss cparasitic c=20f
+.ends loop

@@ -1,0 +1,17 @@
+* ==========================================================================
+* ometune.spice  tuned 2 MHz channel filter, top level
+* ==========================================================================
+
+.subckt ometune vdd vss ref inp inn outp outn vcm t0 t1 t2 t3
+
+* ---- bias and tuning
+xbias      ibp ibn vcm vdd vss                           bias
+xmirror    vctl vbp_vco vbp_flt vdd vss                  mirror
+
+* ---- master
+xvco       vcop vcon vbp_vco vcm vdd vss                 vco
+xloop      ref vcop vcon vctl ibp ibn vdd vss            loop
+
+* ---- slave
+xbpf       inp inn outp outn vbp_flt vcm t0 t1 t2 t3 vdd vss  bpf
+.ends ometune

@@ -1,0 +1,61 @@
+# ==========================================================================
+# lock_post.tcl  lock time, amplitude, tone gain and power from lock.dat
+# ==========================================================================
+# Reads the record that benches/lock.sp writes in $SIGNOFF_DIR and prints
+# its figures as "name = number". Without a phase lock it prints none of
+# the figures that need one and exits non-zero.
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+set directory [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
+if {![info exists env(SIGNOFF_VDD)]} {
+    puts stderr "lock_post: SIGNOFF_VDD is not set"
+    exit 1
+}
+set vdd $env(SIGNOFF_VDD)
+
+set table [measure::read_table [file join $directory lock.dat]]
+set times [measure::column $table time]
+set stop [lindex $times end]
+
+# ---- start-up milestones, for the log
+set ibn [measure::column $table v(xdut.ibn)]
+set bias_up [lindex [measure::crossings $times $ibn [expr {0.9 * [lindex $ibn end]}] rise] 0]
+set vco [measure::column $table vco]
+set vco_up ""
+foreach time $times value $vco {
+    if {abs($value) > 0.1} {
+        set vco_up $time
+        break
+    }
+}
+puts "lock: bias at 90 % of final at [format %.2f [expr {$bias_up * 1e6}]] us"
+if {$vco_up eq ""} {
+    puts "lock: the VCO never reaches 100 mV"
+} else {
+    puts "lock: VCO above 100 mV at [format %.2f [expr {$vco_up * 1e6}]] us"
+}
+
+# ---- phase lock
+set level [expr {$vdd / 2.0}]
+set ref_edges [measure::crossings $times [measure::column $table v(xdut.xloop.refb)] $level rise]
+set feedback_edges [measure::crossings $times [measure::column $table v(xdut.xloop.fb)] $level rise]
+set vctl [measure::column $table v(xdut.vctl)]
+if {[catch {measure::lock_time $ref_edges $feedback_edges $times $vctl \
+                10e-9 0.8 [expr {$vdd - 0.8}] 30e-6} locked]} {
+    puts "lock: $locked"
+    puts "lock: last control voltage [format %.3f [lindex $vctl end]] V"
+    exit 1
+}
+puts "t_lock_us = [format %.3f [expr {$locked * 1e6}]]"
+
+# ---- figures over the last 20 us, inside the lock
+set start [expr {$stop - 20e-6}]
+set amplitude [measure::peak_amplitude $times $vco $start $stop]
+puts "vco_amp_mv = [format %.2f [expr {$amplitude * 1e3}]]"
+puts "vctl_v = [format %.4f [measure::mean $times $vctl $start $stop]]"
+set output [measure::tone_amplitude $times [measure::column $table vout] 2e6 $start $stop]
+set input [measure::tone_amplitude $times [measure::column $table vin] 2e6 $start $stop]
+puts "tone_gain_db = [format %.3f [expr {20.0 * log10($output / $input)}]]"
+set current [measure::mean $times [measure::column $table isup] $start $stop]
+puts "p_mw = [format %.3f [expr {$vdd * $current * 1e3}]]"

@@ -1,0 +1,90 @@
+# ==========================================================================
+# spice.tcl  runs ngspice decks for the command benches
+# ==========================================================================
+# A deck is written into the run folder with the corner's header and the
+# cells' netlist that the sign-off tool hands over, run in batch on one
+# thread, and its "name = number" lines are returned as a dict. A deck
+# that ngspice rejects, or that prints a figure it was asked for with no
+# value, raises an error.
+
+namespace eval spice {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+proc spice::environment {name} {
+    global env
+    if {![info exists env($name)] || $env($name) eq ""} {
+        error "spice: $name is not set"
+    }
+    return $env($name)
+}
+
+# .spiceinit beside the decks: one thread and the kit's compiled models
+proc spice::prepare {directory} {
+    set pdk [file join [spice::environment PDK_ROOT] ihp-sg13g2 libs.tech ngspice osdi]
+    set channel [open [file join $directory .spiceinit] w]
+    puts $channel "set num_threads=1"
+    puts $channel "set ng_nomodcheck"
+    foreach model {mosvar psp103 psp103_nqs r3_cmc} {
+        set path [file join $pdk $model.osdi]
+        if {![file exists $path]} {
+            close $channel
+            error "spice: no compiled model $path"
+        }
+        puts $channel "osdi $path"
+    }
+    close $channel
+}
+
+# body: the deck after its title, header and netlist. Returns the figures.
+proc spice::run {name title body {includes {vco bpf loop ometune}}} {
+    variable root
+    set directory [spice::environment SIGNOFF_DIR]
+    spice::prepare $directory
+    set deck [file join $directory $name.sp]
+    set channel [open $deck w]
+    puts $channel $title
+    puts $channel ".include [spice::environment SIGNOFF_HEADER]"
+    puts $channel ".include [spice::environment SIGNOFF_NETLIST]"
+    foreach level $includes {
+        puts $channel ".include [file join $root cells $level.spice]"
+    }
+    puts $channel $body
+    puts $channel ".end"
+    close $channel
+    set log [file join $directory $name.log]
+    set here [pwd]
+    cd $directory
+    set failed [catch {exec ngspice -b $deck > $log 2>@1} message]
+    cd $here
+    set channel [open $log r]
+    set output [read $channel]
+    close $channel
+    if {$failed} {
+        error "spice: ngspice failed on $name.sp: $message (log $log)"
+    }
+    foreach pattern {{(?i)\merror\M} {(?i)timestep too small} {(?i)simulation interrupted}} {
+        if {[regexp -line $pattern $output line]} {
+            error "spice: $name.sp: [string trim $line] (log $log)"
+        }
+    }
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> key value]} {
+            dict set figures $key $value
+        }
+    }
+    return $figures
+}
+
+# the named figure as a number, or an error
+proc spice::figure {figures name} {
+    if {![dict exists $figures $name]} {
+        error "spice: no figure '$name' (have [dict keys $figures])"
+    }
+    set value [dict get $figures $name]
+    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+        error "spice: figure '$name' is '$value', not a number"
+    }
+    return $value
+}
