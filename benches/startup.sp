@@ -46,7 +46,8 @@ let in_good = i(vmn_dc)
 let ip_good = i(vmp_dc)
 let vcm_good = v(vcmdc)
 wrdata startup_op.dat in_good ip_good vcm_good
-echo "ibn_ua = $&in_good"
+let in_ua = in_good * 1e6
+echo "ibn_ua = $&in_ua"
 tran 20n 160u 0 50n
 let in_fast = i(vmn_fast)
 let ip_fast = i(vmp_fast)

@@ -38,7 +38,7 @@ inoise_op  0 xdut.vcop    dc 0 trrandom(2 10n 0 20n 0)
 inoise_on  0 xdut.vcon    dc 0 trrandom(2 10n 0 20n 0)
 rhold      hold xdut.vctl 1m
 vhold      hold 0 dc @VCTL@
-.option method=gear reltol=1e-4
+.option method=trap
 .save v(outp) v(outn)
 .control
 set wr_singlescale

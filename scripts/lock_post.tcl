@@ -2,8 +2,7 @@
 # lock_post.tcl  lock time, amplitude, tone gain and power from lock.dat
 # ==========================================================================
 # Reads the record that benches/lock.sp writes in $SIGNOFF_DIR and prints
-# its figures as "name = number". Without a phase lock it prints none of
-# the figures that need one and exits non-zero.
+# its figures as "name = number".
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
@@ -41,21 +40,61 @@ set level [expr {$vdd / 2.0}]
 set ref_edges [measure::crossings $times [measure::column $table v(xdut.xloop.refb)] $level rise]
 set feedback_edges [measure::crossings $times [measure::column $table v(xdut.xloop.fb)] $level rise]
 set vctl [measure::column $table v(xdut.vctl)]
-if {[catch {measure::lock_time $ref_edges $feedback_edges $times $vctl \
-                10e-9 0.8 [expr {$vdd - 0.8}] 30e-6} locked]} {
-    puts "lock: $locked"
-    puts "lock: last control voltage [format %.3f [lindex $vctl end]] V"
-    exit 1
-}
-puts "t_lock_us = [format %.3f [expr {$locked * 1e6}]]"
-
-# ---- figures over the last 20 us, inside the lock
 set start [expr {$stop - 20e-6}]
 set amplitude [measure::peak_amplitude $times $vco $start $stop]
 puts "vco_amp_mv = [format %.2f [expr {$amplitude * 1e3}]]"
 puts "vctl_v = [format %.4f [measure::mean $times $vctl $start $stop]]"
+
+# A run without a lock prints its own length as t_lock_us, a lower bound
+# that fails the row, and none of the figures that need a lock.
+if {[catch {measure::lock_time $ref_edges $feedback_edges $times $vctl \
+                10e-9 0.8 [expr {$vdd - 0.8}] 30e-6} locked]} {
+    puts "lock: $locked"
+    puts "lock: no phase lock within the [format %.0f [expr {$stop * 1e6}]] us run"
+    puts "t_lock_us = [format %.3f [expr {$stop * 1e6}]]"
+    exit 0
+}
+puts "t_lock_us = [format %.3f [expr {$locked * 1e6}]]"
+
+# ---- figures over the last 20 us, inside the lock
 set output [measure::tone_amplitude $times [measure::column $table vout] 2e6 $start $stop]
 set input [measure::tone_amplitude $times [measure::column $table vin] 2e6 $start $stop]
 puts "tone_gain_db = [format %.3f [expr {20.0 * log10($output / $input)}]]"
 set current [measure::mean $times [measure::column $table isup] $start $stop]
 puts "p_mw = [format %.3f [expr {$vdd * $current * 1e3}]]"
+
+# ---- the slave at the held lock
+# Its AC runs on the slave's own path with the cells and corner of this
+# run; the held operating point must agree with the transient's means.
+source [file join [file dirname [file normalize [info script]]] spice.tcl]
+source [file join [file dirname [file normalize [info script]]] slave.tcl]
+set header [file join $directory header.spice]
+set channel [open [file join $directory run.sp] r]
+set lines {}
+while {[gets $channel line] >= 0} {
+    if {[string match ".include cells.spice*" $line]} {
+        break
+    }
+    lappend lines $line
+}
+close $channel
+set channel [open $header w]
+puts $channel [join [lrange $lines 1 end] \n]
+close $channel
+set env(SIGNOFF_HEADER) $header
+set env(SIGNOFF_NETLIST) [file join $directory cells.spice]
+
+set vctl_held [measure::mean $times $vctl $start $stop]
+set ibn_tran [measure::mean $times $ibn $start $stop]
+set vbp_tran [measure::mean $times [measure::column $table v(xdut.vbp_flt)] $start $stop]
+set response [slave::response slave_ac $vctl_held $vdd 8]
+set ibn_error [expr {abs([dict get $response op_ibn_v] / $ibn_tran - 1.0)}]
+set vbp_error [expr {abs([dict get $response op_vbp_flt_v] / $vbp_tran - 1.0)}]
+puts "lock: held operating point ibn [format %.4f [dict get $response op_ibn_v]] V against [format %.4f $ibn_tran] V, vbp_flt [format %.4f [dict get $response op_vbp_flt_v]] V against [format %.4f $vbp_tran] V"
+if {$ibn_error > 0.02 || $vbp_error > 0.01} {
+    puts "lock: the held operating point differs from the transient; no AC figures"
+    exit 1
+}
+foreach key {fc_mhz bw_mhz att1m_db peak_db} {
+    puts "$key = [format %.5f [dict get $response $key]]"
+}

@@ -3,6 +3,7 @@
 # ==========================================================================
 # Open-loop gain of the charge-pump loop with a divide ratio of one:
 #   G(f) = Icp/(2 pi) * Z(f) * 2 pi Kvco / (j 2 pi f) * exp(-j pi f / fref)
+#        = Icp Kvco Z(f) / (j 2 pi f) * exp(-j pi f / fref)
 # The last factor is the pump's sampling lag exp(-sT/2) with T = 1/fref.
 
 namespace eval loop {}
@@ -22,8 +23,8 @@ proc loop::margin {frequencies real_parts imaginary_parts icp kvco fref} {
     set pi 3.141592653589793
     set previous ""
     foreach frequency $frequencies real $real_parts imaginary $imaginary_parts {
-        # (Icp Kvco / (j f)) * Z * exp(-j pi f / fref)
-        set scale [expr {$icp * $kvco / $frequency}]
+        # (Icp Kvco / (j 2 pi f)) * Z * exp(-j pi f / fref)
+        set scale [expr {$icp * $kvco / (2.0 * $pi * $frequency)}]
         set gain_real [expr {$scale * $imaginary}]
         set gain_imaginary [expr {-$scale * $real}]
         set lag [expr {-$pi * $frequency / $fref}]

@@ -12,7 +12,8 @@ namespace eval measure {}
 
 # Reads a file written by wrdata with wr_singlescale and wr_vecnames set:
 # a header line of names and then rows of numbers. Returns a dict of lists.
-proc measure::read_table {path} {
+# An operating point gives one row; a waveform needs at least two.
+proc measure::read_table {path {least_rows 2}} {
     if {![file readable $path]} {
         error "measure: no data file $path"
     }
@@ -48,8 +49,8 @@ proc measure::read_table {path} {
         }
     }
     close $channel
-    if {[llength [dict get $table [lindex $names 0]]] < 2} {
-        error "measure: $path holds fewer than two rows"
+    if {[llength [dict get $table [lindex $names 0]]] < $least_rows} {
+        error "measure: $path holds fewer than $least_rows rows"
     }
     return $table
 }

@@ -50,14 +50,14 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 op
-let i_up = -i(vout)
+let i_up = i(vout)
+echo "i_up = $&i_up"
 alter vup dc = 0
 alter vupb dc = @VDD@
 alter vdn dc = @VDD@
 alter vdnb dc = 0
 op
-let i_dn = i(vout)
-echo "i_up = $&i_up"
+let i_dn = -i(vout)
 echo "i_dn = $&i_dn"
 ac dec 50 1k 20meg
 let z_re = real(v(vctl))

@@ -1,10 +1,11 @@
 # ==========================================================================
 # search.tcl  control voltage that puts the master at 2 MHz
 # ==========================================================================
-# Each VCO run holds vctl on the whole circuit and starts from a supply
-# ramp with seeded noise on the master's nodes, since a run from .op sits
-# on the symmetric solution and never oscillates. For benches without
-# mismatch only: a sample's search must stay inside its own ngspice run.
+# Each VCO run holds vctl on the master with its bias, mirror and limiter
+# load, and starts from a supply ramp with seeded noise on the master's
+# nodes, since a run from .op sits on the symmetric solution and never
+# oscillates. For benches without mismatch only: a sample's search must
+# stay inside the run of its whole netlist.
 
 namespace eval search {
     variable target 2.0e6
@@ -14,37 +15,29 @@ namespace eval search {
 # Frequencies of the master, one per held control voltage, in one run.
 proc search::vco_frequencies {name voltages} {
     set body {
-* ---- whole circuit with vctl held
-xdut       vdd 0 ref inp inn outp outn vcm t0 t1 t2 t3  ometune
+* ---- master with its bias, mirror and limiter load, vctl held
+xbias      ibp ibn vcm vdd 0  bias
+xmirror    vctl vbp_vco vbp_flt vdd 0  mirror
+xvco       vcop vcon vbp_vco vcm vdd 0  vco
+xlimiter   vcop vcon fb ibn vdd 0  limiter
+cfb        fb 0 30f
+cflt       vbp_flt 0 1p
 vvdd       vdd 0 pwl(0 0 2u {vdd})
-vref       refsrc 0 pulse(0 {vdd} 2u 5n 5n 245n 500n)
-rref       refsrc ref 1k
-vin        insrc 0 1.2
-rinp       insrc inp 1k
-rinn       insrc inn 1k
-cloadp     outp 0 0.5p
-cloadn     outn 0 0.5p
-vtrim3     t3src 0 {vdd}
-rt3        t3src t3 1k
-rt2        t2 0 1k
-rt1        t1 0 1k
-rt0        t0 0 1k
+vhold      vctl 0 dc 1.5
 * seeded stand-in for the master's device noise, sized as in the lock bench
-inoise_ap  0 xdut.xvco.ap dc 0 trrandom(2 10n 0 20n 0)
-inoise_an  0 xdut.xvco.an dc 0 trrandom(2 10n 0 20n 0)
-inoise_op  0 xdut.vcop    dc 0 trrandom(2 10n 0 20n 0)
-inoise_on  0 xdut.vcon    dc 0 trrandom(2 10n 0 20n 0)
-rhold      hold xdut.vctl 1m
-vhold      hold 0 dc 1.5
-.option method=gear reltol=1e-4
-.save v(xdut.vcop) v(xdut.vcon)
+inoise_ap  0 xvco.ap dc 0 trrandom(2 10n 0 20n 0)
+inoise_an  0 xvco.an dc 0 trrandom(2 10n 0 20n 0)
+inoise_op  0 vcop    dc 0 trrandom(2 10n 0 20n 0)
+inoise_on  0 vcon    dc 0 trrandom(2 10n 0 20n 0)
+.option method=trap
+.save v(vcop) v(vcon)
 .control
 }
     set index 0
     foreach voltage $voltages {
         append body "alter vhold dc = $voltage\n"
         append body "tran 10n 22u 0 10n\n"
-        append body "let vd = v(xdut.vcop) - v(xdut.vcon)\n"
+        append body "let vd = v(vcop) - v(vcon)\n"
         append body "meas tran ta when vd = 0 rise = 1 td = 10u\n"
         append body "meas tran tb when vd = 0 rise = 11 td = 10u\n"
         append body "let f = 10 / (tb - ta)\n"
@@ -53,7 +46,7 @@ vhold      hold 0 dc 1.5
         incr index
     }
     append body ".endc"
-    set figures [spice::run $name "search: VCO frequency with vctl held" $body]
+    set figures [spice::run $name "search: VCO frequency with vctl held" $body {vco}]
     set result {}
     for {set i 0} {$i < [llength $voltages]} {incr i} {
         lappend result [spice::figure $figures f_$i]

@@ -10,7 +10,7 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 set directory [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
 set vdd $env(SIGNOFF_VDD)
 
-set good [measure::read_table [file join $directory startup_op.dat]]
+set good [measure::read_table [file join $directory startup_op.dat] 1]
 set in_good [lindex [measure::column $good in_good] 0]
 set ip_good [lindex [measure::column $good ip_good] 0]
 set vcm_good [lindex [measure::column $good vcm_good] 0]

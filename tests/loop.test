@@ -34,15 +34,19 @@ proc grid {} {
     return $frequencies
 }
 
-# With C2 = 0 the loop is R C1 only: G = Icp Kvco (R + 1/(j w C1)) / (j f).
-# Its crossover and margin follow in closed form.
+# With C2 = 0 the loop is R C1 only. The detector gives Icp / (2 pi) per
+# radian and the VCO 2 pi Kvco / s radians per volt, so
+# G = (Icp / 2 pi) (R + 1 / (j w C1)) (2 pi Kvco / (j w)), w = 2 pi f,
+# whose crossover and margin follow in closed form.
 test loop-series-rc "R and C1 alone: crossover and margin in closed form" -body {
     set frequencies [grid]
     lassign [filter_impedance 50e3 1e-9 1e-18 $frequencies] re im
     lassign [loop::margin $frequencies $re $im 10e-6 1e6 1e12] pm fc
-    # |G|^2 = (a/f)^2 (1 + (b/f)^2) with a = Icp Kvco R and b = 1/(2 pi R C1)
+    # |G|^2 = (a/f)^2 (1 + (b/f)^2) with a = Icp Kvco R / (2 pi), b = 1/(2 pi R C1)
     set pi 3.141592653589793
-    set a [expr {10e-6 * 1e6 * 50e3}]
+    # detector Icp / (2 pi); 2 pi Kvco / (j 2 pi f) leaves Kvco / f
+    set detector [expr {10e-6 / (2 * $pi)}]
+    set a [expr {$detector * 50e3 * 1e6}]
     set b [expr {1.0 / (2 * $pi * 50e3 * 1e-9)}]
     # f^4 - a^2 f^2 - a^2 b^2 = 0
     set f2 [expr {($a**2 + sqrt($a**4 + 4 * $a**2 * $b**2)) / 2.0}]

@@ -1,0 +1,38 @@
+# Ometune design failures
+
+Each design failure met on the way is kept here with its symptom, its cause and the fix.
+
+## 1. Transconductor: series triode degeneration
+Symptom: with beta1/beta2 = 8 and the two triode devices in series between the sources, Gm was 34 uA/V instead of 73, and compression was -9 to -18 % at 200 mV peak (ota_gm, tt).
+Cause: in series the devices give Gm = gm1/(1 + beta1/beta2). The form gm1/(1 + beta1/(4 beta2)), and its best ratio of 6 to 10, hold for the two devices side by side between the sources, each gated by one input.
+Fix: the triode devices were put side by side with beta1/beta2 = 7.9. Gm is 74.5 uA/V and dGm is -0.14 % at 200 mV and +0.42 % at 350 mV (ota_gm, tt).
+
+## 2. Transconductor: CMFB tail out of headroom
+Symptom: at ss_hot with 1.7 times the tail current and 0.2 V single-ended swing the CMFB tail had -0.01 V of margin.
+Cause: narrow sensing devices (4u/1u) need a large source-gate voltage, and their degeneration drops another 0.1 V.
+Fix: sensing devices widened to 8u/1u. The margin is 0.13 V and the common-mode loop keeps 73.7 deg at k = 2.7 (ota_cmfb, tt).
+
+## 3. Bias: vcm from a unit current into rppd cannot hold +-3 %
+Symptom: a PTAT core current into rppd plus one NMOS diode gave vcm with zero temperature slope only near 0.88 V. Scaled to 1.2 V by more drop on the resistor, vcm rose by 0.2 mV/K at tt.
+Cause: the zero-slope sum of a gate-source voltage and a PTAT drop sits at the gate-source voltage extrapolated to 0 K, about 0.9 V for the hv NMOS, not at 1.2 V.
+Fix: a gate-source voltage multiplier (1 + Ra/Rb = 1.37 across a wide NMOS) under the PTAT drop lifts the zero-slope point to 1.2 V. vcm spans 1.167 to 1.232 V over the four corners (bias_op), the residue being the threshold spread between ss and ff.
+
+## 4. Limiter: latching load made the comparator slow
+Symptom: 23 to 28 ns of delay at 200 mV peak, 61 ns at 50 mV, and 34 mV of hysteresis (pfdcp_inputs, tt).
+Cause: a cross-coupled load 1.2 times the diode load latched. With the input pair fully steered, the losing node fell to 0.07 V and needed tens of ns to recharge past the threshold.
+Fix: diode loads with a 2.5 uA PMOS bleed each and no cross pair. The losing node stays near 0.9 V, and the delay is 8.7 to 11.5 ns over the corners.
+
+## 5. Limiter: output chattered at each rising edge
+Symptom: three output edges within 1 ns at every rising crossing, and a hysteresis ramp that read -66 mV.
+Cause: the single-ended node slewed slowly through the first inverter's threshold. That inverter's own edge, through its Miller capacitance, and the gate kick of output-steered hysteresis switches pushed the node back across the threshold.
+Fix: a small Schmitt stage on that node, which also gives the hysteresis (10.7 to 11.3 mV at the input over the corners). The output-steered hysteresis current was removed.
+
+## 6. Master: node a carries more capacitance than a slave node
+Symptom: at the same tail bias the master ran about 4 % below the slave (2.06 MHz slave at 55 uA against 1.98 MHz master).
+Cause: negres adds about 0.34 pF a net and Gm2 another input and output to node a, and the limiter loads node b, none of which a slave node carries.
+Fix: node a's MIM is cut to 4.67 pF and node b's to 4.95 pF, so both master nodes match the slave's 5.7 pF.
+
+## 7. Loop margin: the first computation left out 2 pi
+Symptom: the pll bench printed a 476 kHz crossover and 4 deg of margin at tt with a 5.2 uA pump and 2.1 MHz/V.
+Cause: the loop gain was written as Icp Kvco Z / (j f) instead of Icp Kvco Z / (j 2 pi f), and its test derived the expected crossover from the same expression, so the test could not see it.
+Fix: the gain carries the 2 pi, and the test now builds its expected value from the detector gain Icp / (2 pi) and the VCO gain 2 pi Kvco / s separately.
