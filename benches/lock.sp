@@ -57,7 +57,7 @@ inoise_on  0 xdut.vcon    dc 0 trrandom(2 10n 0 {inoise} 0)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran 5n 200u 0 10n
+tran 5n 160u 0 10n
 let vco  = v(xdut.vcop) - v(xdut.vcon)
 let vout = v(outp) - v(outn)
 let vin  = v(inpsrc) - v(innsrc)

@@ -6,13 +6,15 @@
 * pairs of unit integrators, so they tune with the master. With a
 * fractional width of 0.6 the loaded Q of each resonator is 1.414 / 0.6 =
 * 2.357 (damping 0.424 Gm0) and the coupling is 0.6 / 1.414 = 0.424 Gm0.
-* The input cell of 2 x 0.424 Gm0 gives 0 dB at the centre. The output
-* node's MIM is 0.5 pF short, which the next stage's input makes up.
+* An input cell of 2 x 0.424 Gm0 would give 0 dB at the centre with ideal
+* cells; the finite gain and excess phase of the real ones take 1 dB, so
+* the input cell is 0.95 Gm0. The output node's MIM is 0.5 pF short,
+* which the next stage's input makes up.
 
 .subckt bpf inp inn outp outn vbp vcm t0 t1 t2 t3 vdd vss
 
 * ---- input
-xin        inp  inn   r1ap r1an  vbp vcm vdd vss  ota k=0.848   $ 2 x damping for 0 dB at the centre
+xin        inp  inn   r1ap r1an  vbp vcm vdd vss  ota k=0.95    $ 2 x damping, +1 dB for the cells' losses
 
 * ---- first resonator
 xr1a       r1bp r1bn  r1ap r1an  vbp vcm vdd vss  ota k=1       $ unit integrator, tracks the master

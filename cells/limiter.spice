@@ -41,14 +41,16 @@ XM10   c     d     vdd   vdd  sg13_hv_pmos w=16u  l=1u    $ mirror output
 * here let its own edge kick the slow node c back across its threshold
 * (output chatter), and a latching load in the input stage drove the losing
 * side to 0 V and took 20 ns to recover.
-XMp11  pm    c     vdd   vdd  sg13_hv_pmos w=1u   l=0.45u $ small Schmitt, low load on c
-XMp12  e     c     pm    vdd  sg13_hv_pmos w=1u   l=0.45u $ small Schmitt, low load on c
-XMp13  vss   e     pm    vdd  sg13_hv_pmos w=1u   l=0.45u $ feedback, low threshold
-XMn12  e     c     nm    vss  sg13_hv_nmos w=0.5u l=0.45u $ small Schmitt, low load on c
-XMn11  nm    c     vss   vss  sg13_hv_nmos w=0.5u l=0.45u $ small Schmitt, low load on c
-XMn13  vdd   e     nm    vss  sg13_hv_nmos w=0.5u l=0.45u $ feedback, high threshold
-XMp14  out   e     vdd   vdd  sg13_hv_pmos w=4u   l=0.45u $ drives the detector and wire
-XMn14  out   e     vss   vss  sg13_hv_nmos w=2u   l=0.45u $ drives the detector and wire
+* The Schmitt stage and output inverter are 1 um long, as in the detector,
+* so that the loop's transient runs in ngspice.
+XMp11  pm    c     vdd   vdd  sg13_hv_pmos w=1u   l=1u    $ small Schmitt, low load on c
+XMp12  e     c     pm    vdd  sg13_hv_pmos w=1u   l=1u    $ small Schmitt, low load on c
+XMp13  vss   e     pm    vdd  sg13_hv_pmos w=1u   l=1u    $ feedback, low threshold
+XMn12  e     c     nm    vss  sg13_hv_nmos w=0.5u l=1u    $ small Schmitt, low load on c
+XMn11  nm    c     vss   vss  sg13_hv_nmos w=0.5u l=1u    $ small Schmitt, low load on c
+XMn13  vdd   e     nm    vss  sg13_hv_nmos w=0.5u l=1u    $ feedback, high threshold
+XMp14  out   e     vdd   vdd  sg13_hv_pmos w=4u   l=1u    $ drives the detector and wire
+XMn14  out   e     vss   vss  sg13_hv_nmos w=2u   l=1u    $ drives the detector and wire
 XCo    out   vss   cparasitic c=20f    $ clock net wire load
 
 .ends limiter

@@ -5,35 +5,38 @@
 * ==========================================================================
 * Gates
 * ==========================================================================
+* Every gate is 1 um long, not the kit's 0.45 um minimum: at minimum
+* length the detector's edges stopped ngspice's transient (timestep too
+* small) in the whole loop, and 1 um gates still switch in under 1 ns.
 
 * two-input NAND
 .subckt pfd_nand2 a b y vdd vss
-XMpa  y   a  vdd vdd  sg13_hv_pmos w=2u   l=0.45u  $ pull-up about equal to stack
-XMpb  y   b  vdd vdd  sg13_hv_pmos w=2u   l=0.45u  $ pull-up about equal to stack
-XMna  y   a  mid vss  sg13_hv_nmos w=2u   l=0.45u  $ series pair, doubled width
-XMnb  mid b  vss vss  sg13_hv_nmos w=2u   l=0.45u  $ series pair, doubled width
+XMpa  y   a  vdd vdd  sg13_hv_pmos w=2u   l=1u     $ pull-up about equal to stack
+XMpb  y   b  vdd vdd  sg13_hv_pmos w=2u   l=1u     $ pull-up about equal to stack
+XMna  y   a  mid vss  sg13_hv_nmos w=2u   l=1u     $ series pair, doubled width
+XMnb  mid b  vss vss  sg13_hv_nmos w=2u   l=1u     $ series pair, doubled width
 .ends pfd_nand2
 
 * state NAND, skewed low at power-up
 .subckt pfd_nand2_low a b y vdd vss
-XMpa  y   a  vdd vdd  sg13_hv_pmos w=1u   l=0.45u  $ weak pull-up sets power-up state
-XMpb  y   b  vdd vdd  sg13_hv_pmos w=1u   l=0.45u  $ weak pull-up sets power-up state
-XMna  y   a  mid vss  sg13_hv_nmos w=4u   l=0.45u  $ strong series pull-down
-XMnb  mid b  vss vss  sg13_hv_nmos w=4u   l=0.45u  $ strong series pull-down
+XMpa  y   a  vdd vdd  sg13_hv_pmos w=1u   l=1u     $ weak pull-up sets power-up state
+XMpb  y   b  vdd vdd  sg13_hv_pmos w=1u   l=1u     $ weak pull-up sets power-up state
+XMna  y   a  mid vss  sg13_hv_nmos w=4u   l=1u     $ strong series pull-down
+XMnb  mid b  vss vss  sg13_hv_nmos w=4u   l=1u     $ strong series pull-down
 .ends pfd_nand2_low
 
 * state NAND, skewed high at power-up
 .subckt pfd_nand2_high a b y vdd vss
-XMpa  y   a  vdd vdd  sg13_hv_pmos w=4u   l=0.45u  $ strong pull-up sets power-up state
-XMpb  y   b  vdd vdd  sg13_hv_pmos w=4u   l=0.45u  $ strong pull-up sets power-up state
-XMna  y   a  mid vss  sg13_hv_nmos w=1u   l=0.45u  $ weak series pull-down
-XMnb  mid b  vss vss  sg13_hv_nmos w=1u   l=0.45u  $ weak series pull-down
+XMpa  y   a  vdd vdd  sg13_hv_pmos w=4u   l=1u     $ strong pull-up sets power-up state
+XMpb  y   b  vdd vdd  sg13_hv_pmos w=4u   l=1u     $ strong pull-up sets power-up state
+XMna  y   a  mid vss  sg13_hv_nmos w=1u   l=1u     $ weak series pull-down
+XMnb  mid b  vss vss  sg13_hv_nmos w=1u   l=1u     $ weak series pull-down
 .ends pfd_nand2_high
 
 * inverter
 .subckt pfd_inv a y vdd vss
-XMp   y   a  vdd vdd  sg13_hv_pmos w=2u   l=0.45u  $ about twice the NMOS for mobility
-XMn   y   a  vss vss  sg13_hv_nmos w=1u   l=0.45u  $ minimum length, fast
+XMp   y   a  vdd vdd  sg13_hv_pmos w=2u   l=1u     $ about twice the NMOS for mobility
+XMn   y   a  vss vss  sg13_hv_nmos w=1u   l=1u     $ minimum length, fast
 .ends pfd_inv
 
 * slow inverter for the reset delay
@@ -44,8 +47,8 @@ XMn   y   a  vss vss  sg13_hv_nmos w=0.5u l=2u     $ long channel sets reset wid
 
 * always-on transmission gate, matches one inverter delay
 .subckt pfd_pass a y vdd vss
-XMp   a   vss y  vdd  sg13_hv_pmos w=2u   l=0.45u  $ same size as inverter PMOS
-XMn   a   vdd y  vss  sg13_hv_nmos w=1u   l=0.45u  $ same size as inverter NMOS
+XMp   a   vss y  vdd  sg13_hv_pmos w=2u   l=1u     $ same size as inverter PMOS
+XMn   a   vdd y  vss  sg13_hv_nmos w=1u   l=1u     $ same size as inverter NMOS
 .ends pfd_pass
 
 * resettable flip-flop, D tied high

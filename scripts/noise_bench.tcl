@@ -2,13 +2,14 @@
 # noise_bench.tcl  slave output noise from 1 to 3 MHz at the held lock
 # ==========================================================================
 # An estimate from .noise: ngspice has no periodic noise analysis, so the
-# slave is analysed at the operating point of the held lock, without the
-# master's oscillation or the pump's switching.
+# slave's path is analysed at the operating point of the held lock,
+# without the master's oscillation or the pump's switching.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here measure.tcl]
 source [file join $here spice.tcl]
 source [file join $here search.tcl]
+source [file join $here slave.tcl]
 
 set vdd [spice::environment SIGNOFF_VDD]
 lassign [search::lock_voltage $vdd] lock
@@ -17,28 +18,13 @@ if {$lock eq ""} {
 }
 puts "noise: vctl held at [format %.4f $lock] V"
 
-set body [string map [list @VCTL@ $lock] {
-xdut       vdd 0 ref inp inn outp outn vcm t0 t1 t2 t3  ometune
-vvdd       vdd 0 {vdd}
-vref       ref 0 0
-vinp       inpsrc 0 dc 1.2 ac 1
-rinp       inpsrc inp 1k
-rinn       innsrc inn 1k
-vinn       innsrc 0 dc 1.2
-cloadp     outp 0 0.5p
-cloadn     outn 0 0.5p
-vtrim3     t3src 0 {vdd}
-rt3        t3src t3 1k
-rt2        t2 0 1k
-rt1        t1 0 1k
-rt0        t0 0 1k
-rhold      hold xdut.vctl 1m
-vhold      hold 0 dc @VCTL@
+set body [slave::body $lock $vdd 8]
+append body {
 .control
 op
-let ibn_op = v(xdut.ibn)
+let ibn_op = v(ibn)
 let vcm_op = v(vcm)
-let vbp_op = v(xdut.vbp_flt)
+let vbp_op = v(vbp_flt)
 echo "op_ibn_v = $&ibn_op"
 echo "op_vcm_v = $&vcm_op"
 echo "op_vbp_flt_v = $&vbp_op"
@@ -47,8 +33,8 @@ setplot noise2
 let vn = onoise_total * 1e6
 echo "vn_uvrms = $&vn"
 .endc
-}]
-set figures [spice::run noise "noise: slave at the held lock" $body]
+}
+set figures [spice::run noise "noise: slave at the held lock" $body {bpf}]
 set vcm [spice::figure $figures op_vcm_v]
 if {abs($vcm - 1.2) > 0.1} {
     puts "noise: the operating point's vcm is $vcm V, not a running bias"

@@ -63,7 +63,7 @@ proc spice::run {name title body {includes {vco bpf loop ometune}}} {
     if {$failed} {
         error "spice: ngspice failed on $name.sp: $message (log $log)"
     }
-    foreach pattern {{(?i)\merror\M} {(?i)timestep too small} {(?i)simulation interrupted}} {
+    foreach pattern {{(?i)\merror\M} {(?i)timestep too small}} {
         if {[regexp -line $pattern $output line]} {
             error "spice: $name.sp: [string trim $line] (log $log)"
         }

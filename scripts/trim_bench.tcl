@@ -55,7 +55,7 @@ option numdgt=9
 # ---- VCO frequency at the held voltage in $vg, into $fg
 set measure_frequency {
 alter vhold dc = $vg
-tran 10n 16u 0 10n
+tran 5n 16u 0 10n
 let vd = v(xdut.vcop) - v(xdut.vcon)
 meas tran ta when vd = 0 rise = 1 td = 8u
 meas tran tb when vd = 0 rise = 9 td = 8u
@@ -65,8 +65,10 @@ echo "search: vctl $vg V gives $fg Hz"
 destroy all
 }
 
-# ---- window ends, then regula falsi inside the bracket
-append body "set vg = 0.8\n$measure_frequency\nset v0 = \"\$vg\"\nset f0 = \"\$fg\"\n"
+# ---- bracket, then regula falsi inside it
+# The master barely runs at 0.8 V within a short run, so the bracket's low
+# end is 1.0 V; every sample's 2 MHz point lies well above it.
+append body "set vg = 1.0\n$measure_frequency\nset v0 = \"\$vg\"\nset f0 = \"\$fg\"\n"
 append body "set vg = $high\n$measure_frequency\nset v1 = \"\$vg\"\nset f1 = \"\$fg\"\n"
 for {set step 0} {$step < 4} {incr step} {
     append body {
@@ -90,11 +92,11 @@ append body {
 echo "search_vctl = $vg"
 alter vhold dc = $vg
 stop when time = 8u
-tran 5n 58u 0 5n
+tran 5n 50u 0 10n
 alter rhold = 1e12
 resume
 wrdata trim_lock.dat v(xdut.xloop.refb) v(xdut.xloop.fb) v(xdut.vctl)
-meas tran vctl_mean avg v(xdut.vctl) from = 48u to = 58u
+meas tran vctl_mean avg v(xdut.vctl) from = 40u to = 50u
 set vlock = "$&vctl_mean"
 echo "vctl_locked = $vlock"
 destroy all

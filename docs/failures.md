@@ -36,3 +36,13 @@ Fix: node a's MIM is cut to 4.67 pF and node b's to 4.95 pF, so both master node
 Symptom: the pll bench printed a 476 kHz crossover and 4 deg of margin at tt with a 5.2 uA pump and 2.1 MHz/V.
 Cause: the loop gain was written as Icp Kvco Z / (j f) instead of Icp Kvco Z / (j 2 pi f), and its test derived the expected crossover from the same expression, so the test could not see it.
 Fix: the gain carries the 2 pi, and the test now builds its expected value from the detector gain Icp / (2 pi) and the VCO gain 2 pi Kvco / s separately.
+
+## 8. Whole loop: ngspice's transient stopped at the detector's edges
+Symptom: every whole-circuit lock run stopped between 4 and 66 us with "timestep too small", the trouble node moving between the bias lines, vctl and the reference buffer. Tighter or looser tolerances, gear or trapezoidal integration, KLU, gmin and rshunt each moved the stop but never removed it. A deck of the bias, detector and pump with ideal clock edges reproduced it in 10 s.
+Cause: the detector's minimum-length (0.45 um) hv gates. With the detector driven by ideal edges alone, or the pump by ideal pulses alone, the transient ran; with the detector's own edges into the pump it stopped, with a real or an ideal bias.
+Fix: every gate of the detector, the reference buffer and the limiter's Schmitt and output stages is 1 um long. The bias, detector and pump deck then runs 150 us, and the tolerances are reltol = 5e-3, vntol = 50 uV and abstol = 10 pA, with rshunt = 1e11 (10 pS from each node to ground, below every conductance of the design).
+
+## 9. Whole circuit: no operating point
+Symptom: .op of the whole circuit failed in gmin stepping, source stepping and the transient operating point, at every vctl; the AC of the lock bench, the cmfb bench and the noise bench got no operating point.
+Cause: the master's balanced solution leaves the limiter at its Schmitt point, and the detector's latches then have no consistent state. The master with its limiter, the loop with fixed inputs and the slave each converge alone.
+Fix: the slave's AC and .noise at the held lock run on the slave's own path (bias, mirror and filter, with vctl held), and the common-mode loop of each node on the path that holds it. The lock bench checks the held operating point's bias and vbp_flt against the transient's means.
