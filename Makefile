@@ -17,6 +17,7 @@ unit:
 # Each configuration runs whole; the verdict line decides, and only
 # SIGNOFF PASS or SIGNOFF OPEN (every failure on the pending list) passes.
 signoff:
+	@mkdir -p build
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    echo "==== signoff run $$config"; \

@@ -17,8 +17,11 @@ set vdd [spice::environment SIGNOFF_VDD]
 
 # ---- coverage and the 2 MHz point
 lassign [search::lock_voltage $vdd] lock f_low f_high
-puts "f_low_mhz = [format %.4f [expr {$f_low / 1e6}]]"
-puts "f_high_mhz = [format %.4f [expr {$f_high / 1e6}]]"
+foreach {name value} [list f_low_mhz $f_low f_high_mhz $f_high] {
+    if {$value ne ""} {
+        puts "$name = [format %.4f [expr {$value / 1e6}]]"
+    }
+}
 if {$lock eq ""} {
     exit 1
 }

@@ -46,17 +46,26 @@ inoise_on  0 vcon    dc 0 trrandom(2 10n 0 20n 0)
         incr index
     }
     append body ".endc"
-    set figures [spice::run $name "search: VCO frequency with vctl held" $body {vco}]
+    # a master that does not oscillate within the run leaves its
+    # crossings unmeasured; that point then reads as no frequency
+    set tolerated {{measure  t[ab]  when} {RHS "10 / \(tb - ta\)" invalid} {&f: no such variable}}
+    set figures [spice::run $name "search: VCO frequency with vctl held" $body {vco} $tolerated]
     set result {}
     for {set i 0} {$i < [llength $voltages]} {incr i} {
-        lappend result [spice::figure $figures f_$i]
+        if {[dict exists $figures f_$i] && [dict get $figures f_$i] ne ""} {
+            lappend result [spice::figure $figures f_$i]
+        } else {
+            puts "search: the master does not oscillate at vctl [lindex $voltages $i] V within 22 us"
+            lappend result ""
+        }
     }
     return $result
 }
 
 # Returns {lock f_low f_high}: the 2 MHz control voltage (empty if the
 # search fails, with the reason printed) and the frequencies at the
-# window's ends, 0.8 V and vdd - 0.8 V.
+# window's ends, 0.8 V and vdd - 0.8 V (empty where the master does not
+# oscillate).
 proc search::lock_voltage {vdd} {
     variable target
     variable tolerance
@@ -64,13 +73,19 @@ proc search::lock_voltage {vdd} {
     set high [expr {$vdd - 0.8}]
     set middle [expr {($low + $high) / 2.0}]
     lassign [search::vco_frequencies vco_window [list $low $middle $high]] f_low f_middle f_high
-    if {$f_low > $target || $f_high < $target} {
+    if {$f_high eq "" || $f_middle eq ""} {
+        puts "search: the master does not oscillate inside the window"
+        return [list "" $f_low $f_high]
+    }
+    # no oscillation at the bottom is below 2 MHz for the bracket
+    set bottom [expr {$f_low eq "" ? 0.0 : $f_low}]
+    if {$bottom > $target || $f_high < $target} {
         puts "search: 2 MHz lies outside the window ([format %.3f [expr {$f_low / 1e6}]] to [format %.3f [expr {$f_high / 1e6}]] MHz)"
         return [list "" $f_low $f_high]
     }
 
     # interpolation inside the bracket that holds 2 MHz
-    set points [list [list $low $f_low] [list $middle $f_middle] [list $high $f_high]]
+    set points [list [list $low $bottom] [list $middle $f_middle] [list $high $f_high]]
     for {set step 0} {$step < 4} {incr step} {
         set below ""
         set above ""
@@ -87,6 +102,10 @@ proc search::lock_voltage {vdd} {
         lassign $above v1 f1
         set guess [expr {$f1 == $f0 ? $v0 : $v0 + ($target - $f0) * ($v1 - $v0) / ($f1 - $f0)}]
         set frequency [lindex [search::vco_frequencies vco_search_$step [list $guess]] 0]
+        if {$frequency eq ""} {
+            puts "search: no oscillation at the interpolated point"
+            return [list "" $f_low $f_high]
+        }
         lappend points [list $guess $frequency]
         puts "search: step $step, vctl [format %.4f $guess] V gives [format %.4f [expr {$frequency / 1e6}]] MHz"
         if {abs($frequency / $target - 1.0) < $tolerance} {

@@ -36,8 +36,9 @@ proc spice::prepare {directory} {
     close $channel
 }
 
-# body: the deck after its title, header and netlist. Returns the figures.
-proc spice::run {name title body {includes {vco bpf loop ometune}}} {
+# body: the deck after its title, header and netlist; tolerated: patterns
+# of error lines the caller expects and judges itself. Returns the figures.
+proc spice::run {name title body {includes {vco bpf loop ometune}} {tolerated {}}} {
     variable root
     set directory [spice::environment SIGNOFF_DIR]
     spice::prepare $directory
@@ -63,9 +64,17 @@ proc spice::run {name title body {includes {vco bpf loop ometune}}} {
     if {$failed} {
         error "spice: ngspice failed on $name.sp: $message (log $log)"
     }
-    foreach pattern {{(?i)\merror\M} {(?i)timestep too small}} {
-        if {[regexp -line $pattern $output line]} {
-            error "spice: $name.sp: [string trim $line] (log $log)"
+    foreach line [split $output \n] {
+        if {[regexp {(?i)\merror\M|timestep too small} $line]} {
+            set expected 0
+            foreach pattern $tolerated {
+                if {[regexp $pattern $line]} {
+                    set expected 1
+                }
+            }
+            if {!$expected} {
+                error "spice: $name.sp: [string trim $line] (log $log)"
+            }
         }
     }
     set figures [dict create]

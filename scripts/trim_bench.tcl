@@ -95,6 +95,8 @@ stop when time = 8u
 tran 5n 50u 0 10n
 alter rhold = 1e12
 resume
+* the stop condition would otherwise stay set for the AC runs below
+delete all
 wrdata trim_lock.dat v(xdut.xloop.refb) v(xdut.xloop.fb) v(xdut.vctl)
 meas tran vctl_mean avg v(xdut.vctl) from = 40u to = 50u
 set vlock = "$&vctl_mean"

@@ -46,3 +46,23 @@ Fix: every gate of the detector, the reference buffer and the limiter's Schmitt 
 Symptom: .op of the whole circuit failed in gmin stepping, source stepping and the transient operating point, at every vctl; the AC of the lock bench, the cmfb bench and the noise bench got no operating point.
 Cause: the master's balanced solution leaves the limiter at its Schmitt point, and the detector's latches then have no consistent state. The master with its limiter, the loop with fixed inputs and the slave each converge alone.
 Fix: the slave's AC and .noise at the held lock run on the slave's own path (bias, mirror and filter, with vctl held), and the common-mode loop of each node on the path that holds it. The lock bench checks the held operating point's bias and vbp_flt against the transient's means.
+
+## 10. Whole loop: the detector lost its state at loose tolerances
+Symptom: with reltol = 5e-3 the lock run at tt held phase lock from 97 to 114 us and then lost it. The pump stayed on for a whole reference period, and vctl jumped by 0.25 V. The run ended unlocked.
+Cause: at that tolerance the simulator stepped 2.6 ns across coincident reference and feedback edges, which is shorter than the detector's reset loop, so the flip-flops' sequence was not resolved. A deck with the detector and pump alone moved 15 % more charge per cycle at 5e-3 than at 1e-3.
+Fix: reltol is left at ngspice's 1e-3. With the longer gates of failure 8, the whole lock run completes at that tolerance and holds lock from 124 us.
+
+## 11. Trim search: the master does not start at 0.8 V in a short run
+Symptom: the trim bench's first search point, vctl = 0.8 V, gave no frequency in its 16 us run.
+Cause: at 0.8 V the mirror gives about 0.26 of the lock current, and the master needs most of 16 us to build up. In the lock run, too, it passes 100 mV only at about 27 us, when vctl has risen to about 0.8 V.
+Fix: the trim search brackets from 1.0 V. The long acquisition from a dead start is what makes t_lock 124 us at tt.
+
+## 12. Trim bench: the lock's stop condition stayed set for the AC runs
+Symptom: every sample of the first sign-off trim run failed with "time: no such node" in its AC runs.
+Cause: the loop is released by `stop when time = 8u` and `resume`, and ngspice keeps that condition after the transient, so each later operating point and AC sweep looked for a time vector.
+Fix: `delete all` after the release.
+
+## 13. Search: the master does not start at 0.8 V at the slow corners
+Symptom: the pll bench stopped at ss_cold and ss_hot with unmeasured crossings in its first run.
+Cause: at 0.8 V the mirror's current at the slow corners is too low for the master to build up within 22 us.
+Fix: the search reads such a point as no oscillation, below 2 MHz for its bracket, and prints no f_low there. The coverage row at the bottom of the window is judged at ff_cold only.
