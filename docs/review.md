@@ -6,7 +6,7 @@ Each finding of the design review is listed below with the test or run that show
 
 | id | finding | test or run | result | status |
 |---|---|---|---|---|
-| DR-1 | Trim by the peak cannot find the centre | tests/trim.test: the edge-balance picker on cases with the centre 2.4 codes off both ways, a 0.05 dB tilt, 0.01 dB ripple, a missing tone and a garbled reading; trim bench prints code and code_ac | tests/trim.test passes (9 cases); trim bench: @TRIMRESULT@ | picker done; production procedure open (trim_procedure) |
+| DR-1 | Trim by the peak cannot find the centre | tests/trim.test: the edge-balance picker on cases with the centre 2.4 codes off both ways, a 0.05 dB tilt, 0.01 dB ripple, a missing tone and a garbled reading; trim bench prints code and code_ac | tests/trim.test passes (9 cases); trim bench: its search finds the 2 MHz point in every sample of run C (1.3516 and 1.3496 V), but sample 2's lock transient stopped at 5.15 us (timestep too small), so no code was picked there | picker done; production procedure open (trim_procedure) |
 | DR-2 | Several CMFBs share each node | cmfb bench: common-mode loop of slave node r1a (cells of k = 2.7) and of a master node, every attached cell live | worst margin 70.3 deg (ff_cold); 73.3 deg at tt with the slave node crossing over at 2.2 to 4.0 MHz (run A); the operating point under mismatch is not shown | loop done; mismatch open (cmfb_mismatch) |
 | DR-3 | Continuous-time loop model over-reads phase margin | pll bench with the lag exp(-sT/2); tests/loop.test checks the lag term against pi fc / fref | 58.5 deg at ff_cold (crossover 126 kHz), 60.9 deg at tt, 62.4 and 63.1 deg at the ss corners (runs A, B); tests/loop.test passes; the 10 ns reference step is not built | margin done; step test open (pll_step) |
 | DR-4 | Lock judged by period passes a loop that never locks | lock_post.tcl judges phase (skew under 10 ns on every later edge for 30 us, vctl inside the window); tests/measure.test holds a 1.992 MHz loop that slips a cycle every 125 us to no lock | tests/measure.test passes, the slipping loop reads no lock; lock holds from 124 us at tt, 129 at ss_cold, 105 at ss_hot, and no lock is found at ff_cold (run A); the planted mirror-gain fault is written but not entered | measurement done; fault open (fault_mirror) |

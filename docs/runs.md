@@ -9,7 +9,7 @@ The table below lists each bench with its runs and cost.
 | bench | corners | samples | simulated per run | measured, one run at tt | seconds per simulated us |
 |---|---|---|---|---|---|
 | lock | 4 | 1 | 160 us whole circuit from power-up, then AC of the slave's path | 19.9 min | 7.4 |
-| trim | tt | 10 | 6 VCO runs of 16 us and a 50 us lock on the whole circuit, then 16 AC points of codes | @TRIM@ | @TRIMS@ |
+| trim | tt | 10 | 6 VCO runs of 16 us and a 50 us lock on the whole circuit, then 16 AC points of codes | about 22 min (run C: six search runs took 13 min) | about 9 |
 | pll | 4 | 1 | 5 to 7 runs of 22 us of the master with its bias and limiter, AC of pump and filter | 3.6 min | 1.6 |
 | cmfb | 4 | 1 | 6 AC runs on the slave's and the master's paths | 0.3 min | AC only |
 | startup | 4 | 1 | 160 us of three bias copies | 4 s | 0.03 |
@@ -18,7 +18,7 @@ The table below lists each bench with its runs and cost.
 
 ## 2. Whole run
 
-@WHOLE@
+The whole sign-off run is bounded by the lock bench at its four corners and the ten trim samples. Run A, with 8 runs at a time, had finished lock, pll, cmfb, startup, noise and hd3 at every corner after 36 minutes, with the trim samples still running. A whole run, trim included, is estimated at 50 to 60 minutes on 8 cores, above the 20 minutes that DR-10 plans; CI prints the wall time of each run.
 
 ## 3. What sets the cost
 
