@@ -44,7 +44,7 @@ runtime:
 	$(SIGNOFF) sim signoff/ometune.toml lock --corner tt > build/runtime.log 2>&1 || { cat build/runtime.log; exit 1; }; \
 	stop=$$(date +%s); \
 	cat build/runtime.log; \
-	echo "runtime: lock at tt, 200 us simulated, $$((stop - start)) s, $$(echo "scale=2; ($$stop - $$start) / 200" | bc) s/us"
+	echo "runtime: lock at tt, 160 us simulated, $$((stop - start)) s, $$(echo "scale=2; ($$stop - $$start) / 160" | bc) s/us"
 
 # ---- regenerate the trim picker's test cases
 cases:
