@@ -24,7 +24,7 @@ The table below gives each row of the specification with its limit, the worst fi
 | row | limit | worst figure | corner | status | run |
 |---|---|---|---|---|---|
 | fc_mid, locked centre before trim | 1.90 to 2.10 MHz | 2.0159 MHz (tt 2.0051, ss_cold 2.0114) | ss_hot | met at tt, ss_cold, ss_hot; not measured at ff_cold, which does not lock | A |
-| fc_trim, centre after trim, 10 samples | 1.97 to 2.03 MHz | not measured in every sample: the whole-circuit transient of sample 2 stopped at 5.15 us (timestep too small in the reference buffer) | tt | pending | C |
+| fc_trim, centre after trim, 10 samples | 1.97 to 2.03 MHz | not measured: sample 2's transient stopped at 5.15 us (timestep too small), and sample 1 locked but read a dead slave from the whole circuit's operating point | tt | pending | C |
 | bw, -3 dB bandwidth | 1.02 to 1.38 MHz | 1.2231 MHz | ss_cold | met at three corners; not measured at ff_cold | A |
 | att1m, attenuation at 1 MHz | at least 10 dB | 15.61 dB | ss_cold | met at three corners; not measured at ff_cold | A |
 | t_lock, start and lock from power-up | at most 150 us | 129.0 us at ss_cold; no lock in 160 us at ff_cold | ff_cold | pending: ff_cold | A |

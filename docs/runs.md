@@ -18,7 +18,7 @@ The table below lists each bench with its runs and cost.
 
 ## 2. Whole run
 
-The whole sign-off run is bounded by the lock bench at its four corners and the ten trim samples. Run A, with 8 runs at a time, had finished lock, pll, cmfb, startup, noise and hd3 at every corner after 36 minutes, with the trim samples still running. A whole run, trim included, is estimated at 50 to 60 minutes on 8 cores, above the 20 minutes that DR-10 plans; CI prints the wall time of each run.
+The whole sign-off run is bounded by the lock bench at its four corners and the ten trim samples. Run A, with 8 runs at a time, had finished lock, pll, cmfb, startup, noise and hd3 at every corner after 36 minutes, with the trim samples still running. The first whole CI run, `bash .ci/run` on a fresh clone at 07:21, took 2107 s (35 minutes) on 8 cores, above the 20 minutes that DR-10 plans and the 30-minute aim. CI prints its wall time on its last line.
 
 ## 3. What sets the cost
 
