@@ -15,7 +15,7 @@ Each finding of the design review is listed below with the test or run that show
 | DR-7 | Tuning window has no margin at ss_hot | pll prints f_low_mhz, f_high_mhz and vctl_lock; rows cover_high (ss_hot, ss_cold) and cover_low (ff_cold) | f_high 2.638 MHz at ss_hot and 3.454 at ss_cold (run B), f_low 1.320 MHz at ff_cold (run A); vctl_lock 1.338 V at tt, 1.712 at ss_hot, 1.441 at ss_cold, 1.070 at ff_cold | met |
 | DR-8 | VCO never starts in a noiseless simulator; operating points fall to zero current | every VCO run starts from a supply ramp with seeded trrandom noise on the master's nodes; lock checks the held operating point's bias against the transient's; noise checks vcm at its operating point | the master starts from the injected noise in every lock run and in every search; at tt it passes 100 mV at 29.6 us, 25 us after the bias, not within 10 us; the held operating point agrees with the transient (ibn 0.8844 V both, vbp_flt 2.3517 V both, tt); noise prints vcm 1.1996 V at its operating point; the start-up-removed deck is not built | open (vco_start, op_startup_fault) |
 | DR-9 | bias_start cannot be measured as first written | startup_post.tcl measures from the supply's 90 % point against the good value; tests/measure.test covers settled before (0), after (the delay) and never (fails) | tests/measure.test passes (settled before, after, never, both orders of the worse ramp); t_bias_us 0.109 at tt, 0.500 at ss_cold, 0.775 at ss_hot, 0 at ff_cold (run A) | met |
-| DR-10 | CI cannot finish in 30 minutes | docs/runs.md, the run table; `make runtime` times the typical lock run; CI prints its wall time | docs/runs.md; the lock run at tt costs 19.9 min (7.4 s per simulated us); the first whole CI run took 35 minutes | open (ci_time) |
+| DR-10 | CI cannot finish in 30 minutes | doc/runs.md, the run table; `make runtime` times the typical lock run; CI prints its wall time | doc/runs.md; the lock run at tt costs 19.9 min (7.4 s per simulated us); the first whole CI run took 35 minutes | open (ci_time) |
 | DR-11 | Output noise misses the stretch row with plain loads and tails | ota bench's noise excess factor; noise bench | noise excess factor 5.2 at tt (ota_noise); slave output noise 134.6 uV from 1 to 3 MHz at tt, an estimate from .noise (run A) | row met; the cell's factor open (ota_noise) |
 | DR-12 | The 1.2 V self-test logic has no legal path from the 3.3 V loop | lvlshift at ss_cold and ff_cold, 1 to 5 MHz at 50 +-10 % duty | the level shifter and the self-test logic are not built | open |
 

@@ -46,7 +46,7 @@ At ff_cold the loop acquires but never holds phase lock: its 2 MHz point (0.96 t
 
 A few figures of the blocks, from their first-cut block benches at tt (design runs outside the sign-off configuration): the unit transconductor gives 74.5 uA/V with 0.14 % compression at 200 mV and 0.42 % at 350 mV peak, 44.7 dB of DC gain and a noise excess factor of 5.2 (ota_gm, ota_ac, ota_noise); the pump gives 5.25 uA up and 5.21 uA down (pfdcp_match); the loop filter is 59 kohm, 155 pF and 5 pF (lf_ac).
 
-The simulator runs with vntol = 50 uV, abstol = 10 pA and rshunt = 1e11 (10 pS from each node to ground), set in signoff/ometune.toml; the reasons are in docs/failures.md.
+The simulator runs with vntol = 50 uV, abstol = 10 pA and rshunt = 1e11 (10 pS from each node to ground), set in signoff/ometune.toml; the reasons are in doc/failures.md.
 
 ## 3. Use
 
@@ -61,7 +61,7 @@ The test command is `make test`. It runs the tcltest suites in tests/ and then `
 | scripts/ | Tcl measurements, the trim picker and the command benches |
 | tests/ | tcltest suites; tests/cases/ holds the inputs they use |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| docs/ | review table, design failures, run table, attempts |
+| doc/ | review table, design failures, run table, attempts |
 
 ## 5. Tools
 
