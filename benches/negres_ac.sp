@@ -5,7 +5,7 @@
 * current the cell leaves on each node, for the CMFBs to absorb. The tail
 * current follows the same first guess of the locked bias as negres_df.
 
-.param tune  = {vdd > 3.45 ? 0.6 : (vdd < 3.15 ? 1.7 : 1.0)}
+* tune: the corner's locked tail current against typical, a corner parameter
 .param itail = {55u*tune}
 
 * --------------------------------------------------------------------------

@@ -9,7 +9,7 @@
 * The tail current follows a first guess of the locked bias at each corner,
 * told apart by the supply: 0.6x at 3.6 V (ff_cold), 1.7x at 3.0 V (ss).
 
-.param tune  = {vdd > 3.45 ? 0.6 : (vdd < 3.15 ? 1.7 : 1.0)}
+* tune: the corner's locked tail current against typical, a corner parameter
 .param itail = {55u*tune}
 
 * --------------------------------------------------------------------------

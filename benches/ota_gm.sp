@@ -22,7 +22,7 @@ XD3   vbp    vbp    vdd    vdd    sg13_hv_pmos w=20u l=2u
 XD4   vbp    vbp    vdd    vdd    sg13_hv_pmos w=20u l=2u
 .ends vbpdiode
 * first guess of the locked bias at each corner, told apart by the supply
-.param tune  = {vdd > 3.45 ? 0.6 : (vdd < 3.15 ? 1.7 : 1.0)}
+* tune: the corner's locked tail current against typical, a corner parameter
 Ibtu  vbptu  0      {55u*tune}
 XBtu  vbptu  vdd    vbpdiode
 Ib06  vbp06  0      33u
