@@ -6,7 +6,7 @@ SIGNOFF  ?= signoff
 TCLSH    ?= tclsh
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff sim runtime lock-check cases
+.PHONY: test unit signoff sim runtime lock-check cases crossings
 
 # ---- what CI runs
 test: unit signoff
@@ -45,6 +45,19 @@ runtime:
 	stop=$$(date +%s); \
 	cat build/runtime.log; \
 	echo "runtime: lock at tt, 160 us simulated, $$((stop - start)) s, $$(echo "scale=2; ($$stop - $$start) / 160" | bc) s/us"
+
+# ---- every block bench at the four corners and the crossings, outside CI
+BLOCK_BENCHES := $(shell sed -n 's|^deck = "benches/\(.*\)\.sp"$$|\1|p' benches/blocks.toml)
+BLOCK_CORNERS := tt ss_cold ss_hot ff_cold ff_hot_low ss_bcs ff_wcs
+crossings:
+	@mkdir -p build/crossings
+	@for corner in $(BLOCK_CORNERS); do \
+	    for bench in $(BLOCK_BENCHES); do \
+	        $(SIGNOFF) sim benches/blocks.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1 \
+	            || { echo "crossings: $$bench at $$corner failed"; cat build/crossings/$$bench.$$corner.log; exit 1; }; \
+	        head -n 1 build/crossings/$$bench.$$corner.log; \
+	    done; \
+	done
 
 # ---- regenerate the trim picker's test cases
 cases:
