@@ -6,7 +6,7 @@ SIGNOFF  ?= signoff
 TCLSH    ?= tclsh
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff sim runtime lock-check cases
+.PHONY: test unit signoff sim runtime lock-check cases layout
 
 # ---- what CI runs
 test: unit signoff
@@ -49,3 +49,22 @@ runtime:
 # ---- regenerate the trim picker's test cases
 cases:
 	cd tests/cases && $(TCLSH) make_trim_cases.tcl
+
+# ---- drawn master core: GDS, and the LVS netlists of its subcells
+# The transconductor and negres keep their wire loads for the slave and the
+# schematic runs; the drawn core's own wiring replaces them, so LVS reads
+# copies without them.
+MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/gds/vcocore.gds build/lvs/ota.spice build/lvs/negres.spice
+
+build/gds/vcocore.gds: layout/vcocore.tcl layout/extblock.py
+	@mkdir -p build/gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vcocore.tcl < /dev/null > build/layout.log 2>&1
+	@test -s $@ || { cat build/layout.log; echo "make: magic wrote no $@"; exit 1; }
+	klayout -zz -rd gds=$@ -r layout/extblock.py
+
+build/lvs/%.spice: cells/%.spice
+	@mkdir -p build/lvs
+	sed '/cparasitic/d' $< > $@

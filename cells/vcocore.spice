@@ -39,10 +39,4 @@ xcd2       on vss cap_cmim w=28.84u l=28.84u
 xcd3       on vss cap_cmim w=28.84u l=28.84u
 xcd4       on vss cap_cmim w=28.26u l=28.26u
 
-* ---- wire loads
-xwire_ap   ap vss cparasitic c=20f                    $ estimated resonator wiring
-xwire_an   an vss cparasitic c=20f
-xwire_bp   op vss cparasitic c=20f
-xwire_bn   on vss cparasitic c=20f
-
 .ends vcocore
