@@ -21,22 +21,24 @@ xgm1       ap an  vbp vdd vss             negres      $ Gm1 of 1.5 to 2 Gm0 star
 * ---- node capacitors
 * Node a carries negres (about 0.34 pF a net) and Gm2 besides what a slave
 * node carries, node b the limiter, so their MIM is cut by what these add
-* to keep master and slave nodes equal in capacitance (5.7 pF a net).
+* to keep master and slave nodes equal in capacitance (5.7 pF a net). The
+* fourth plates are cut further by the drawn core's extracted wiring,
+* about 0.16 pF on node a and 0.10 pF on node b.
 xca1       ap vss cap_cmim w=28.84u l=28.84u          $ 1.25 pF unit as in the slave
 xca2       ap vss cap_cmim w=28.84u l=28.84u
 xca3       ap vss cap_cmim w=28.84u l=28.84u
-xca4       ap vss cap_cmim w=24.7u  l=24.7u           $ 0.92 pF, 4.67 pF a net for negres and Gm2
+xca4       ap vss cap_cmim w=22.42u l=22.42u          $ 0.75 pF, 4.50 pF a net for negres, Gm2, wiring
 xcb1       an vss cap_cmim w=28.84u l=28.84u
 xcb2       an vss cap_cmim w=28.84u l=28.84u
 xcb3       an vss cap_cmim w=28.84u l=28.84u
-xcb4       an vss cap_cmim w=24.7u  l=24.7u
+xcb4       an vss cap_cmim w=22.42u l=22.42u
 xcc1       op vss cap_cmim w=28.84u l=28.84u
 xcc2       op vss cap_cmim w=28.84u l=28.84u
 xcc3       op vss cap_cmim w=28.84u l=28.84u
-xcc4       op vss cap_cmim w=28.26u l=28.26u          $ 1.20 pF, 4.95 pF a net for the limiter
+xcc4       op vss cap_cmim w=27.04u l=27.04u          $ 1.10 pF, 4.85 pF a net for the limiter, wiring
 xcd1       on vss cap_cmim w=28.84u l=28.84u
 xcd2       on vss cap_cmim w=28.84u l=28.84u
 xcd3       on vss cap_cmim w=28.84u l=28.84u
-xcd4       on vss cap_cmim w=28.26u l=28.26u
+xcd4       on vss cap_cmim w=27.04u l=27.04u
 
 .ends vcocore

@@ -115,15 +115,19 @@ set rows {T* {M1* M2* S* P*} {L* D M? N?} R*}
 # Node capacitors, common centroid
 # --------------------------------------------------------------------------
 # Every row and every column holds each node once, and each node's plates
-# are point-symmetric about the array's centre.
+# are point-symmetric about the array's centre. A ring of dummy plates on
+# vss gives every plate the same neighbours, since otherwise ap and on sit
+# at corners and an and op along edges.
 set plan {
-    {ap an op on}
-    {op on ap an}
-    {an ap on op}
-    {on op an ap}
+    {vss vss vss vss vss vss}
+    {vss ap  an  op  on  vss}
+    {vss op  on  ap  an  vss}
+    {vss an  ap  on  op  vss}
+    {vss on  op  an  ap  vss}
+    {vss vss vss vss vss vss}
 }
-# The fourth plate of a node is the smaller one (cells/vcocore.spice).
-set plate {ap 24.7 an 24.7 op 28.26 on 28.26}
+# The plates of the fifth column are the smaller ones (cells/vcocore.spice).
+set plate {ap 22.42 an 22.42 op 27.04 on 27.04}
 set pitch 32.0
 
 # --------------------------------------------------------------------------
@@ -214,7 +218,7 @@ foreach nodes $plan {
     set column 0
     foreach node $nodes {
         incr column
-        set w [expr {$column == 4 ? [dict get $plate $node] : 28.84}]
+        set w [expr {$column == 5 && $node ne "vss" ? [dict get $plate $node] : 28.84}]
         lassign [generate c $w $w 1] cell labels bbox
         set x [expr {($column - 0.5) * $pitch}]
         set half [expr {$w / 2.0}]
