@@ -6,7 +6,7 @@ SIGNOFF  ?= signoff
 TCLSH    ?= tclsh
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff sim runtime lock-check cases layout
+.PHONY: test unit signoff sim runtime lock-check cases layout layout-png
 
 # ---- what CI runs
 test: unit signoff
@@ -68,3 +68,9 @@ build/gds/vcocore.gds: layout/vcocore.tcl layout/extblock.py
 build/lvs/%.spice: cells/%.spice
 	@mkdir -p build/lvs
 	sed '/cparasitic/d' $< > $@
+
+# ---- layout plot for the datasheet, from the GDS alone
+layout-png: doc/vcocore_layout.png
+
+doc/vcocore_layout.png: build/gds/vcocore.gds layout/plot.py
+	klayout -zz -rd gds=build/gds/vcocore.gds -rd png=$@ -r layout/plot.py
