@@ -274,3 +274,60 @@ proc measure::worst {figures} {
     }
     return [list [lindex $figures $worst_index] $worst_index]
 }
+
+# --------------------------------------------------------------------------
+# Master frequency
+# --------------------------------------------------------------------------
+
+# Frequency of the master as the detector sees it: rising edges of the
+# limiter output across level, over [start, stop]. The injected noise alone
+# gives a dead master zero crossings and the limiter edges, so a reading
+# counts only where the master's differential swing is at least
+# least_amplitude (half peak-to-peak) in each quarter of the window.
+# Returns the frequency, or "" where the master does not run.
+proc measure::master_frequency {times limiter master level start stop {least_amplitude 0.1}} {
+    set count [llength $times]
+    if {$count < 2} {
+        error "measure: no waveform to read the master from"
+    }
+    if {[llength $limiter] != $count || [llength $master] != $count} {
+        error "measure: time, limiter and master lists differ in length"
+    }
+    foreach list [list $times $limiter $master] {
+        foreach value $list {
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                error "measure: '$value' is not a number"
+            }
+        }
+    }
+    foreach value [list $level $start $stop $least_amplitude] {
+        if {![string is double -strict $value]} {
+            error "measure: '$value' is not a number"
+        }
+    }
+    if {$stop <= $start || $start < [lindex $times 0] || $stop > [lindex $times end]} {
+        error "measure: window \[$start, $stop\] lies outside the record"
+    }
+
+    # swing held through the window
+    set quarter [expr {($stop - $start) / 4.0}]
+    for {set slice 0} {$slice < 4} {incr slice} {
+        set from [expr {$start + $slice * $quarter}]
+        set swing [measure::peak_amplitude $times $master $from [expr {$from + $quarter}]]
+        if {$swing < $least_amplitude} {
+            return ""
+        }
+    }
+
+    # limiter edges inside the window
+    set edges {}
+    foreach edge [measure::crossings $times $limiter $level rise] {
+        if {$edge >= $start && $edge <= $stop} {
+            lappend edges $edge
+        }
+    }
+    if {[llength $edges] < 3} {
+        return ""
+    }
+    return [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
+}

@@ -11,7 +11,30 @@
 
 namespace eval slave {}
 
-# Netlist of the slave's path; the trim code is an integer 0 to 15.
+# Bench around the slave's pins: the input source through 1 kohm a side,
+# the next stage's 0.5 pF a side, and the trim pins through 1 kohm at the
+# given code (an integer 0 to 15).
+proc slave::terminals {vdd code} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 15} {
+        error "slave: trim code '$code' is not 0 to 15"
+    }
+    set lines {
+vinp       inpsrc 0 dc 1.2 ac  0.5
+vinn       innsrc 0 dc 1.2 ac -0.5
+rinp       inpsrc inp 1k
+rinn       innsrc inn 1k
+cloadp     outp 0 0.5p
+cloadn     outn 0 0.5p
+}
+    foreach bit {0 1 2 3} {
+        set level [expr {($code >> $bit) & 1 ? $vdd : 0}]
+        append lines [format "%-10s t%dsrc 0 %s\n" vtrim$bit $bit $level]
+        append lines [format "%-10s t%dsrc t%d 1k\n" rt$bit $bit $bit]
+    }
+    return $lines
+}
+
+# Netlist of the slave's path, in the top level's order
 proc slave::body {vctl vdd code} {
     set body [string map [list @VCTL@ $vctl] {
 * ---- slave path with vctl held
@@ -20,17 +43,8 @@ xmirror    vctl vbp_vco vbp_flt vdd 0  mirror
 xbpf       inp inn outp outn vbp_flt vcm t0 t1 t2 t3 vdd 0  bpf
 vvdd       vdd 0 {vdd}
 vhold      vctl 0 dc @VCTL@
-vinp       inpsrc 0 dc 1.2 ac  0.5
-vinn       innsrc 0 dc 1.2 ac -0.5
-rinp       inpsrc inp 1k
-rinn       innsrc inn 1k
-cloadp     outp 0 0.5p
-cloadn     outn 0 0.5p
 }]
-    foreach bit {0 1 2 3} {
-        set level [expr {($code >> $bit) & 1 ? $vdd : 0}]
-        append body "vtrim$bit t${bit}src 0 $level\nrt$bit t${bit}src t$bit 1k\n"
-    }
+    append body [slave::terminals $vdd $code]
     return $body
 }
 

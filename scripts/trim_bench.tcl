@@ -1,119 +1,158 @@
 # ==========================================================================
-# trim_bench.tcl  one mismatch sample: search, lock, and trim code pick
+# trim_bench.tcl  one mismatch sample: search, lock and code pick
 # ==========================================================================
-# Everything of one sample happens in one ngspice run, since a device's
-# mismatch draw follows the order in which the netlist is read. The run
-# searches the master's 2 MHz control voltage with vctl held, starts the
-# loop there and releases it, then holds vctl at the locked mean and
-# reads the slave by AC at every code. The edge-balance picker chooses
-# the code; code_ac is the code whose AC centre is nearest 2.000 MHz.
+# The whole circuit's operating point does not converge, so each part of
+# the sample runs on the shortest deck that holds it. The top level puts
+# bias, mirror and bpf first and the master after them, and a deck whose
+# instances lead the whole netlist in the same order draws the same
+# mismatch for them. The 2 MHz search runs on bias, mirror, bpf, vco and
+# the limiter; a short whole-circuit transient, held at that point and
+# then released, gives the locked vctl; the slave's AC at each code runs
+# on bias, mirror and bpf at the held lock. The short deck's operating
+# point must equal the whole circuit's, or the sample fails.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here measure.tcl]
 source [file join $here spice.tcl]
 source [file join $here trim_pick.tcl]
+source [file join $here search.tcl]
 
-set vdd [spice::environment SIGNOFF_VDD]
-set high [format %.4f [expr {$vdd - 0.8}]]
+set vdd       [spice::environment SIGNOFF_VDD]
 set directory [spice::environment SIGNOFF_DIR]
+set started   [clock seconds]
 
-# ---- circuit
-set body {
+# ---- lock transient and checks
+set align       4e-6
+set release     5e-6
+set stop        25e-6
+set hold        10e-6
+set vbp_limit   1.5e-3
+set ibn_limit   0.02
+set mid_code    8
+
+# ==========================================================================
+# 2 MHz point of this sample's master
+# ==========================================================================
+set search::slave  1
+set search::length 9e-6
+set search::settle 4e-6
+set bracket {1.2 1.5}
+set points {}
+foreach voltage $bracket frequency [search::vco_frequencies trim_bracket $bracket] {
+    puts "trim: search, vctl $voltage V gives [search::mhz $frequency]"
+    if {$frequency ne ""} {
+        lappend points [list $voltage $frequency]
+    }
+}
+set lock [search::refine $points trim_search 3]
+if {$lock eq ""} {
+    puts "trim: no 2 MHz point for this sample's master"
+    exit 1
+}
+puts "search_vctl = $lock"
+
+# ==========================================================================
+# Whole circuit, held at the search's point and released
+# ==========================================================================
+set body [string map [list @LOCK@ $lock] {
 xdut       vdd 0 ref inp inn outp outn vcm t0 t1 t2 t3  ometune
 vvdd       vdd 0 pwl(0 0 2u {vdd})
 vref       refsrc 0 pulse(0 {vdd} 2u 5n 5n 245n 500n)
 rref       refsrc ref 1k
-vinp       inpsrc 0 dc 1.2 ac  0.5
-vinn       innsrc 0 dc 1.2 ac -0.5
-rinp       inpsrc inp 1k
-rinn       innsrc inn 1k
-cloadp     outp 0 0.5p
-cloadn     outn 0 0.5p
-vtrim0     t0src 0 0
-vtrim1     t1src 0 0
-vtrim2     t2src 0 0
-vtrim3     t3src 0 {vdd}
-rt0        t0src t0 1k
-rt1        t1src t1 1k
-rt2        t2src t2 1k
-rt3        t3src t3 1k
+rhold      hold xdut.vctl 1m
+vhold      hold 0 dc @LOCK@
+}]
+append body [slave::terminals $vdd $mid_code]
+append body [string map [list @ALIGN@ $align @RELEASE@ $release @STOP@ $stop @VDD@ $vdd @LEVEL@ [expr {$vdd / 2.0}]] {
 * seeded stand-in for the master's device noise, sized as in the lock bench
 inoise_ap  0 xdut.xvco.ap dc 0 trrandom(2 10n 0 20n 0)
 inoise_an  0 xdut.xvco.an dc 0 trrandom(2 10n 0 20n 0)
 inoise_op  0 xdut.vcop    dc 0 trrandom(2 10n 0 20n 0)
 inoise_on  0 xdut.vcon    dc 0 trrandom(2 10n 0 20n 0)
-rhold      hold xdut.vctl 1m
-vhold      hold 0 dc 1.5
 .option method=trap
-.save v(xdut.vcop) v(xdut.vcon) v(xdut.vctl) v(xdut.xloop.refb) v(xdut.xloop.fb) v(outp) v(outn)
+.save v(xdut.xloop.refb) v(xdut.xloop.fb) v(xdut.vctl) v(xdut.ibn) v(xdut.ibp) v(xdut.vcm) v(xdut.vbp_flt)
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-}
-
-# ---- VCO frequency at the held voltage in $vg, into $fg
-set measure_frequency {
-alter vhold dc = $vg
-tran 5n 16u 0 10n
-let vd = v(xdut.vcop) - v(xdut.vcon)
-meas tran ta when vd = 0 rise = 1 td = 8u
-meas tran tb when vd = 0 rise = 9 td = 8u
-let f = 8 / (tb - ta)
-set fg = "$&f"
-echo "search: vctl $vg V gives $fg Hz"
-destroy all
-}
-
-# ---- bracket, then regula falsi inside it
-# The master barely runs at 0.8 V within a short run, so the bracket's low
-# end is 1.0 V; every sample's 2 MHz point lies well above it.
-append body "set vg = 1.0\n$measure_frequency\nset v0 = \"\$vg\"\nset f0 = \"\$fg\"\n"
-append body "set vg = $high\n$measure_frequency\nset v1 = \"\$vg\"\nset f1 = \"\$fg\"\n"
-for {set step 0} {$step < 4} {incr step} {
-    append body {
-let g = $v0 + (2e6 - $f0) * ($v1 - $v0) / ($f1 - $f0)
-set vg = "$&g"
-}
-    append body $measure_frequency
-    append body {
-if $fg < 2e6
-  set v0 = "$vg"
-  set f0 = "$fg"
-else
-  set v1 = "$vg"
-  set f1 = "$fg"
-end
-}
-}
-
-# ---- loop started at the search's voltage, released at 8 us
-append body {
-echo "search_vctl = $vg"
-alter vhold dc = $vg
-stop when time = 8u
-tran 5n 50u 0 10n
+stop when time = @ALIGN@
+stop when time = @RELEASE@
+tran 5n @STOP@ 0 10n
+* The master runs near 2 MHz with a random phase; released so, the loop
+* slips cycles and hunts. The reference is moved onto the master's edges
+* instead, one microsecond before vctl is let go.
+meas tran t_master when v(xdut.xloop.fb) = @LEVEL@ rise = last
+let t_reference = t_master + 1u - 2.5n
+alter @vref[pulse] = [ 0 @VDD@ $&t_reference 5n 5n 245n 500n ]
+resume
 alter rhold = 1e12
 resume
-* the stop condition would otherwise stay set for the AC runs below
-delete all
-wrdata trim_lock.dat v(xdut.xloop.refb) v(xdut.xloop.fb) v(xdut.vctl)
-meas tran vctl_mean avg v(xdut.vctl) from = 40u to = 50u
-set vlock = "$&vctl_mean"
-echo "vctl_locked = $vlock"
-destroy all
-alter vhold dc = $vlock
-alter rhold = 1m
-}
+wrdata trim_lock.dat v(xdut.xloop.refb) v(xdut.xloop.fb) v(xdut.vctl) v(xdut.ibn) v(xdut.ibp) v(xdut.vcm) v(xdut.vbp_flt)
+.endc
+}]
+spice::run trim_lock "trim: whole circuit released near lock" $body
 
-# ---- slave at the held lock, every code
+set table [measure::read_table [file join $directory trim_lock.dat]]
+set times [measure::column $table time]
+set vctl [measure::column $table v(xdut.vctl)]
+set level [expr {$vdd / 2.0}]
+set ref_edges [measure::crossings $times [measure::column $table v(xdut.xloop.refb)] $level rise]
+set feedback_edges [measure::crossings $times [measure::column $table v(xdut.xloop.fb)] $level rise]
+set released {}
+foreach edge $ref_edges {
+    if {$edge > $release} {
+        lappend released $edge
+    }
+}
+if {[catch {measure::lock_time $released $feedback_edges $times $vctl \
+                10e-9 0.8 [expr {$vdd - 0.8}] $hold} locked]} {
+    puts "trim: $locked"
+    exit 1
+}
+set end [lindex $times end]
+set from [expr {$end - $hold}]
+set vctl_locked [measure::mean $times $vctl $from $end]
+set ibn_tran [measure::mean $times [measure::column $table v(xdut.ibn)] $from $end]
+set vbp_tran [measure::mean $times [measure::column $table v(xdut.vbp_flt)] $from $end]
+set ibp_tran [measure::mean $times [measure::column $table v(xdut.ibp)] $from $end]
+set vcm_tran [measure::mean $times [measure::column $table v(xdut.vcm)] $from $end]
+puts "trim: released at [expr {$release * 1e6}] us, locked at [format %.2f [expr {$locked * 1e6}]] us"
+puts "vctl_locked = [format %.5f $vctl_locked]"
+
+# ==========================================================================
+# Slave's path at the held lock: operating point, load margins, codes
+# ==========================================================================
+set loads {}
+foreach cell {xin xr1a xr1b xq1 xc12 xc21 xr2a xr2b xq2} {
+    foreach device {xlp1 xlp2 xln1 xln2} {
+        lappend loads $cell.$device
+    }
+}
+set body [slave::body [format %.6f $vctl_locked] $vdd $mid_code]
+# A sample's operating point can miss in gmin and source stepping, so the
+# bias lines start from the whole circuit's means.
+append body [format ".nodeset v(ibn)=%.5f v(ibp)=%.5f v(vcm)=%.5f v(vbp_flt)=%.5f\n" \
+                 $ibn_tran $ibp_tran $vcm_tran $vbp_tran]
+append body {.save v(outp) v(outn) v(inpsrc) v(innsrc) v(ibn) v(vbp_flt)
+.control
+option numdgt=9
+op
+let ibn_op = v(ibn)
+let vbp_op = v(vbp_flt)
+echo "op_ibn_v = $&ibn_op"
+echo "op_vbp_flt_v = $&vbp_op"
+}
+foreach load $loads {
+    set device "@n.xbpf.$load.nsg13_hv_nmos"
+    append body "let margin = $device\[vds\] - $device\[vdss\]\n"
+    append body "echo \"loadrow $load \$&margin\"\n"
+}
 for {set code 0} {$code < 16} {incr code} {
     foreach bit {0 1 2 3} {
         set level [expr {($code >> $bit) & 1 ? $vdd : 0}]
         append body "alter vtrim$bit dc = $level\n"
     }
     append body [string map [list @CODE@ $code] {
-op
 ac dec 400 0.8meg 4meg
 let gain = db((v(outp) - v(outn)) / (v(inpsrc) - v(innsrc)))
 meas ac g_low find gain at = 1.488meg
@@ -129,49 +168,68 @@ destroy all
 }]
 }
 append body ".endc"
+set figures [spice::run trim_slave "trim: slave's path at the held lock" $body {bpf}]
 
-set figures [spice::run trim "trim: search, lock and code pick" $body]
-
-# ---- lock of this sample, from its release at 8 us
-set vdd_value $vdd
-set table [measure::read_table [file join $directory trim_lock.dat]]
-set times [measure::column $table time]
-set level [expr {$vdd_value / 2.0}]
-set ref_edges [measure::crossings $times [measure::column $table v(xdut.xloop.refb)] $level rise]
-set feedback_edges [measure::crossings $times [measure::column $table v(xdut.xloop.fb)] $level rise]
-if {[catch {measure::lock_time $ref_edges $feedback_edges $times [measure::column $table v(xdut.vctl)] \
-                10e-9 0.8 [expr {$vdd_value - 0.8}] 30e-6} locked]} {
-    puts "trim: $locked"
+# ---- same operating point as the whole circuit
+set ibn_op [spice::figure $figures op_ibn_v]
+set vbp_op [spice::figure $figures op_vbp_flt_v]
+puts "trim: held vdd - vbp_flt [format %.5f [expr {$vdd - $vbp_op}]] V against [format %.5f [expr {$vdd - $vbp_tran}]] V,\
+      ibn [format %.5f $ibn_op] V against [format %.5f $ibn_tran] V"
+set differs [trim::operating_point_differs $vbp_op $vbp_tran $ibn_op $ibn_tran $vbp_limit $ibn_limit]
+if {$differs ne ""} {
+    puts "trim: the short deck's operating point differs from the whole circuit's: $differs"
     exit 1
 }
-puts "trim: locked at [format %.2f [expr {$locked * 1e6}]] us, released at 8 us"
 
-# ---- the code table and the pick
+# ---- code table and load margins
+set channel [open [file join $directory trim_slave.log] r]
+set log [read $channel]
+close $channel
 set rows {}
 set centres [dict create]
-set channel [open [file join $directory trim.log] r]
-while {[gets $channel line] >= 0} {
+set margins [dict create]
+foreach line [split $log \n] {
     if {[regexp {^trimrow\s+(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> code low high mid centre]} {
         lappend rows [list $code $low $high]
         dict set centres $code $centre
-        if {$code == 8} {
+        if {$code == $mid_code} {
             set reference $mid
         }
-        puts "trim: code $code, edges $low / $high dB, centre [format %.4f [expr {$centre / 1e6}]] MHz"
+    } elseif {[regexp {^loadrow\s+(\S+)\s+(\S+)\s*$} $line -> load margin]} {
+        dict set margins $load $margin
     }
 }
-close $channel
 if {[llength $rows] != 16 || ![info exists reference]} {
     puts "trim: [llength $rows] of 16 code readings found"
     exit 1
 }
-set code [trim::pick $rows $reference]
-set best ""
-dict for {candidate centre} $centres {
-    if {$best eq "" || abs($centre - 2e6) < abs([dict get $centres $best] - 2e6)} {
-        set best $candidate
+if {[dict size $margins] != [llength $loads]} {
+    puts "trim: [dict size $margins] of [llength $loads] load margins found"
+    exit 1
+}
+set least ""
+set unsaturated 0
+dict for {load margin} $margins {
+    if {$least eq "" || $margin < [dict get $margins $least]} {
+        set least $load
+    }
+    if {$margin <= 0} {
+        incr unsaturated
     }
 }
+set least_margin [dict get $margins $least]
+puts "trim: least load margin vds - vdsat [format %.1f [expr {$least_margin * 1e3}]] mV at xbpf.$least,\
+      $unsaturated of [llength $loads] loads out of saturation"
+
+# ---- pick
+foreach row $rows {
+    lassign $row code low high
+    puts "trim: code $code, edges $low / $high dB, centre [format %.4f [expr {[dict get $centres $code] / 1e6}]] MHz"
+}
+set code [trim::pick $rows $reference]
 puts "code = $code"
-puts "code_ac = $best"
+puts "code_ac = [trim::nearest_code $centres]"
+puts "fc_mid_mhz = [format %.5f [expr {[dict get $centres $mid_code] / 1e6}]]"
 puts "fc_mhz = [format %.5f [expr {[dict get $centres $code] / 1e6}]]"
+puts "load_margin_mv = [format %.2f [expr {$least_margin * 1e3}]]"
+puts "trim: sample done in [expr {[clock seconds] - $started}] s"

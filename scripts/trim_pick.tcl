@@ -58,3 +58,47 @@ proc trim::pick {rows reference_db} {
     }
     return $best
 }
+
+# --------------------------------------------------------------------------
+# Checks of one sample
+# --------------------------------------------------------------------------
+
+# centres: a dict of code to AC centre frequency in Hz. Returns the code
+# whose centre is nearest target_hz.
+proc trim::nearest_code {centres {target_hz 2.0e6}} {
+    if {[dict size $centres] == 0} {
+        error "trim: no centre frequencies to choose from"
+    }
+    set best ""
+    dict for {code centre} $centres {
+        if {![string is double -strict $centre] || [regexp -nocase {nan|inf} $centre] || $centre <= 0} {
+            error "trim: code $code has centre '$centre', not a frequency"
+        }
+        if {$best eq "" || abs($centre - $target_hz) < abs([dict get $centres $best] - $target_hz)} {
+            set best $code
+        }
+    }
+    return $best
+}
+
+# The short deck's operating point against the whole circuit's means:
+# vdd - vbp_flt within vbp_limit volts and ibn within ibn_share. Returns
+# "" when they agree, else the reason.
+proc trim::operating_point_differs {vbp_short vbp_whole ibn_short ibn_whole {vbp_limit 1.5e-3} {ibn_share 0.02}} {
+    foreach value [list $vbp_short $vbp_whole $ibn_short $ibn_whole] {
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "trim: operating point value '$value' is not a number"
+        }
+    }
+    if {$ibn_whole <= 0} {
+        error "trim: the whole circuit's ibn is $ibn_whole V, not a running bias"
+    }
+    set reasons {}
+    if {abs($vbp_short - $vbp_whole) > $vbp_limit} {
+        lappend reasons "vbp_flt differs by [format %.2f [expr {($vbp_short - $vbp_whole) * 1e3}]] mV"
+    }
+    if {abs($ibn_short / $ibn_whole - 1.0) > $ibn_share} {
+        lappend reasons "ibn differs by [format %.2f [expr {($ibn_short / $ibn_whole - 1.0) * 100}]] %"
+    }
+    return [join $reasons ", "]
+}
