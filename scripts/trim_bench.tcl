@@ -70,7 +70,7 @@ inoise_an  0 xdut.xvco.an dc 0 trrandom(2 10n 0 20n 0)
 inoise_op  0 xdut.vcop    dc 0 trrandom(2 10n 0 20n 0)
 inoise_on  0 xdut.vcon    dc 0 trrandom(2 10n 0 20n 0)
 .option method=trap
-.save v(xdut.xloop.refb) v(xdut.xloop.fb) v(xdut.vctl) v(xdut.ibn) v(xdut.ibp) v(xdut.vcm) v(xdut.vbp_flt)
+.save v(xdut.xloop.refb) v(xdut.xloop.fb) v(xdut.vctl) v(xdut.ibn) v(xdut.ibp) v(vcm) v(xdut.vbp_flt)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -87,7 +87,7 @@ alter @vref[pulse] = [ 0 @VDD@ $&t_reference 5n 5n 245n 500n ]
 resume
 alter rhold = 1e12
 resume
-wrdata trim_lock.dat v(xdut.xloop.refb) v(xdut.xloop.fb) v(xdut.vctl) v(xdut.ibn) v(xdut.ibp) v(xdut.vcm) v(xdut.vbp_flt)
+wrdata trim_lock.dat v(xdut.xloop.refb) v(xdut.xloop.fb) v(xdut.vctl) v(xdut.ibn) v(xdut.ibp) v(vcm) v(xdut.vbp_flt)
 .endc
 }]
 spice::run trim_lock "trim: whole circuit released near lock" $body
@@ -115,7 +115,7 @@ set vctl_locked [measure::mean $times $vctl $from $end]
 set ibn_tran [measure::mean $times [measure::column $table v(xdut.ibn)] $from $end]
 set vbp_tran [measure::mean $times [measure::column $table v(xdut.vbp_flt)] $from $end]
 set ibp_tran [measure::mean $times [measure::column $table v(xdut.ibp)] $from $end]
-set vcm_tran [measure::mean $times [measure::column $table v(xdut.vcm)] $from $end]
+set vcm_tran [measure::mean $times [measure::column $table v(vcm)] $from $end]
 puts "trim: released at [expr {$release * 1e6}] us, locked at [format %.2f [expr {$locked * 1e6}]] us"
 puts "vctl_locked = [format %.5f $vctl_locked]"
 
