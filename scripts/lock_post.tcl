@@ -89,9 +89,9 @@ set ibn_tran [measure::mean $times $ibn $start $stop]
 set vbp_tran [measure::mean $times [measure::column $table v(xdut.vbp_flt)] $start $stop]
 set response [slave::response slave_ac $vctl_held $vdd 8]
 set ibn_error [expr {abs([dict get $response op_ibn_v] / $ibn_tran - 1.0)}]
-set vbp_error [expr {abs([dict get $response op_vbp_flt_v] / $vbp_tran - 1.0)}]
+set vbp_matches [measure::bias_matches $vdd [dict get $response op_vbp_flt_v] $vbp_tran]
 puts "lock: held operating point ibn [format %.4f [dict get $response op_ibn_v]] V against [format %.4f $ibn_tran] V, vbp_flt [format %.4f [dict get $response op_vbp_flt_v]] V against [format %.4f $vbp_tran] V"
-if {$ibn_error > 0.02 || $vbp_error > 0.01} {
+if {$ibn_error > 0.02 || !$vbp_matches} {
     puts "lock: the held operating point differs from the transient; no AC figures"
     exit 1
 }

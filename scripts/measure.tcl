@@ -331,3 +331,18 @@ proc measure::master_frequency {times limiter master level start stop {least_amp
     }
     return [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
 }
+
+# 1 if a held operating point's tail bias equals the transient's, 0 if
+# not. The tails see vdd - vbp, so that difference is compared: 1.5 mV is
+# about 0.5 % of fc at 7.2 MHz per volt (tt).
+proc measure::bias_matches {vdd vbp_held vbp_tran {tolerance 1.5e-3}} {
+    foreach value [list $vdd $vbp_held $vbp_tran] {
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "measure: '$value' is not a voltage"
+        }
+    }
+    if {$vbp_held >= $vdd || $vbp_tran >= $vdd} {
+        error "measure: vbp at or above vdd $vdd V"
+    }
+    return [expr {abs(($vdd - $vbp_held) - ($vdd - $vbp_tran)) <= $tolerance}]
+}
