@@ -1,29 +1,231 @@
-# Ometune review table
+=====================
+Ometune review table
+=====================
 
-## 1. Design review of the plan
+.. Review table of the design: each finding with the test or run that covers it.
 
-Each finding of the design review is listed below with the test or run that shows it handled, the result of that run, and its status. A status of open means the test or the part it needs is not built or not yet met, and the matching item stands in signoff/pending. Runs A and B are named in the README's results.
+1. Design review of the plan
+============================
 
-| id | finding | test or run | result | status |
-|---|---|---|---|---|
-| DR-1 | Trim by the peak cannot find the centre | tests/trim.test: the edge-balance picker on cases with the centre 2.4 codes off both ways, a 0.05 dB tilt, 0.01 dB ripple, a missing tone and a garbled reading; trim bench prints code and code_ac | tests/trim.test passes (9 cases); trim bench: its search finds the 2 MHz point in every sample of run C (1.3516 and 1.3496 V), but sample 2's lock transient stopped at 5.15 us (timestep too small) and sample 1 read a dead slave from the whole circuit's operating point at the held lock, so no code was picked | picker done; trim bench and production procedure open (fc_trim, trim_procedure) |
-| DR-2 | Several CMFBs share each node | cmfb bench: common-mode loop of slave node r1a (cells of k = 2.7) and of a master node, every attached cell live | worst margin 70.3 deg (ff_cold); 73.3 deg at tt with the slave node crossing over at 2.2 to 4.0 MHz (run A); the operating point under mismatch is not shown | loop done; mismatch open (cmfb_mismatch) |
-| DR-3 | Continuous-time loop model over-reads phase margin | pll bench with the lag exp(-sT/2); tests/loop.test checks the lag term against pi fc / fref | 58.5 deg at ff_cold (crossover 126 kHz), 60.9 deg at tt, 62.4 and 63.1 deg at the ss corners (runs A, B); tests/loop.test passes; the 10 ns reference step is not built | margin done; step test open (pll_step) |
-| DR-4 | Lock judged by period passes a loop that never locks | lock_post.tcl judges phase (skew under 10 ns on every later edge for 30 us, vctl inside the window); tests/measure.test holds a 1.992 MHz loop that slips a cycle every 125 us to no lock | tests/measure.test passes, the slipping loop reads no lock; lock holds from 124 us at tt, 129 at ss_cold, 105 at ss_hot, and no lock is found at ff_cold (run A); the planted mirror-gain fault is written but not entered | measurement done; fault open (fault_mirror) |
-| DR-5 | Before-trim error budget does not add up | ota bench at 20, 200 and 350 mV peak; node capacitance of master and slave compared by AC; fc_mid at ss_hot and ff_cold | ota_gm at tt: 0.0005, 0.14 and 0.42 % at 20, 200 and 350 mV; fc_mid 2.016 MHz at ss_hot; ff_cold not measured; the master's MIM was cut for its extra loads, but the AC comparison is not built | open (node_match, ota_linearity, fc_mid at ff_cold) |
-| DR-6 | VCO amplitude scales as I/C | lock prints vco_amp_mv at every corner | vco_amp 200.2 mV at tt, 191.4 at ss_cold, 268.2 at ss_hot, 183.8 at ff_cold (run A); the locked tail current is not printed | met; tail current print open |
-| DR-7 | Tuning window has no margin at ss_hot | pll prints f_low_mhz, f_high_mhz and vctl_lock; rows cover_high (ss_hot, ss_cold) and cover_low (ff_cold) | f_high 2.638 MHz at ss_hot and 3.454 at ss_cold (run B), f_low 1.320 MHz at ff_cold (run A); vctl_lock 1.338 V at tt, 1.712 at ss_hot, 1.441 at ss_cold, 1.070 at ff_cold | met |
-| DR-8 | VCO never starts in a noiseless simulator; operating points fall to zero current | every VCO run starts from a supply ramp with seeded trrandom noise on the master's nodes; lock checks the held operating point's bias against the transient's; noise checks vcm at its operating point | the master starts from the injected noise in every lock run and in every search; at tt it passes 100 mV at 29.6 us, 25 us after the bias, not within 10 us; the held operating point agrees with the transient (ibn 0.8844 V both, vbp_flt 2.3517 V both, tt); noise prints vcm 1.1996 V at its operating point; the start-up-removed deck is not built | open (vco_start, op_startup_fault) |
-| DR-9 | bias_start cannot be measured as first written | startup_post.tcl measures from the supply's 90 % point against the good value; tests/measure.test covers settled before (0), after (the delay) and never (fails) | tests/measure.test passes (settled before, after, never, both orders of the worse ramp); t_bias_us 0.109 at tt, 0.500 at ss_cold, 0.775 at ss_hot, 0 at ff_cold (run A) | met |
-| DR-10 | CI cannot finish in 30 minutes | doc/runs.md, the run table; `make runtime` times the typical lock run; CI prints its wall time | doc/runs.md; the lock run at tt costs 19.9 min (7.4 s per simulated us); the first whole CI run took 35 minutes | open (ci_time) |
-| DR-11 | Output noise misses the stretch row with plain loads and tails | ota bench's noise excess factor; noise bench | noise excess factor 5.2 at tt (ota_noise); slave output noise 134.6 uV from 1 to 3 MHz at tt, an estimate from .noise (run A) | row met; the cell's factor open (ota_noise) |
-| DR-12 | The 1.2 V self-test logic has no legal path from the 3.3 V loop | lvlshift at ss_cold and ff_cold, 1 to 5 MHz at 50 +-10 % duty | the level shifter and the self-test logic are not built | open |
+Each finding of the plan's review is listed below with its severity, the fix, the test or run
+that covers it and the result of that run. A status of open means that the test, or the part
+it needs, is not built or not yet met, and the matching item stands in signoff/pending. Runs
+are named as in the README's results section.
 
-## 2. Second review of the plan
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 6 20 22 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   * - DR-1
+     - Trim by the peak cannot find the centre of a maximally flat slave
+     - high
+     - Tones at the nominal -3 dB edges (1.488 and 2.688 MHz); the code that balances them
+       is picked
+     - tests/trim.test (picker on cases 2.4 codes off both ways, tilt, ripple, missing tone,
+       garbled reading); trim bench prints code and code_ac per sample
+     - tests pass; trim bench results in section 3, R-3
+   * - DR-2
+     - Several CMFBs share each node; one cell alone is the wrong loop
+     - high
+     - cmfb bench reads the common-mode loop of the most shared slave node and of a master
+       node, every attached cell live
+     - cmfb bench at four corners; trim bench prints the least vds - vdsat of the slave's
+       36 load devices on each mismatch sample (row load_saturation)
+     - worst margin 70.3 deg (ff_cold, run A); loads on the mismatch samples in section 3,
+       R-3
+   * - DR-3
+     - The continuous-time loop model over-reads phase margin
+     - high
+     - pll bench includes the pump's lag exp(-sT/2) with Kvco at each corner's own 2 MHz point
+     - pll bench; tests/loop.test; a 10 ns reference step in a locked transient
+     - 58.5 deg at ff_cold with the lag (run A); the reference step is not built (open,
+       pll_step)
+   * - DR-4
+     - Lock judged by period passes a loop that never locks
+     - high
+     - Lock is phase: skew under 10 ns on every later edge for 30 us with vctl in the window
+     - tests/measure.test (a loop that slips a cycle every 125 us reads no lock); planted
+       mirror-gain fault
+     - tests pass; the fault's patch is written but not entered, since a search that finds
+       no 2 MHz point ends the pll bench, which sign-off counts as a crash, not a catch (open,
+       fault_mirror)
+   * - DR-5
+     - The before-trim error budget does not add up
+     - high
+     - Unit cell on the real node (Gm0 73 uA/V); master and slave nodes matched in capacitance
+     - ota_gm at each corner's locked current (doc/runs.md, section 4); nodes bench, row
+       node_match (master pair against each slave resonator, by AC at 50 MHz)
+     - dGm at 200 mV at most 0.64 % (ff_cold); at 350 mV 3.2 % at ff_cold (open,
+       ota_linearity); node_match 0.27 % at tt, 0.85 % at ss_cold, 0.94 % at ff_cold and
+       1.03 % at ss_hot with the extracted core (open at ss_hot, node_match)
+   * - DR-6
+     - VCO amplitude scales as I/C, not sqrt(I)
+     - medium
+     - Typical amplitude near 200 mV, 130 to 310 mV over the corners
+     - lock bench prints vco_amp_mv at each corner
+     - README results, run D
+   * - DR-7
+     - The tuning window has no margin at ss_hot
+     - high
+     - Coverage rows at each corner's own supply
+     - pll bench, rows cover_high (ss_hot, ss_cold) and cover_low (ff_cold)
+     - README results, run D
+   * - DR-8
+     - The VCO never starts, and operating points fall to zero current, in a noiseless
+       simulator
+     - high
+     - Seeded trrandom noise on the master's nodes; held operating points checked against
+       the transient; master running within 10 us of the bias
+     - lock bench log; held operating point check; a deck with the bias start-up removed
+     - the master starts from the injected noise in every run; it starts 25 us after the bias
+       at tt, not within 10 us (open, vco_start); the start-up-removed deck is not built
+       (open, op_startup_fault)
+   * - DR-9
+     - bias_start cannot be measured as first written
+     - medium
+     - Time from the supply's 90 % point to the bias last within 5 % of final, worse of two
+       ramps
+     - tests/measure.test (settled before, after, never); startup bench at four corners
+     - tests pass; row bias_start met (README results)
+   * - DR-10
+     - CI cannot finish in 30 minutes
+     - high
+     - Run table with each bench's cost; only the lock bench starts from power-up
+     - doc/runs.md; CI prints its wall time and core count
+     - doc/runs.md, section 2 (open, ci_time)
+   * - DR-11
+     - Output noise misses the stretch row with plain loads and tails
+     - low
+     - Degenerated or long loads and tails
+     - ota_noise at four corners and three crossings; noise bench
+     - noise excess factor 5.0 to 5.4 everywhere (open, ota_noise); the stretch row is met
+       (134.6 uV, an estimate from .noise, run A)
+   * - DR-12
+     - The 1.2 V self-test logic has no legal path from the 3.3 V loop
+     - high
+     - A hand-made hv-input inverter on vddd
+     - lvlshift at ss_cold and ff_cold
+     - not built (open, lvlshift)
+
+2. Second review of the plan
+============================
 
 Two more cases were found by reading the plan and the specification.
 
-| case | failing case | fix | test or run | status |
-|---|---|---|---|---|
-| 1 | Production trim reads the filter's resonator output through a probe, which detunes it | the trim procedure must read the filter at a defined measuring point with the tester's load attached; the rule stands in the trim procedure's pending item | none yet: the production procedure is not built | not built yet (trim_procedure) |
-| 2 | A bias that never starts on a slow ramp passes the start-up row by settling to leakage | settling is judged against the good value of a copy on a steady supply, and a ramp that ends outside that band fails | startup bench, both ramps at every corner; tests/measure.test settle-never | fixed: a dead bias ends at leakage, outside the band, and fails |
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 6 25 20 19
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   * - 1
+     - Production trim reads the resonator output through a probe, which detunes it
+     - medium
+     - The procedure reads the filter at a defined measuring point with the tester's load
+     - the production procedure's transistor run
+     - not built (open, trim_procedure)
+   * - 2
+     - A bias that never starts on a slow ramp passes the start-up row by settling to leakage
+     - high
+     - Settling is judged against a copy on a steady supply; a ramp that ends outside that
+       band fails
+     - startup bench, both ramps at every corner; tests/measure.test settle-never
+     - fixed; a dead bias fails
+
+3. Review of the first whole circuit
+====================================
+
+The first landing was reviewed by a clean-clone CI run, the lock waveforms of all four corners,
+a read of every cell and bench, and short simulations of the search and the slave's path.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 6 25 20 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   * - R-1
+     - ff_cold never holds lock
+     - high
+     - Tried outside main: pump halved to 2.5 uA, mirror recentred (lock points 1.17 V at
+       ff_cold and 1.80 V at ss_hot by DC), C1 preset at power-up
+     - lock bench at ff_cold
+     - open: with those changes ss_hot ran 180 us without lock, because a slow feedback edge
+       set the detector's dn flip-flop, and ff_cold stopped at 17.4 us (R-10); doc/failures.md
+       items 16 and 17
+   * - R-2
+     - Lock is slow, and the bench cannot see a lock after 130 us
+     - high
+     - A preset of C1 at power-up so the master starts within 10 us of the bias
+     - lock bench at four corners
+     - open: the preset holds C1 at 1.45 to 1.57 V until 6.5 to 8.4 us in a bias and filter
+       deck, but it waits on R-1's detector fix
+   * - R-3
+     - fc_trim has no figure
+     - high
+     - Top level ordered bias, mirror, bpf, vco, loop (limiter first); search, slave AC and a
+       25 us whole-circuit lock each on decks whose instances lead the whole netlist; the short
+       deck's operating point checked against the whole circuit
+     - trim bench, 10 samples at tt; tests/trim_bench.test
+     - section 3 of doc/runs.md and the README results, run E
+   * - R-4
+     - A dead master passes the frequency search
+     - high
+     - The search reads the limiter's output edges and accepts a point only with at least
+       100 mV peak of master swing in each quarter of the window
+     - tests/search.test (a dead master with 40 noise edges, a 60 mV master and a late start
+       read no frequency; 2 MHz and 1 MHz read right; garbled inputs fail)
+     - tests pass; the negres-removed search on transistors was not run
+   * - R-5
+     - The held operating point check is six times looser than fc_mid
+     - high
+     - vdd - vbp_flt compared within 1.5 mV, about 0.5 % of fc
+     - tests/lock.test (1 mV passes, 5 mV fails, both orders), used by the lock bench
+     - tests pass
+   * - R-6
+     - Undrawable capacitors
+     - medium
+     - C1 in twenty 72 x 72 um plates, the mirror's capacitor in two 57.7 um plates
+     - a read of every cap_cmim in cells/
+     - the largest MIM device is 72 x 72 um (5184 um^2)
+   * - R-7
+     - Figures taken at the wrong state
+     - medium
+     - Block benches biased at each corner's locked current (parameter tune of
+       benches/blocks.toml); amplitude and power from the locked part of the run
+     - make crossings; lock bench
+     - block benches done (doc/runs.md, section 4); vco_amp at ff_cold still comes from a
+       hunting loop (open with R-1)
+   * - R-8
+     - CI will not fit
+     - high
+     - At most 160 core-minutes
+     - doc/runs.md; CI prints wall time and core count
+     - doc/runs.md, section 2 (open, ci_time)
+   * - R-9
+     - The review table is not where the specification keeps it
+     - low
+     - One documents folder, doc/, with this table
+     - a read
+     - done
+   * - R-10
+     - The whole-circuit transient stops between the corners
+     - high
+     - Wire loads on the Schmitt nets, gear integration and tighter tolerances were tried
+     - lock at ff_cold with R-1's changes
+     - open: each only moved the stop (17.4, 24.6, 33.5 and 5.96 us); the step collapses to
+       1.25e-20 s at a Schmitt flip, so the cause is still unknown (doc/failures.md item 17)

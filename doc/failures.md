@@ -66,3 +66,28 @@ Fix: `delete all` after the release.
 Symptom: the pll bench stopped at ss_cold and ss_hot with unmeasured crossings in its first run.
 Cause: at 0.8 V the mirror's current at the slow corners is too low for the master to build up within 22 us.
 Fix: the search reads such a point as no oscillation, below 2 MHz for its bracket, and prints no f_low there. The coverage row at the bottom of the window is judged at ff_cold only.
+
+## 14. Trim bench: released at a random phase, the loop hunts
+Symptom: 8 of 10 mismatch samples released at 4 us held no phase lock within 38 us. vctl swung from 1.12 to 1.50 V and the skew slipped whole cycles.
+Cause: the held master is on frequency but at a random phase against the reference, and each of the first pump pulses steps vctl by about 0.3 V through the 59 kohm zero resistor.
+Fix: 1 us before the release the bench moves its reference onto the master's limiter edges, so the loop starts in lock.
+
+## 15. Trim bench: the slave's operating point under mismatch
+Symptom: at one mismatch sample the bias, mirror and filter deck failed gmin and source stepping.
+Cause: that sample's draw. The self-biased reference has a second, dead solution that the stepping can fall into.
+Fix: the bias nodes are given nodesets from the whole circuit's means, and the held operating point is still checked against the whole circuit.
+
+## 16. Detector: a slow feedback edge set the dn flip-flop
+Symptom: with the pump halved and the mirror recentred (not yet on main), the loop at ss_hot never locked. vctl wandered from 1.54 to 1.80 V with the master at 1.64 to 2.0 MHz, and dn pulses of 200 to 350 ns followed the falling edges of fb.
+Cause: with a slow clock edge the flip-flop's master latch already saw the clock low while its set gate still saw it high. The detector and pump alone with clean edges gave the right net current.
+Fix: two inverters on each detector input, written but not yet confirmed in simulation. The pump, mirror and preset changes stay off main until it is.
+
+## 17. Whole loop: ff_cold stopped at 17.4 us
+Symptom: with the changes of item 16 the ff_cold lock run stopped with "timestep too small" at 17.4 us at xdut.ibn, at the limiter's Schmitt flip.
+Cause: not found. Wire loads on the Schmitt nets moved the stop to 24.6 us (limiter pb), gear integration to 33.5 us (bias n1), and vntol = 1 uV with abstol = 1 pA to 5.96 us (reference buffer). The step collapses to 1.25e-20 s, so Newton fails on a frozen state. The compiled MOS model's charge derivatives near vds = 0, in the detector's always-on transmission gates, are suspected but not shown.
+Fix: open (R-10).
+
+## 18. Node match: the master's extra devices move with bias
+Symptom: the nodes bench reads the master pair 0.27 % off the slave at tt, +0.94 % at ff_cold and 1.03 % at ss_hot with the extracted core, and the sign differs between corners.
+Cause: negres, Gm2 and the limiter add device capacitance to the master's nodes that changes with the locked bias and temperature, while the MIM cut that balances them is fixed.
+Fix: none yet. A fixed plate can centre the spread but not remove it, so node_match stays open at ss_hot.
