@@ -127,25 +127,56 @@ proc search::lock_voltage {vdd} {
 # Interpolation inside the bracket that holds 2 MHz, from points of
 # {vctl frequency}. Returns the control voltage, or "" with the reason
 # printed.
+# Next control voltage to try: the secant through the two measured points
+# nearest 2 MHz, where it falls inside the bracket, else regula falsi.
+# A bracket end that is a dead master (0 Hz) would otherwise stay fixed
+# and make regula falsi creep up from one side. Returns "" if 2 MHz is not
+# bracketed.
+proc search::next_guess {points} {
+    variable target
+    set below ""
+    set above ""
+    foreach point [lsort -real -index 0 $points] {
+        lassign $point voltage frequency
+        if {$frequency <= $target} {set below $point}
+        if {$frequency >= $target && $above eq ""} {set above $point}
+    }
+    if {$below eq "" || $above eq ""} {
+        return ""
+    }
+    lassign $below v0 f0
+    lassign $above v1 f1
+    set guess [expr {$f1 == $f0 ? $v0 : $v0 + ($target - $f0) * ($v1 - $v0) / ($f1 - $f0)}]
+
+    set measured {}
+    foreach point $points {
+        if {[lindex $point 1] > 0} {
+            lappend measured [list {*}$point [expr {abs([lindex $point 1] - $target)}]]
+        }
+    }
+    if {[llength $measured] >= 2} {
+        lassign [lsort -real -index 2 [lsort -real -index 0 $measured]] first second
+        lassign $first va fa
+        lassign $second vb fb
+        if {$fa != $fb} {
+            set secant [expr {$va + ($target - $fa) * ($vb - $va) / ($fb - $fa)}]
+            if {$secant > $v0 && $secant < $v1} {
+                set guess $secant
+            }
+        }
+    }
+    return [format %.5f $guess]
+}
+
 proc search::refine {points name {steps 4}} {
     variable target
     variable tolerance
     for {set step 0} {$step < $steps} {incr step} {
-        set below ""
-        set above ""
-        foreach point [lsort -real -index 0 $points] {
-            lassign $point voltage frequency
-            if {$frequency <= $target} {set below $point}
-            if {$frequency >= $target && $above eq ""} {set above $point}
-        }
-        if {$below eq "" || $above eq ""} {
+        set guess [search::next_guess $points]
+        if {$guess eq ""} {
             puts "search: 2 MHz is not bracketed, or the frequency is not monotonic in vctl"
             return ""
         }
-        lassign $below v0 f0
-        lassign $above v1 f1
-        set guess [expr {$f1 == $f0 ? $v0 : $v0 + ($target - $f0) * ($v1 - $v0) / ($f1 - $f0)}]
-        set guess [format %.5f $guess]
         set frequency [lindex [search::vco_frequencies ${name}_$step [list $guess]] 0]
         if {$frequency eq ""} {
             puts "search: no oscillation at the interpolated point"

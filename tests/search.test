@@ -80,4 +80,22 @@ test master-window "a window beyond the record fails" -body {
     read_master [master_record 2e6 0.2] 8e-6 30e-6
 } -returnCodes error -match glob -result "*outside the record*"
 
+# ---- next control voltage of the search
+source [file join $root scripts spice.tcl]
+source [file join $root scripts search.tcl]
+test guess-dead-end "a dead master at the bottom does not hold the guess on one side" -body {
+    # tt: 0.8 V dead, 1.65 V at 2.60 MHz, 2.5 V at 4.11 MHz, then 1.446 V at 2.2217 MHz
+    set guess [search::next_guess {{0.8 0} {1.65 2.60e6} {2.5 4.11e6} {1.446 2.2217e6}}]
+    expr {$guess > 1.30 && $guess < 1.36}
+} -result 1
+test guess-bracket "a first guess inside a plain bracket is the straight line" -body {
+    search::next_guess {{1.0 1.0e6} {2.0 3.0e6}}
+} -result 1.50000
+test guess-both-orders "the points' order does not move the guess" -body {
+    expr {[search::next_guess {{2.0 3.0e6} {1.0 1.0e6} {1.6 2.3e6}}] == [search::next_guess {{1.6 2.3e6} {1.0 1.0e6} {2.0 3.0e6}}]}
+} -result 1
+test guess-unbracketed "2 MHz above every point gives no guess" -body {
+    search::next_guess {{1.0 1.0e6} {2.0 1.5e6}}
+} -result {}
+
 cleanupTests

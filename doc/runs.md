@@ -1,25 +1,52 @@
 # Ometune run table
 
-The sign-off run's cost is planned from this table. Each row is one bench at the corners and samples that sign-off runs, with the simulated time of one run and its measured cost on one core. The costs were measured with `signoff sim signoff/ometune.toml BENCH --corner tt` on this project's machine (8 cores), one ngspice thread a run.
-
 ## 1. Benches
 
-The table below lists each bench with its runs and cost.
+The sign-off run's cost is planned from the table below. Each row is one bench at the corners and samples that sign-off runs, with the simulated time of one run and its cost on one core, one ngspice thread a run. Costs are from the runs named in the last column on this project's machine (8 cores).
 
-| bench | corners | samples | simulated per run | measured, one run at tt | seconds per simulated us |
-|---|---|---|---|---|---|
-| lock | 4 | 1 | 160 us whole circuit from power-up, then AC of the slave's path | 19.9 min | 7.4 |
-| trim | tt | 10 | 6 VCO runs of 16 us and a 50 us lock on the whole circuit, then 16 AC points of codes | about 22 min (run C: six search runs took 13 min) | about 9 |
-| pll | 4 | 1 | 5 to 7 runs of 22 us of the master with its bias and limiter, AC of pump and filter | 3.6 min | 1.6 |
-| cmfb | 4 | 1 | 6 AC runs on the slave's and the master's paths | 0.3 min | AC only |
-| startup | 4 | 1 | 160 us of three bias copies | 4 s | 0.03 |
-| noise | tt | 1 | the pll search, then .noise of the slave's path | 1.8 min | search only |
-| hd3 | tt | 1 | the pll search, then 40 us of the whole circuit with the loop released at 10 us | 5.7 min | 5.5 |
+| bench | corners | samples | one run | cost of one run | core-minutes in all | run |
+|---|---|---|---|---|---|---|
+| lock | 4 | 1 | 160 us of the whole circuit from power-up, then AC of the slave's path | about 20 min (7.4 s per simulated us) | about 80 | A, D |
+| trim | tt | 10 | search on the leading decks (three runs of 9 us with the slave), a 25 us whole-circuit lock, 16 AC points | 4.1 to 4.5 min (248 to 272 s) | about 43 | E |
+| vco (signoff/vco.toml) | 4 | 1 | search on the extracted core, then the fixed-vctl runs of the schematic and extracted cores | about 7.8 min (466 s for four at once) | about 31 | F |
+| pll | 4 | 1 | 5 to 7 runs of 22 us of the master with its bias and limiter, AC of pump and filter | 3.6 min | about 15 | A, G |
+| hd3 | tt | 1 | the pll search, then 40 us of the whole circuit with the loop released at 10 us | 5.7 min | 6 | A |
+| noise | tt | 1 | the pll search, then .noise of the slave's path | 1.8 min | 2 | A |
+| cmfb | 4 | 1 | 6 AC runs on the slave's and the master's paths | 0.3 min | 1 | A |
+| nodes | 4 | 1 | 6 AC points on the slave's and the master's paths | 0.3 min | 1 | G |
+| cpfollow | 4 | 1 | AC of the pump follower with its loop broken, 3 output levels | under 0.2 min | under 1 | G |
+| startup | 4 | 1 | 160 us of three bias copies | 4 s | under 1 | A |
+| drc, lvs, pex, layout fault (signoff/vco.toml) | | | Magic and KLayout on the drawn core | 17 s | under 1 | F |
+
+The sum is about 180 core-minutes, above the 160 core-minutes that DR-10 and R-8 allow, and the lock bench is nearly half of it. Its run ends only at 160 us because the loop locks late (R-2). A lock run that may end once settled, tried outside main, cost 5.6 s per simulated us at ss_hot, and it waits on the loop mend of doc/failures.md item 16.
 
 ## 2. Whole run
 
-The whole sign-off run is bounded by the lock bench at its four corners and the ten trim samples. Run A, with 8 runs at a time, had finished lock, pll, cmfb, startup, noise and hd3 at every corner after 36 minutes, with the trim samples still running. The first whole CI run, `bash .ci/run` on a fresh clone at 07:21, took 2107 s (35 minutes) on 8 cores, above the 20 minutes that DR-10 plans and the 30-minute aim. CI prints its wall time on its last line.
+Run D is `bash .ci/run` on a fresh clone of main with a copy of shared beside it, started at 12:57 on 8 cores. Its wall time and core count are on CI's last line, and section 2 of the README records them. On a 2-core machine about 180 core-minutes take about 90 minutes of wall time, under the 120-minute limit but above the 90 minutes aimed at.
 
-## 3. What sets the cost
+## 3. Runs outside CI
 
-The lock run dominates. Its time steps cluster within 20 ns of the detector's edges, about 350 steps a reference period, and each step of the whole circuit (442 MOS, 116 rppd and 240 MIM) costs about 11 ms. Only the lock bench starts from power-up. Every other bench that needs the 2 MHz point finds it with the master alone (pll, noise, hd3), or, under mismatch, inside its own whole-circuit run (trim). The planted mirror-gain fault that DR-4 asks for is not entered yet, since its row, t_lock, would rerun the lock bench at four corners.
+| run | what | started |
+|---|---|---|
+| E | `signoff sim signoff/ometune.toml trim --corner tt --samples 10 -j 3`, the trim bench on mismatch samples; sample 10 was stopped unfinished to free the cores for run D | 12:43 |
+| F | `signoff run signoff/vco.toml`: DRC, LVS, extraction, the vco bench at four corners and the layout fault | 12:43 |
+| G | `signoff sim signoff/ometune.toml nodes`, `cpfollow` and `pll` at single corners | 12:43 to 12:55 |
+| H | `make crossings` benches: every block bench at the four corners and the three crossings below | 09:45 and 12:48 |
+
+## 4. Crossings
+
+Each block's bench ran once at the four corners and at three crossings that the specification's ranges allow (run H): fast and hot at low supply (ff_hot_low: ff, 3.0 V, 85 C, bcs passives), and passives against transistors (ss_bcs: ss MOS with bcs rppd and MIM; ff_wcs: ff MOS with wcs rppd and MIM, both at 3.3 V and 27 C). Slow and cold is the ss_cold corner itself. The transconductor and negres run at each corner's locked tail current (0.98 x at ss_cold, 1.39 x at ss_hot, 0.68 x at ff_cold) and at the typical current at the crossings, where no lock run was made.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|---|
+| ota Gm0 at the typical current, uA/V | 74.5 | 80.3 | 66.4 | 82.2 | 67.9 | 73.6 | 75.2 |
+| ota dGm at 350 mV, locked current, % | 0.42 | 0.23 | 0.66 | 3.17 | 0.58 | 0.03 | 0.85 |
+| ota DC gain, dB | 44.7 | 45.7 | 44.0 | 45.1 | 43.3 | 44.7 | 44.6 |
+| ota CMFB margin, deg | 73.7 | 74.0 | 73.9 | 73.4 | 73.3 | 73.9 | 73.5 |
+| ota noise excess factor | 5.20 | 5.03 | 5.18 | 5.24 | 5.38 | 5.28 | 5.14 |
+| negres gm1, uA/V | 115.8 | 124.7 | 125.9 | 100.1 | 103.3 | 113.5 | 118.1 |
+| bias vcm, V | 1.200 | 1.232 | 1.231 | 1.167 | 1.158 | 1.289 | 1.113 |
+| bias start, us | 0 | 0.21 | 0.57 | 0 | 0.25 | 0 | 0 |
+| captrim unit, fF | 71.4 | 78.5 | 78.5 | 64.3 | 64.3 | 64.3 | 78.5 |
+
+Every block works at every crossing. The one figure outside its target is vcm with passives against transistors (+7.4 % and -7.3 % against +-3 %), which stands in signoff/pending (vcm_crossing). The remaining blocks' benches (loop filter, mirror, detector and pump) were still running at the crossings when this table was written; their logs are in build/cross/.
