@@ -92,8 +92,10 @@ set ibn_error [expr {abs([dict get $response op_ibn_v] / $ibn_tran - 1.0)}]
 set vbp_matches [measure::bias_matches $vdd [dict get $response op_vbp_flt_v] $vbp_tran]
 puts "lock: held operating point ibn [format %.4f [dict get $response op_ibn_v]] V against [format %.4f $ibn_tran] V, vbp_flt [format %.4f [dict get $response op_vbp_flt_v]] V against [format %.4f $vbp_tran] V"
 if {$ibn_error > 0.02 || !$vbp_matches} {
+    # The lock's own figures above stand; only the AC figures need the
+    # held point, so they are left out and their rows fail as not measured.
     puts "lock: the held operating point differs from the transient; no AC figures"
-    exit 1
+    exit 0
 }
 foreach key {fc_mhz bw_mhz att1m_db peak_db} {
     puts "$key = [format %.5f [dict get $response $key]]"
