@@ -5,8 +5,8 @@
 .subckt loop ref vcop vcon vctl ibp ibn vdd vss
 
 * ---- edges
-xlimiter   vcop vcon  fb ibn vdd vss              limiter   $ VCO sine to rail-to-rail edges
 xrefbuf    ref  refb  vdd vss                     refbuf    $ squares the bench reference
+xlimiter   vcop vcon  fb ibn vdd vss              limiter   $ VCO sine to rail-to-rail edges
 
 * ---- detector and pump
 xpfd       refb fb  up upb dn dnb  vdd vss        pfd

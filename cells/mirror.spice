@@ -47,8 +47,7 @@ XO2d f       f       vdd  vdd  sg13_hv_pmos w=20u l=2u  $ tail unit
 * The capacitor goes to vdd: the tails see vdd - vbp, so vdd noise stays
 * common to both. Pole near 130 kHz with the 30 tail gates, 1.2 us.
 XRc  f       vbp_flt vss       rppd         w=0.5u l=192u  $ 100 kohm, ripple filter
-XCfa vdd     vbp_flt cap_cmim  w=57.7u l=57.7u             $ 5 pF, half the ripple capacitor
-XCfb vdd     vbp_flt cap_cmim  w=57.7u l=57.7u             $ 5 pF, half the ripple capacitor
+XCf  vdd     vbp_flt cap_cmim  w=82u l=82u                 $ 10 pF, ripple filter
 
 * --------------------------------------------------------------------------
 * Wire loads
