@@ -62,20 +62,21 @@ are named as in the README's results section.
      - ota_gm at each corner's locked current (doc/runs.md, section 4); nodes bench, row
        node_match (master pair against each slave resonator, by AC at 50 MHz)
      - dGm at 200 mV at most 0.64 % (ff_cold); at 350 mV 3.2 % at ff_cold (open,
-       ota_linearity); node_match 0.27 % at tt, 0.85 % at ss_cold, 0.94 % at ff_cold and
-       1.03 % at ss_hot with the extracted core (open at ss_hot, node_match)
+       ota_linearity); node_match on the schematic master 0.60 % at tt, 0.99 % at ss_cold,
+       0.10 % at ff_cold and 1.18 % at ss_hot, and with the extracted core 0.27, 0.85, 0.94
+       and 1.03 % (run G; open at ss_hot, node_match)
    * - DR-6
      - VCO amplitude scales as I/C, not sqrt(I)
      - medium
      - Typical amplitude near 200 mV, 130 to 310 mV over the corners
      - lock bench prints vco_amp_mv at each corner
-     - README results, run D
+     - README results, run I
    * - DR-7
      - The tuning window has no margin at ss_hot
      - high
      - Coverage rows at each corner's own supply
      - pll bench, rows cover_high (ss_hot, ss_cold) and cover_low (ff_cold)
-     - README results, run D
+     - README results, run I
    * - DR-8
      - The VCO never starts, and operating points fall to zero current, in a noiseless
        simulator
@@ -181,7 +182,10 @@ a read of every cell and bench, and short simulations of the search and the slav
        25 us whole-circuit lock each on decks whose instances lead the whole netlist; the short
        deck's operating point checked against the whole circuit
      - trim bench, 10 samples at tt; tests/trim_bench.test
-     - section 3 of doc/runs.md and the README results, run E
+     - open: on the reordered top level (run E) six of ten samples locked and gave 1.993 to
+       2.010 MHz after trim, each with code equal to code_ac, and the held deck agreed with
+       the whole circuit within 0.04 mV; four held no lock after release. The top level is
+       back in its landed order with R-10 (drawn_core), so the decks no longer lead it
    * - R-4
      - A dead master passes the frequency search
      - high
@@ -201,7 +205,9 @@ a read of every cell and bench, and short simulations of the search and the slav
      - medium
      - C1 in twenty 72 x 72 um plates, the mirror's capacitor in two 57.7 um plates
      - a read of every cap_cmim in cells/
-     - the largest MIM device is 72 x 72 um (5184 um^2)
+     - open: the split holds the same totals (lf_ac 160.8 pF at tt, run H), but it is held
+       back with the landed netlist because any edit of the whole circuit moved R-10's stop
+       (doc/failures.md item 19; mim_plates)
    * - R-7
      - Figures taken at the wrong state
      - medium
@@ -228,4 +234,6 @@ a read of every cell and bench, and short simulations of the search and the slav
      - Wire loads on the Schmitt nets, gear integration and tighter tolerances were tried
      - lock at ff_cold with R-1's changes
      - open: each only moved the stop (17.4, 24.6, 33.5 and 5.96 us); the step collapses to
-       1.25e-20 s at a Schmitt flip, so the cause is still unknown (doc/failures.md item 17)
+       1.25e-20 s at a Schmitt flip, so the cause is still unknown (doc/failures.md item 17).
+       The drawn core, the reordered top level and the split capacitors each also moved it
+       into the 160 us run at ff_cold (item 19), which keeps them out of the whole circuit

@@ -91,3 +91,8 @@ Fix: open (R-10).
 Symptom: the nodes bench reads the master pair 0.27 % off the slave at tt, +0.94 % at ff_cold and 1.03 % at ss_hot with the extracted core, and the sign differs between corners.
 Cause: negres, Gm2 and the limiter add device capacitance to the master's nodes that changes with the locked bias and temperature, while the MIM cut that balances them is fixed.
 Fix: none yet. A fixed plate can centre the spread but not remove it, so node_match stays open at ss_hot.
+
+## 19. Whole circuit: the lock run stopped once the netlist changed
+Symptom: with the extracted core in the loop, the reordered top level and the split capacitors, the lock run stopped with "timestep too small" at tt (129 us, xdut.ibn) and at ff_cold (26.6 us, xdut.xbias.n1), where the landed netlist had run the whole 160 us (CI run D). Taking back each change alone (schematic core, landed order, landed capacitors) or all three together still stopped the ff_cold run, between 23 and 97 us.
+Cause: the same fragility as item 17 and R-10. The stop follows the netlist's numbering rather than any one block, so every edit of the whole circuit moves it.
+Fix: none yet. The whole circuit keeps its landed netlist, whose lock run completes at all four corners, and the drawn core is judged in its own configuration until the cause of R-10 is found.

@@ -6,8 +6,8 @@ The sign-off run's cost is planned from the table below. Each row is one bench a
 
 | bench | corners | samples | one run | cost of one run | core-minutes in all | run |
 |---|---|---|---|---|---|---|
-| lock | 4 | 1 | 160 us of the whole circuit from power-up, then AC of the slave's path | about 20 min (7.4 s per simulated us) | about 80 | A, D |
-| trim | tt | 10 | search on the leading decks (three runs of 9 us with the slave), a 25 us whole-circuit lock, 16 AC points | 4.1 to 4.5 min (248 to 272 s) | about 43 | E |
+| lock | 4 | 1 | 160 us of the whole circuit from power-up, then AC of the slave's path | about 20 min (7.4 s per simulated us) | about 80 | A, I |
+| trim | tt | 10 | search on the leading decks (three runs of 9 us with the slave), a 25 us whole-circuit lock, 16 AC points | 4.1 to 4.5 min (248 to 272 s) where the sample locks | about 43 | E |
 | vco (signoff/vco.toml) | 4 | 1 | search on the extracted core, then the fixed-vctl runs of the schematic and extracted cores | about 7.8 min (466 s for four at once) | about 31 | F |
 | pll | 4 | 1 | 5 to 7 runs of 22 us of the master with its bias and limiter, AC of pump and filter | 3.6 min | about 15 | A, G |
 | hd3 | tt | 1 | the pll search, then 40 us of the whole circuit with the loop released at 10 us | 5.7 min | 6 | A |
@@ -22,7 +22,7 @@ The sum is about 180 core-minutes, above the 160 core-minutes that DR-10 and R-8
 
 ## 2. Whole run
 
-Run D is `bash .ci/run` on a fresh clone of main with a copy of shared beside it, started at 12:57 on 8 cores. Its wall time and core count are on CI's last line, and section 2 of the README records them. On a 2-core machine about 180 core-minutes take about 90 minutes of wall time, under the 120-minute limit but above the 90 minutes aimed at.
+Run D was `bash .ci/run` on a fresh clone of main with a copy of shared beside it, started at 12:57 on 8 cores with the drawn core in the whole circuit. Its sign-off of signoff/ometune.toml ended SIGNOFF FAIL after 1203 s of benches: the lock run stopped at tt and ff_cold (doc/failures.md item 19) and the search at tt crept up on 2 MHz from one side and ran out of steps. Run I is the same command at 13:38 after both were dealt with. Its wall time and core count are on CI's last line, and the README's results section records them. On a 2-core machine about 180 core-minutes take about 90 minutes of wall time, under the 120-minute limit but above the 90 minutes aimed at.
 
 ## 3. Runs outside CI
 
@@ -30,7 +30,8 @@ Run D is `bash .ci/run` on a fresh clone of main with a copy of shared beside it
 |---|---|---|
 | E | `signoff sim signoff/ometune.toml trim --corner tt --samples 10 -j 3`, the trim bench on mismatch samples; sample 10 was stopped unfinished to free the cores for run D | 12:43 |
 | F | `signoff run signoff/vco.toml`: DRC, LVS, extraction, the vco bench at four corners and the layout fault | 12:43 |
-| G | `signoff sim signoff/ometune.toml nodes`, `cpfollow` and `pll` at single corners | 12:43 to 12:55 |
+| G | `signoff sim signoff/ometune.toml nodes` at four corners (09:50 with the schematic master, 12:43 with the extracted core), `cpfollow` at four corners, and `pll` at ff_cold, tt and ss_hot after the search's change | 09:50 to 13:30 |
+| J | `signoff sim signoff/ometune.toml lock --corner ff_cold` on four copies of the tree, each taking back part of run D's changes (schematic core; landed order; landed capacitors; all three): they stopped at 29.5, 40.1, 23.4 and 96.6 us; the same at tt was stopped unfinished for run I | 13:22 |
 | H | `make crossings` benches: every block bench at the four corners and the three crossings below | 09:45 and 12:48 |
 
 ## 4. Crossings
@@ -48,5 +49,14 @@ Each block's bench ran once at the four corners and at three crossings that the 
 | bias vcm, V | 1.200 | 1.232 | 1.231 | 1.167 | 1.158 | 1.289 | 1.113 |
 | bias start, us | 0 | 0.21 | 0.57 | 0 | 0.25 | 0 | 0 |
 | captrim unit, fF | 71.4 | 78.5 | 78.5 | 64.3 | 64.3 | 64.3 | 78.5 |
+| loop filter R, kohm | 58.9 | 64.3 | 65.5 | 52.6 | 53.6 | 53.0 | 64.8 |
+| loop filter C1 + C2, pF | 160.8 | 176.8 | 176.9 | 144.7 | 144.8 | 144.8 | 176.9 |
+| mirror copy error, % | 0.013 | 0.014 | 0.012 | 0.013 | 0.010 | 0.011 | 0.015 |
+| mirror's 2 MHz point by DC, V | 1.363 | 1.449 | 1.489 | 1.246 | 1.305 | 1.405 | 1.319 |
+| vbp_flt ripple, mV p-p | 0.17 | 0.14 | 0.15 | 0.19 | 0.21 | 0.21 | 0.14 |
+| pump up current, uA | 5.25 | 5.19 | 5.17 | 5.34 | 5.22 | 5.22 | 5.27 |
+| pump up/down match, worst % | 0.87 | 0.60 | 1.02 | 0.73 | 1.09 | 0.82 | 0.92 |
+| limiter delay, rising, ns | 13.4 | 13.6 | 15.3 | 11.8 | 14.1 | 14.0 | 12.9 |
+| reference buffer duty, % | 50.09 | 50.10 | 50.09 | 50.09 | 50.08 | 50.09 | 50.09 |
 
-Every block works at every crossing. The one figure outside its target is vcm with passives against transistors (+7.4 % and -7.3 % against +-3 %), which stands in signoff/pending (vcm_crossing). The remaining blocks' benches (loop filter, mirror, detector and pump) were still running at the crossings when this table was written; their logs are in build/cross/.
+Every block works at every crossing. The one figure outside its target is vcm with passives against transistors (+7.4 % and -7.3 % against +-3 %), which stands in signoff/pending (vcm_crossing). The loop filter and mirror rows were taken with their capacitors split into drawable plates of the same total, which the landed netlist does not yet carry (signoff/pending, mim_plates). The mirror's 2 MHz point by DC is the mirror bench's own estimate; the loop's own lock points come from the pll bench.
