@@ -19,6 +19,8 @@ Ometune is a 2 MHz Gm-C channel-select bandpass filter for the low-IF receive pa
 
 ## 2. Results
 
+Run I, `bash .ci/run` on a fresh clone at 13:38, passed in 1728 s on 8 cores: signoff/ometune.toml ended SIGNOFF OPEN with every failure on signoff/pending, and signoff/vco.toml, the drawn core (DRC, LVS, extraction, vco_amp 196.5 mV at tt, its frequency 2.9 % below the schematic core's at 1.5 V), ended SIGNOFF PASS. The whole circuit keeps its landed netlist (doc/failures.md item 19), so its lock figures equal run A's below. doc/runs.md names every other run.
+
 The table below gives each row of the specification with its limit, the worst figure over the corners where it is judged, the corner that gave it, and its status. Every figure is from the schematic (transistor level, with junction areas and estimated wire loads); no block is drawn yet. Run A is the sign-off run started 2026-12-23 06:28 (`signoff run signoff/ometune.toml`, stopped after its lock, pll, cmfb, startup, noise and hd3 benches had finished, because the trim bench had a fault since mended). Run B is `signoff sim signoff/ometune.toml pll --corner ss_hot` and `--corner ss_cold` at 07:00, after the search was made to read a master that does not start at 0.8 V. Run C is `signoff sim signoff/ometune.toml trim --corner tt --samples 2` at 07:07. The lock figures at tt come from run A and from `make sim` at 06:07, which agree.
 
 | row | limit | worst figure | corner | status | run |
