@@ -96,3 +96,28 @@ Fix: none yet. A fixed plate can centre the spread but not remove it, so node_ma
 Symptom: with the extracted core in the loop, the reordered top level and the split capacitors, the lock run stopped with "timestep too small" at tt (129 us, xdut.ibn) and at ff_cold (26.6 us, xdut.xbias.n1), where the landed netlist had run the whole 160 us (CI run D). Taking back each change alone (schematic core, landed order, landed capacitors) or all three together still stopped the ff_cold run, between 23 and 97 us.
 Cause: the same fragility as item 17 and R-10. The stop follows the netlist's numbering rather than any one block, so every edit of the whole circuit moves it.
 Fix: none yet. The whole circuit keeps its landed netlist, whose lock run completes at all four corners, and the drawn core is judged in its own configuration until the cause of R-10 is found.
+
+## 20. Drawn core: implant short of the hv gates
+Symptom: the first DRC run of the drawn core gave 62 pSD.i and 23 pSD.j errors.
+Cause: with `botc 0` the generators drop the bottom gate contact and leave the implant short of the hv gates.
+Fix: the generators' default `botc 1` is kept.
+
+## 21. Drawn core: Via1 pads too close on Metal1
+Symptom: DRC M1.b (0.18 um spacing) at gate and guard-ring pins.
+Cause: 0.3 um square Via1 pads stuck out of the 0.16 um contact bars.
+Fix: 0.30 x 0.21 um pads, and the rppd ring pin moved 0.65 um off the resistor's axis.
+
+## 22. Drawn core: LVS counted 38 PMOS against 40
+Symptom: netgen found 38 PMOS in the layout and 40 in the schematic.
+Cause: the row pattern `M*` took negres's Md and Mt twice and left out Pp and Pn.
+Fix: the patterns `M1* M2* S* P*` and `L* D M? N?`.
+
+## 23. Drawn core: no rppd in the extraction
+Symptom: LVS found no rppd in the layout.
+Cause: Magic writes no EXTBlock layer (111/0).
+Fix: layout/extblock.py adds it after Magic, inside `make layout`.
+
+## 24. Drawn core: the extracted master ran slow
+Symptom: the extracted master ran 2.6 to 3.2 % below the schematic core at vctl 1.5 V at the four corners (vco bench).
+Cause: the wiring and its couplings add about 0.16 pF of effective capacitance on node a and 0.10 pF on node b.
+Fix: the node tracks sit three pitches apart, and the fourth plates are cut to 22.42 and 27.04 um. The pll bench's tt lock point is then 1.3401 V, against 1.3376 V before.
