@@ -1,8 +1,12 @@
 * ==========================================================================
 * lf_ac.sp  loop-filter impedance and extracted R, C1, C2
 * ==========================================================================
+* The bias runs the preset's timer, so the operating point has the preset
+* off, as it is once the loop runs.
+Xbias  ibp   ibn   vcm   vdd  0  bias
+Vdd    vdd   0     {vdd}
 Iin    0     vctl  dc 0 ac 1
-Xlf    vctl  0     lf
+Xlf    vctl  ibp   vdd   0    lf
 .save v(vctl)
 
 .control

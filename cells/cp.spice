@@ -1,11 +1,14 @@
 * ==========================================================================
-* cp.spice  cascoded current-steering charge pump, 5 uA
+* cp.spice  cascoded current-steering charge pump, 2.5 uA
 * ==========================================================================
 * Both pump currents come from the one ibn unit: the PMOS copy is the up
 * source and a second PMOS copy feeds the NMOS mirror of the dn sink, so up
 * and dn track through cascoded mirrors only. The ibp unit only biases the
 * NMOS cascode line. Each pump current is steered either to out or to a dummy
 * node held at out by a follower, so the cascode nodes never jump.
+* At 2.5 uA one pump pulse moves the master by at most 0.5 MHz (ff_cold,
+* through the 59 kohm zero resistor); at 5 uA that step was 0.8 to 0.9 MHz
+* and the loop hunted.
 .subckt cp up upb dn dnb out ibp ibn vdd vss
 
 * ==========================================================================
@@ -38,14 +41,14 @@ XCnc   nc    vss   cparasitic c=50f  $ bias line wire load
 * ==========================================================================
 * Pump currents and steering switches
 * ==========================================================================
-* up source, 5 uA
-XMps   ps    pg    vdd   vdd  sg13_hv_pmos w=10u   l=2u  $ one PMOS unit at half current
-XMpc   xp    pc    ps    vdd  sg13_hv_pmos w=10u   l=2u  $ cascode, same density
+* up source, 2.5 uA
+XMps   ps    pg    vdd   vdd  sg13_hv_pmos w=5u    l=2u  $ half a PMOS unit at half current
+XMpc   xp    pc    ps    vdd  sg13_hv_pmos w=5u    l=2u  $ cascode, same density
 XMpso  out   upb   xp    vdd  sg13_hv_pmos w=2u    l=0.45u  $ to out while up
 XMpsd  dum   up    xp    vdd  sg13_hv_pmos w=2u    l=0.45u  $ to dummy otherwise
-* dn sink, 5 uA
-XMns   ns    ng    vss   vss  sg13_hv_nmos w=5u    l=2u  $ one NMOS unit at half current
-XMnc   xn    nc    ns    vss  sg13_hv_nmos w=5u    l=2u  $ cascode, same density
+* dn sink, 2.5 uA
+XMns   ns    ng    vss   vss  sg13_hv_nmos w=2.5u  l=2u  $ half an NMOS unit at half current
+XMnc   xn    nc    ns    vss  sg13_hv_nmos w=2.5u  l=2u  $ cascode, same density
 XMnso  out   dn    xn    vss  sg13_hv_nmos w=1u    l=0.45u  $ from out while dn
 XMnsd  dum   dnb   xn    vss  sg13_hv_nmos w=1u    l=0.45u  $ from dummy otherwise
 XCxp   xp    vss   cparasitic c=20f  $ loop net wire load

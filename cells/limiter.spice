@@ -51,6 +51,18 @@ XMn11  nm    c     vss   vss  sg13_hv_nmos w=0.5u l=1u    $ small Schmitt, low l
 XMn13  vdd   e     nm    vss  sg13_hv_nmos w=0.5u l=1u    $ feedback, high threshold
 XMp14  out   e     vdd   vdd  sg13_hv_pmos w=4u   l=1u    $ drives the detector and wire
 XMn14  out   e     vss   vss  sg13_hv_nmos w=2u   l=1u    $ drives the detector and wire
+
+* ==========================================================================
+* Wire loads
+* ==========================================================================
+* The Schmitt stage's inner nets carry their wiring too. Without it the
+* only charge on pm, nm and e is the devices' own, the regenerative flip
+* has no time constant left, and ngspice's transient stopped at the flip
+* (timestep too small) at ordinary points of the range.
+XCc    c     vss   cparasitic c=10f    $ gain node wire load
+XCe    e     vss   cparasitic c=10f    $ Schmitt net wire load
+XCpm   pm    vss   cparasitic c=5f     $ Schmitt net wire load
+XCnm   nm    vss   cparasitic c=5f     $ Schmitt net wire load
 XCo    out   vss   cparasitic c=20f    $ clock net wire load
 
 .ends limiter

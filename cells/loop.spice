@@ -13,7 +13,7 @@ xpfd       refb fb  up upb dn dnb  vdd vss        pfd
 xcp        up upb dn dnb  vctl  ibp ibn vdd vss   cp
 
 * ---- loop filter
-xlf        vctl vss                               lf
+xlf        vctl ibp vdd vss                       lf
 
 * ---- wire loads
 xwire_refb refb vss cparasitic c=20f                        $ estimated clock wiring

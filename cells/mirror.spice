@@ -7,14 +7,16 @@
 * V-to-I and floor
 * --------------------------------------------------------------------------
 * A lightly degenerated NMOS: near square law, so the ratio between the
-* current at vctl = 2.2 V and at 0.8 V covers both tuning ends.
-XV   a    vctl sv   vss  sg13_hv_nmos w=2.5u  l=4u    $ gate-only input, 14 uA at lock
-XRv  sv   vss  vss       rppd         w=0.5u  l=20u   $ 10 kohm, softens the square law
+* current at vctl = 2.2 V and at 0.8 V covers both tuning ends. The
+* degeneration and the small floor put the lock points at 1.17 V (ff_cold)
+* and 1.80 V (ss_hot), each more than 0.3 V inside its window.
+XV   a    vctl sv   vss  sg13_hv_nmos w=2.5u  l=4u    $ gate-only input, 9 to 18 uA at lock
+XRv  sv   vss  vss       rppd         w=0.5u  l=24u   $ 12 kohm, softens the square law
 XA   a    a    vdd  vdd  sg13_hv_pmos w=10u   l=2u    $ summing diode, 1/4 of an output
 * floor reference
 XRf  vdd  fr   vss       rppd         w=0.5u  l=460u  $ 240 kohm, 10 uA reference
 XFr  fr   fr   vss  vss  sg13_hv_nmos w=5u    l=2u    $ floor reference diode
-XFm  a    fr   vss  vss  sg13_hv_nmos w=1u    l=2u    $ 1/5: 2 uA floor, 8 uA per output
+XFm  a    fr   vss  vss  sg13_hv_nmos w=1u    l=4u    $ 1 uA floor, 4 uA per output
 
 * --------------------------------------------------------------------------
 * Copies and cascode bias
@@ -47,7 +49,8 @@ XO2d f       f       vdd  vdd  sg13_hv_pmos w=20u l=2u  $ tail unit
 * The capacitor goes to vdd: the tails see vdd - vbp, so vdd noise stays
 * common to both. Pole near 130 kHz with the 30 tail gates, 1.2 us.
 XRc  f       vbp_flt vss       rppd         w=0.5u l=192u  $ 100 kohm, ripple filter
-XCf  vdd     vbp_flt cap_cmim  w=82u l=82u                 $ 10 pF, ripple filter
+XCfa vdd     vbp_flt cap_cmim  w=57.7u l=57.7u             $ 5 pF, half the ripple capacitor
+XCfb vdd     vbp_flt cap_cmim  w=57.7u l=57.7u             $ 5 pF, half the ripple capacitor
 
 * --------------------------------------------------------------------------
 * Wire loads

@@ -39,6 +39,12 @@ XMp   y   a  vdd vdd  sg13_hv_pmos w=2u   l=1u     $ about twice the NMOS for mo
 XMn   y   a  vss vss  sg13_hv_nmos w=1u   l=1u     $ minimum length, fast
 .ends pfd_inv
 
+* clock driver, sharpens the flops' clock edges
+.subckt pfd_drv a y vdd vss
+XMp   y   a  vdd vdd  sg13_hv_pmos w=8u   l=1u     $ four inverter widths
+XMn   y   a  vss vss  sg13_hv_nmos w=4u   l=1u     $ four inverter widths
+.ends pfd_drv
+
 * slow inverter for the reset delay
 .subckt pfd_inv_slow a y vdd vss
 XMp   y   a  vdd vdd  sg13_hv_pmos w=1u   l=2u     $ long channel sets reset width
@@ -73,9 +79,24 @@ XCqb  qb  vss     cparasitic c=10f          $ latch net wire load
 * ==========================================================================
 .subckt pfd ref fb up upb dn dnb vdd vss
 
+* clock buffers
+* A flop clocked by a slow edge set itself on the falling edge: its master
+* saw the clock low while its set gate still saw it high. The limiter's
+* edge at ss_hot was slow enough, and the false dn pulses that followed
+* held the loop below lock. Two inverters on each input give both flops
+* edges much faster than the master's gate delay.
+Xbr1   ref  refn     vdd vss  pfd_inv
+Xbr2   refn refc     vdd vss  pfd_drv
+Xbf1   fb   fbn      vdd vss  pfd_inv
+Xbf2   fbn  fbc      vdd vss  pfd_drv
+XCrn   refn vss      cparasitic c=10f  $ buffer net wire load
+XCrc   refc vss      cparasitic c=10f  $ buffer net wire load
+XCfn   fbn  vss      cparasitic c=10f  $ buffer net wire load
+XCfc   fbc  vss      cparasitic c=10f  $ buffer net wire load
+
 * flip-flops
-Xfref  ref  rb  qup  vdd vss  pfd_flop
-Xffb   fb   rb  qdn  vdd vss  pfd_flop
+Xfref  refc rb  qup  vdd vss  pfd_flop
+Xffb   fbc  rb  qdn  vdd vss  pfd_flop
 
 * reset: NAND of both states, then an even delay chain
 * Four long-channel inverters hold the reset pulse at 5 ns or more at the

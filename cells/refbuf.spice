@@ -16,6 +16,8 @@ XMn2   x     in    nm    vss  sg13_hv_nmos w=2u   l=1u     $ inner pull-down
 XMn1   nm    in    vss   vss  sg13_hv_nmos w=2u   l=1u     $ outer pull-down
 XMn3   vdd   x     nm    vss  sg13_hv_nmos w=1u   l=1u     $ feedback sets the high threshold
 XCx    x     vss   cparasitic c=20f  $ clock net wire load
+XCpm   pm    vss   cparasitic c=5f   $ Schmitt net wire load, bounds the flip
+XCnm   nm    vss   cparasitic c=5f   $ Schmitt net wire load, bounds the flip
 
 * ==========================================================================
 * Output buffer, three inversions

@@ -2,99 +2,153 @@
 # lock_post.tcl  lock time, amplitude, tone gain and power from lock.dat
 # ==========================================================================
 # Reads the record that benches/lock.sp writes in $SIGNOFF_DIR and prints
-# its figures as "name = number".
+# its figures as "name = number". Sourced by a test, it only defines procs.
 
-source [file join [file dirname [file normalize [info script]]] measure.tcl]
+set lock_here [file dirname [file normalize [info script]]]
+source [file join $lock_here measure.tcl]
 
-set directory [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
-if {![info exists env(SIGNOFF_VDD)]} {
-    puts stderr "lock_post: SIGNOFF_VDD is not set"
-    exit 1
+namespace eval lock {
+    # held operating point: vdd - vbp_flt within 1.5 mV of the transient,
+    # about 0.5 % of fc at 7.2 MHz per volt (tt), and ibn within 2 %
+    variable vbp_tolerance 1.5e-3
+    variable ibn_tolerance 0.02
+    variable window 20e-6
 }
-set vdd $env(SIGNOFF_VDD)
 
-set table [measure::read_table [file join $directory lock.dat]]
-set times [measure::column $table time]
-set stop [lindex $times end]
+# --------------------------------------------------------------------------
+# Checks
+# --------------------------------------------------------------------------
 
-# ---- start-up milestones, for the log
-set ibn [measure::column $table v(xdut.ibn)]
-set bias_up [lindex [measure::crossings $times $ibn [expr {0.9 * [lindex $ibn end]}] rise] 0]
-set vco [measure::column $table vco]
-set vco_up ""
-foreach time $times value $vco {
-    if {abs($value) > 0.1} {
-        set vco_up $time
-        break
+# 1 if the held slave's tail bias equals the transient's, 0 if not. The
+# tails see vdd - vbp_flt, so that difference is compared, not vbp_flt.
+proc lock::bias_matches {vdd vbp_held vbp_tran} {
+    variable vbp_tolerance
+    foreach value [list $vdd $vbp_held $vbp_tran] {
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "lock: '$value' is not a voltage"
+        }
+    }
+    if {$vbp_held >= $vdd || $vbp_tran >= $vdd} {
+        error "lock: vbp_flt at or above vdd $vdd V"
+    }
+    set held [expr {$vdd - $vbp_held}]
+    set tran [expr {$vdd - $vbp_tran}]
+    return [expr {abs($held - $tran) <= $vbp_tolerance}]
+}
+
+# The measuring window: the last 20 us of the run, which must lie wholly
+# inside the lock. Returns {start stop}.
+proc lock::locked_window {locked stop} {
+    variable window
+    set start [expr {$stop - $window}]
+    if {$start < $locked} {
+        error "lock: the last [expr {$window * 1e6}] us begin before the lock at $locked s"
+    }
+    return [list $start $stop]
+}
+
+# --------------------------------------------------------------------------
+# Main
+# --------------------------------------------------------------------------
+
+proc lock::main {} {
+    global env
+    variable ibn_tolerance
+    set directory [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
+    if {![info exists env(SIGNOFF_VDD)]} {
+        puts stderr "lock_post: SIGNOFF_VDD is not set"
+        exit 1
+    }
+    set vdd $env(SIGNOFF_VDD)
+
+    set table [measure::read_table [file join $directory lock.dat]]
+    set times [measure::column $table time]
+    set stop [lindex $times end]
+    puts "lock: the run ends at [format %.2f [expr {$stop * 1e6}]] us"
+
+    # ---- start-up milestones, for the log
+    set ibn [measure::column $table v(xdut.ibn)]
+    set bias_up [lindex [measure::crossings $times $ibn [expr {0.9 * [lindex $ibn end]}] rise] 0]
+    set vco [measure::column $table vco]
+    set vco_up ""
+    foreach time $times value $vco {
+        if {abs($value) > 0.1} {
+            set vco_up $time
+            break
+        }
+    }
+    puts "lock: bias at 90 % of final at [format %.2f [expr {$bias_up * 1e6}]] us"
+    if {$vco_up eq ""} {
+        puts "lock: the VCO never reaches 100 mV"
+    } else {
+        puts "lock: VCO above 100 mV at [format %.2f [expr {$vco_up * 1e6}]] us"
+    }
+
+    # ---- phase lock
+    set level [expr {$vdd / 2.0}]
+    set ref_edges [measure::crossings $times [measure::column $table v(xdut.xloop.refb)] $level rise]
+    set feedback_edges [measure::crossings $times [measure::column $table v(xdut.xloop.fb)] $level rise]
+    set vctl [measure::column $table v(xdut.vctl)]
+    puts "vctl_v = [format %.4f [measure::mean $times $vctl [expr {$stop - 20e-6}] $stop]]"
+
+    # A run without a lock prints its own length as t_lock_us, a lower
+    # bound that fails the row, and none of the figures that need a lock.
+    if {[catch {measure::lock_time $ref_edges $feedback_edges $times $vctl \
+                    10e-9 0.8 [expr {$vdd - 0.8}] 30e-6} locked]} {
+        puts "lock: $locked"
+        puts "lock: no phase lock within the [format %.0f [expr {$stop * 1e6}]] us run"
+        puts "t_lock_us = [format %.3f [expr {$stop * 1e6}]]"
+        exit 0
+    }
+    puts "t_lock_us = [format %.3f [expr {$locked * 1e6}]]"
+
+    # ---- figures over the last 20 us, inside the lock
+    lassign [lock::locked_window $locked $stop] start stop
+    set amplitude [measure::peak_amplitude $times $vco $start $stop]
+    puts "vco_amp_mv = [format %.2f [expr {$amplitude * 1e3}]]"
+    set output [measure::tone_amplitude $times [measure::column $table vout] 2e6 $start $stop]
+    set input [measure::tone_amplitude $times [measure::column $table vin] 2e6 $start $stop]
+    puts "tone_gain_db = [format %.3f [expr {20.0 * log10($output / $input)}]]"
+    set current [measure::mean $times [measure::column $table isup] $start $stop]
+    puts "p_mw = [format %.3f [expr {$vdd * $current * 1e3}]]"
+
+    # ---- the slave at the held lock
+    # Its AC runs on the slave's own path with the cells and corner of this
+    # run; the held operating point must agree with the transient's means.
+    source [file join $::lock_here spice.tcl]
+    source [file join $::lock_here slave.tcl]
+    set header [file join $directory header.spice]
+    set channel [open [file join $directory run.sp] r]
+    set lines {}
+    while {[gets $channel line] >= 0} {
+        if {[string match ".include cells.spice*" $line]} {
+            break
+        }
+        lappend lines $line
+    }
+    close $channel
+    set channel [open $header w]
+    puts $channel [join [lrange $lines 1 end] \n]
+    close $channel
+    set env(SIGNOFF_HEADER) $header
+    set env(SIGNOFF_NETLIST) [file join $directory cells.spice]
+
+    set vctl_held [measure::mean $times $vctl $start $stop]
+    set ibn_tran [measure::mean $times $ibn $start $stop]
+    set vbp_tran [measure::mean $times [measure::column $table v(xdut.vbp_flt)] $start $stop]
+    set response [slave::response slave_ac $vctl_held $vdd 8]
+    set ibn_held [dict get $response op_ibn_v]
+    set vbp_held [dict get $response op_vbp_flt_v]
+    puts "lock: held operating point ibn [format %.4f $ibn_held] V against [format %.4f $ibn_tran] V, vdd - vbp_flt [format %.5f [expr {$vdd - $vbp_held}]] V against [format %.5f [expr {$vdd - $vbp_tran}]] V"
+    if {abs($ibn_held / $ibn_tran - 1.0) > $ibn_tolerance || ![lock::bias_matches $vdd $vbp_held $vbp_tran]} {
+        puts "lock: the held operating point differs from the transient; no AC figures"
+        exit 1
+    }
+    foreach key {fc_mhz bw_mhz att1m_db peak_db} {
+        puts "$key = [format %.5f [dict get $response $key]]"
     }
 }
-puts "lock: bias at 90 % of final at [format %.2f [expr {$bias_up * 1e6}]] us"
-if {$vco_up eq ""} {
-    puts "lock: the VCO never reaches 100 mV"
-} else {
-    puts "lock: VCO above 100 mV at [format %.2f [expr {$vco_up * 1e6}]] us"
-}
 
-# ---- phase lock
-set level [expr {$vdd / 2.0}]
-set ref_edges [measure::crossings $times [measure::column $table v(xdut.xloop.refb)] $level rise]
-set feedback_edges [measure::crossings $times [measure::column $table v(xdut.xloop.fb)] $level rise]
-set vctl [measure::column $table v(xdut.vctl)]
-set start [expr {$stop - 20e-6}]
-set amplitude [measure::peak_amplitude $times $vco $start $stop]
-puts "vco_amp_mv = [format %.2f [expr {$amplitude * 1e3}]]"
-puts "vctl_v = [format %.4f [measure::mean $times $vctl $start $stop]]"
-
-# A run without a lock prints its own length as t_lock_us, a lower bound
-# that fails the row, and none of the figures that need a lock.
-if {[catch {measure::lock_time $ref_edges $feedback_edges $times $vctl \
-                10e-9 0.8 [expr {$vdd - 0.8}] 30e-6} locked]} {
-    puts "lock: $locked"
-    puts "lock: no phase lock within the [format %.0f [expr {$stop * 1e6}]] us run"
-    puts "t_lock_us = [format %.3f [expr {$stop * 1e6}]]"
-    exit 0
-}
-puts "t_lock_us = [format %.3f [expr {$locked * 1e6}]]"
-
-# ---- figures over the last 20 us, inside the lock
-set output [measure::tone_amplitude $times [measure::column $table vout] 2e6 $start $stop]
-set input [measure::tone_amplitude $times [measure::column $table vin] 2e6 $start $stop]
-puts "tone_gain_db = [format %.3f [expr {20.0 * log10($output / $input)}]]"
-set current [measure::mean $times [measure::column $table isup] $start $stop]
-puts "p_mw = [format %.3f [expr {$vdd * $current * 1e3}]]"
-
-# ---- the slave at the held lock
-# Its AC runs on the slave's own path with the cells and corner of this
-# run; the held operating point must agree with the transient's means.
-source [file join [file dirname [file normalize [info script]]] spice.tcl]
-source [file join [file dirname [file normalize [info script]]] slave.tcl]
-set header [file join $directory header.spice]
-set channel [open [file join $directory run.sp] r]
-set lines {}
-while {[gets $channel line] >= 0} {
-    if {[string match ".include cells.spice*" $line]} {
-        break
-    }
-    lappend lines $line
-}
-close $channel
-set channel [open $header w]
-puts $channel [join [lrange $lines 1 end] \n]
-close $channel
-set env(SIGNOFF_HEADER) $header
-set env(SIGNOFF_NETLIST) [file join $directory cells.spice]
-
-set vctl_held [measure::mean $times $vctl $start $stop]
-set ibn_tran [measure::mean $times $ibn $start $stop]
-set vbp_tran [measure::mean $times [measure::column $table v(xdut.vbp_flt)] $start $stop]
-set response [slave::response slave_ac $vctl_held $vdd 8]
-set ibn_error [expr {abs([dict get $response op_ibn_v] / $ibn_tran - 1.0)}]
-set vbp_error [expr {abs([dict get $response op_vbp_flt_v] / $vbp_tran - 1.0)}]
-puts "lock: held operating point ibn [format %.4f [dict get $response op_ibn_v]] V against [format %.4f $ibn_tran] V, vbp_flt [format %.4f [dict get $response op_vbp_flt_v]] V against [format %.4f $vbp_tran] V"
-if {$ibn_error > 0.02 || $vbp_error > 0.01} {
-    puts "lock: the held operating point differs from the transient; no AC figures"
-    exit 1
-}
-foreach key {fc_mhz bw_mhz att1m_db peak_db} {
-    puts "$key = [format %.5f [dict get $response $key]]"
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    lock::main
 }

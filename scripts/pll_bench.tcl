@@ -46,7 +46,7 @@ vupb       upb 0 0
 vdn        dn  0 0
 vdnb       dnb 0 {vdd}
 vout       out 0 @VCTL@
-xlf        vctl 0  lf
+xlf        vctl ibp vdd 0  lf
 iprobe     0 vctl dc 0 ac 1
 .control
 set wr_singlescale
