@@ -1,10 +1,10 @@
 # ==========================================================================
-# lock.test  held operating point of the lock bench
+# lock.test  held operating point and measuring window of the lock bench
 # ==========================================================================
 package require tcltest 2.5
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts measure.tcl]
+source [file join $root scripts lock_post.tcl]
 
 # ---- held operating point, vdd - vbp_flt
 test bias-equal "an equal bias passes" -body {
@@ -28,5 +28,14 @@ test bias-missing "an empty voltage fails" -body {
 test bias-above-vdd "vbp_flt above vdd fails" -body {
     measure::bias_matches 3.0 3.1 2.15
 } -returnCodes error -match glob -result "*above vdd*"
+
+# ---- measuring window
+test window-inside "the last 20 us of a run locked 30 us before its end" -body {
+    lassign [lock::locked_window 80e-6 110e-6] start stop
+    list [format %.1f [expr {$start * 1e6}]] [format %.1f [expr {$stop * 1e6}]]
+} -result {90.0 110.0}
+test window-before-lock "a window that starts before the lock fails" -body {
+    lock::locked_window 95e-6 110e-6
+} -returnCodes error -match glob -result "*before the lock*"
 
 cleanupTests
