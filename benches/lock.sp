@@ -52,6 +52,12 @@ inoise_op  0 xdut.vcop    dc 0 trrandom(2 50n 0 {inoise} 0)
 inoise_on  0 xdut.vcon    dc 0 trrandom(2 50n 0 {inoise} 0)
 
 .option method=trap
+
+* The step is held at 2 ns or less. The transistors' compiled model has no
+* voltage limiting: a 10 ns trial step across a limiter or detector edge
+* sent Newton's iterates past 1e9 V, where the model returns NaN, and
+* ngspice starts each shorter retry from the last iterate, so the NaN stayed
+* and the run stopped with "timestep too small" (doc/failures.md item 25).
 .save v(xdut.xloop.refb) v(xdut.xloop.fb) v(xdut.vctl) v(xdut.vcop) v(xdut.vcon) v(xdut.xloop.xlf.z)
 +     v(outp) v(outn) v(inpsrc) v(innsrc) v(xdut.ibn) v(xdut.vbp_flt) i(vvdd)
 
@@ -69,7 +75,7 @@ while check < 180u
   stop when time = $&check
   let check = check + 5u
 end
-tran 5n 180u 0 10n
+tran 5n 180u 0 2n
 let check = 60u
 while check < 180u
   let since = check - 35u

@@ -8,10 +8,11 @@
 xbias      ibp ibn vcm vdd vss                           bias
 xmirror    vctl vbp_vco vbp_flt vdd vss                  mirror
 
+* ---- slave
+xbpf       inp inn outp outn vbp_flt vcm t0 t1 t2 t3 vdd vss  bpf
+
 * ---- master
 xvco       vcop vcon vbp_vco vcm vdd vss                 vco
 xloop      ref vcop vcon vctl ibp ibn vdd vss            loop
 
-* ---- slave
-xbpf       inp inn outp outn vbp_flt vcm t0 t1 t2 t3 vdd vss  bpf
 .ends ometune

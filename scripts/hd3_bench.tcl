@@ -45,7 +45,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 stop when time = 10u
-tran 5n 40u 0 5n
+* steps of 2 ns at most, as in the lock bench, across the limiter edges
+tran 5n 40u 0 2n
 alter rhold = 1e12
 resume
 let vout = v(outp) - v(outn)

@@ -77,7 +77,8 @@ set wr_vecnames
 option numdgt=9
 stop when time = @ALIGN@
 stop when time = @RELEASE@
-tran 5n @STOP@ 0 10n
+* steps of 2 ns at most, as in the lock bench, across the limiter edges
+tran 5n @STOP@ 0 2n
 * The master runs near 2 MHz with a random phase; released so, the loop
 * slips cycles and hunts. The reference is moved onto the master's edges
 * instead, one microsecond before vctl is let go.

@@ -31,17 +31,17 @@ proc master_runs {name core voltages} {
     set includes {bias mirror limiter captrim}
     set body ""
     if {$core eq "extracted"} {
-        lappend includes vcodrawn
-        set vco vcodrawn
+        lappend includes vco
+        set vco vco
     } else {
         lappend includes ota negres
-        foreach cell {vcocore vcodrawn} {
+        foreach cell {vcocore vco} {
             set channel [open [file join $root cells $cell.spice]]
             set text [read $channel]
             close $channel
-            append body [regsub -all -line {(^\.subckt |^\.ends |\s)(vcocore|vcodrawn)(\s|$)} $text {\1\2_schematic\3}] \n
+            append body [regsub -all -line {(^\.subckt |^\.ends |\s)(vcocore|vco)(\s|$)} $text {\1\2_schematic\3}] \n
         }
-        set vco vcodrawn_schematic
+        set vco vco_schematic
     }
     append body [string map [list @VCO@ $vco] {
 * ---- master with its bias, mirror and limiter load, vctl held
