@@ -6,6 +6,8 @@
 
 set lock_here [file dirname [file normalize [info script]]]
 source [file join $lock_here measure.tcl]
+source [file join $lock_here spice.tcl]
+source [file join $lock_here slave.tcl]
 
 namespace eval lock {
     # held operating point: ibn within 2 % of the transient (vdd - vbp_flt
@@ -97,8 +99,6 @@ proc lock::main {} {
     # ---- the slave at the held lock
     # Its AC runs on the slave's own path with the cells and corner of this
     # run; the held operating point must agree with the transient's means.
-    source [file join $::lock_here spice.tcl]
-    source [file join $::lock_here slave.tcl]
     set header [file join $directory header.spice]
     set channel [open [file join $directory run.sp] r]
     set lines {}

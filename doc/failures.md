@@ -121,3 +121,8 @@ Fix: layout/extblock.py adds it after Magic, inside `make layout`.
 Symptom: the extracted master ran 2.6 to 3.2 % below the schematic core at vctl 1.5 V at the four corners (vco bench).
 Cause: the wiring and its couplings add about 0.16 pF of effective capacitance on node a and 0.10 pF on node b.
 Fix: the node tracks sit three pitches apart, and the fourth plates are cut to 22.42 and 27.04 um. The pll bench's tt lock point is then 1.3401 V, against 1.3376 V before.
+
+## 25. Whole circuit: the transient stopped on a NaN
+Symptom: the whole-circuit lock run stopped with "timestep too small" at times and nodes that moved with every edit of the netlist (items 17 and 19). Without the noise sources, the stop came at the master's first limiter flip, 5.4 us at ff_cold. Four runs that differ only in the start kick stopped at 5.4, 8.2, 16.2 and 29.1 us.
+Cause: at the stop every node voltage and device current was NaN (ngspice's debug output and `show all`). The compiled transistor model has no voltage limiting and returns NaN once a terminal voltage passes about 1e9 V, which a single device at DC confirms. A 10 ns trial step across a regenerative edge sent Newton's iterates there. ngspice starts the shorter retry from the last iterate, and the compiled models read that solution directly, so the NaN stayed at every shorter step down to the minimum. Shunt capacitance on every node (cshunt), ideal resistors and capacitors in place of the kit's, a resistor in place of the detector's transmission gates, larger iteration limits and the other matrix solver each moved the stop without removing it.
+Fix: every whole-circuit transient is held to 2 ns steps, shorter than the limiter's and detector's edges. With 4 ns, three of the four kick variants still stopped; with 2 ns all four ran the whole 40 us, at about the same cost per simulated microsecond.
