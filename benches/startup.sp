@@ -5,7 +5,8 @@ ometune startup: bias established after fast and slow supply ramps
 * Three copies of the bias, each with its next stages' loads: one on a
 * steady supply gives the good operating point, two ramp from 0. A bias
 * that stays dead on a ramp settles to leakage, far outside the band
-* about the good value, and the measurement then fails.
+* about the good value, and the time left in the run after 90 % of vdd
+* is then printed as a lower bound that fails the row.
 
 * ---- steady supply: the good value
 vdc        vdddc 0 {vdd}

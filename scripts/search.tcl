@@ -91,6 +91,10 @@ option numdgt=9
     return $result
 }
 
+proc search::number {value} {
+    expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
+}
+
 proc search::mhz {frequency} {
     if {$frequency eq ""} {
         return "no oscillation"
@@ -98,30 +102,66 @@ proc search::mhz {frequency} {
     return "[format %.3f [expr {$frequency / 1e6}]] MHz"
 }
 
+# The window's bottom, middle and top, 0.8 V to vdd - 0.8 V, as points of
+# {vctl frequency}, the frequency "" where the master does not run.
+proc search::window_points {vdd} {
+    set low 0.8
+    set high [expr {$vdd - 0.8}]
+    set middle [expr {($low + $high) / 2.0}]
+    set voltages [list $low $middle $high]
+    set points {}
+    foreach voltage $voltages frequency [search::vco_frequencies vco_window $voltages] {
+        lappend points [list $voltage $frequency]
+    }
+    return $points
+}
+
+# The points to refine from, or "" with the reason printed where 2 MHz is
+# not inside the window. That is a result of the design, not a failed run.
+# A dead master at the bottom counts as 0 Hz, below 2 MHz; a dead master
+# at the middle or top leaves no bracket.
+proc search::bracket {points} {
+    variable target
+    if {[llength $points] != 3} {
+        error "search: [llength $points] window points, not 3"
+    }
+    foreach point $points {
+        lassign $point voltage frequency
+        if {[llength $point] != 2 || ![search::number $voltage] ||
+            ($frequency ne "" && ![search::number $frequency])} {
+            error "search: '$point' is not a control voltage and a frequency"
+        }
+    }
+    lassign [lsort -real -index 0 $points] low middle high
+    lassign $low v_low f_low
+    lassign $middle v_middle f_middle
+    lassign $high v_high f_high
+    if {$f_middle eq "" || $f_high eq ""} {
+        puts "search: the master does not run inside the window"
+        return ""
+    }
+
+    set bottom [expr {$f_low eq "" ? 0.0 : $f_low}]
+    if {$bottom > $target || $f_high < $target} {
+        puts "search: 2 MHz lies outside the window ([search::mhz $f_low] to [search::mhz $f_high])"
+        return ""
+    }
+    return [list [list $v_low $bottom] $middle $high]
+}
+
 # Returns {lock f_low f_high}: the 2 MHz control voltage (empty if the
 # search fails, with the reason printed) and the frequencies at the
 # window's ends, 0.8 V and vdd - 0.8 V (empty where the master does not
 # run).
 proc search::lock_voltage {vdd} {
-    variable target
-    variable tolerance
-    set low 0.8
-    set high [expr {$vdd - 0.8}]
-    set middle [expr {($low + $high) / 2.0}]
-    lassign [search::vco_frequencies vco_window [list $low $middle $high]] f_low f_middle f_high
-    if {$f_high eq "" || $f_middle eq ""} {
-        puts "search: the master does not run inside the window"
+    set points [search::window_points $vdd]
+    set f_low [lindex $points 0 1]
+    set f_high [lindex $points 2 1]
+    set bracket [search::bracket $points]
+    if {$bracket eq ""} {
         return [list "" $f_low $f_high]
     }
-
-    # no oscillation at the bottom is below 2 MHz for the bracket
-    set bottom [expr {$f_low eq "" ? 0.0 : $f_low}]
-    if {$bottom > $target || $f_high < $target} {
-        puts "search: 2 MHz lies outside the window ([search::mhz $f_low] to [search::mhz $f_high])"
-        return [list "" $f_low $f_high]
-    }
-    set points [list [list $low $bottom] [list $middle $f_middle] [list $high $f_high]]
-    return [list [search::refine $points vco_search] $f_low $f_high]
+    return [list [search::refine $bracket vco_search] $f_low $f_high]
 }
 
 # Interpolation inside the bracket that holds 2 MHz, from points of
