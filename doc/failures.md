@@ -126,3 +126,23 @@ Fix: the node tracks sit three pitches apart, and the fourth plates are cut to 2
 Symptom: the whole-circuit lock run stopped with "timestep too small" at times and nodes that moved with every edit of the netlist (items 17 and 19). Without the noise sources, the stop came at the master's first limiter flip, 5.4 us at ff_cold. Four runs that differ only in the start kick stopped at 5.4, 8.2, 16.2 and 29.1 us.
 Cause: at the stop every node voltage and device current was NaN (ngspice's debug output and `show all`). The compiled transistor model has no voltage limiting and returns NaN once a terminal voltage passes about 1e9 V, which a single device at DC confirms. A 10 ns trial step across a regenerative edge sent Newton's iterates there. ngspice starts the shorter retry from the last iterate, and the compiled models read that solution directly, so the NaN stayed at every shorter step down to the minimum. Shunt capacitance on every node (cshunt), ideal resistors and capacitors in place of the kit's, a resistor in place of the detector's transmission gates, larger iteration limits and the other matrix solver each moved the stop without removing it.
 Fix: every whole-circuit transient is held to 2 ns steps, shorter than the limiter's and detector's edges. With 4 ns, three of the four kick variants still stopped; with 2 ns all four ran the whole 40 us, at about the same cost per simulated microsecond.
+
+## 26. Mirror-gain fault: not caught at ss_cold
+Symptom: with the mirror's copy to the master at half width, ss_cold still reached 2.2533 MHz at vdd - 0.8 V, and the search found 2 MHz at 1.989 V.
+Cause: the recentred mirror leaves ss_cold about 1.45 times the current it needs at the window's top (3.20 MHz without the fault), so half the current still covers 2.2 MHz.
+Fix: the fault draws XD1 at its input's width, a quarter of the current, which gives 1.5304 MHz at ss_cold and 1.1735 MHz at ss_hot.
+
+## 27. pll bench: a missing 2 MHz point ended the run as a crash
+Symptom: with 2 MHz outside the window the bench exited 1, so a fault aimed at cover_high counted as a crash.
+Cause: the bench treated a failed search like a failed simulation.
+Fix: the coverage figures are printed first, and a window without 2 MHz ends the bench with exit 0 and the loop's rows unmeasured. A failed ngspice run still exits 1.
+
+## 28. Startup bench: a bias that never started stopped the post
+Symptom: with the start-up removed, the slow ramp ended at -7 pA and the post exited 1 with no figure.
+Cause: the settling measurement had no value for a record that ends outside its band.
+Fix: such a ramp prints the time from 90 % of vdd to the end of the run, a lower bound that fails bias_start.
+
+## 29. Lock post: the slave's procs were not found
+Symptom: the first lock runs of the merged loop printed their lock figures and then stopped in the post with "invalid command name slave::body".
+Cause: slave.tcl was sourced inside lock::main, so its procs were defined in a namespace under lock and their own calls did not resolve.
+Fix: the post sources spice.tcl and slave.tcl at its top level.
