@@ -22,10 +22,13 @@ set directory [spice::environment SIGNOFF_DIR]
 set started   [clock seconds]
 
 # ---- lock transient and checks
-set align       4e-6
-set release     5e-6
-set stop        25e-6
+set measured    {4.5e-6 7.1e-6}
+set align       7.4e-6
+set release     8.5e-6
+set stop        28.5e-6
 set hold        10e-6
+set settled     0.5e-3
+set step_limit  0.1
 set vbp_limit   1.5e-3
 set ibn_limit   0.02
 set mid_code    8
@@ -36,6 +39,7 @@ set mid_code    8
 set search::slave  1
 set search::length 9e-6
 set search::settle 4e-6
+set search::tolerance 0.01
 set bracket {1.2 1.5}
 set points {}
 foreach voltage $bracket frequency [search::vco_frequencies trim_bracket $bracket] {
@@ -51,6 +55,14 @@ if {$lock eq ""} {
 }
 puts "search_vctl = $lock"
 
+# Kvco across the bracket, for the held master's frequency correction
+lassign [lsort -real -index 0 $points] first second
+set slope [expr {([lindex $second 1] - [lindex $first 1]) / ([lindex $second 0] - [lindex $first 0])}]
+if {$slope <= 0} {
+    puts "trim: the master's frequency does not rise with vctl across the bracket"
+    exit 1
+}
+
 # ==========================================================================
 # Whole circuit, held at the search's point and released
 # ==========================================================================
@@ -59,36 +71,95 @@ xdut       vdd 0 ref inp inn outp outn vcm t0 t1 t2 t3  ometune
 vvdd       vdd 0 pwl(0 0 2u {vdd})
 vref       refsrc 0 pulse(0 {vdd} 2u 5n 5n 245n 500n)
 rref       refsrc ref 1k
+* C1 is held too: the preset drives node z at power-up, and a z left
+* there would pull vctl away from the held point at the release.
 rhold      hold xdut.vctl 1m
+rholdz     hold xdut.xloop.xlf.z 1m
 vhold      hold 0 dc @LOCK@
 }]
 append body [slave::terminals $vdd $mid_code]
-append body [string map [list @ALIGN@ $align @RELEASE@ $release @STOP@ $stop @VDD@ $vdd @LEVEL@ [expr {$vdd / 2.0}]] {
+append body [string map [list @FROM@ [lindex $measured 0] @TO@ [lindex $measured 1] \
+                             @ALIGN@ $align @RELEASE@ $release @STOP@ $stop @VDD@ $vdd \
+                             @LEVEL@ [expr {$vdd / 2.0}] @LOCK@ $lock @SLOPE@ $slope \
+                             @LIMIT@ $step_limit @FIRST@ [expr {$release + $hold + 1.5e-6}] \
+                             @HOLD@ $hold @SETTLED@ $settled] {
 * seeded stand-in for the master's device noise, sized as in the lock bench
 inoise_ap  0 xdut.xvco.ap dc 0 trrandom(2 10n 0 20n 0)
 inoise_an  0 xdut.xvco.an dc 0 trrandom(2 10n 0 20n 0)
 inoise_op  0 xdut.vcop    dc 0 trrandom(2 10n 0 20n 0)
 inoise_on  0 xdut.vcon    dc 0 trrandom(2 10n 0 20n 0)
 .option method=trap
-.save v(xdut.xloop.refb) v(xdut.xloop.fb) v(xdut.vctl) v(xdut.ibn) v(xdut.ibp) v(vcm) v(xdut.vbp_flt)
+.save v(refsrc) v(xdut.xloop.refb) v(xdut.xloop.fb) v(xdut.vctl) v(xdut.xloop.xlf.z)
++     v(xdut.xloop.xlf.xpreset.hold) v(xdut.ibn) v(xdut.ibp) v(vcm) v(xdut.vbp_flt)
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+stop when time = @TO@
 stop when time = @ALIGN@
 stop when time = @RELEASE@
+let check = @FIRST@
+while check < @STOP@
+  stop when time = $&check
+  let check = check + 1u
+end
 * steps of 2 ns at most, as in the lock bench, across the limiter edges
 tran 5n @STOP@ 0 2n
+
+* ---- held master onto 2 MHz
+* The search stops within 1 % of 2 MHz and its decks leave out the loop.
+* The held master's frequency is read over four cycles, once its start-up
+* has settled (the first cycles after start-up run up to 3 % slow), and
+* vctl and z are moved by the search's Kvco, so the loop needs no pull-in.
+meas tran master_span trig v(xdut.xloop.fb) val=@LEVEL@ rise=1 td=@FROM@ targ v(xdut.xloop.fb) val=@LEVEL@ rise=5 td=@FROM@
+let master_hz = 4 / master_span
+let correction = (2e6 - master_hz) / @SLOPE@
+if correction > @LIMIT@
+  let correction = @LIMIT@
+end
+if correction < -@LIMIT@
+  let correction = -@LIMIT@
+end
+let held = @LOCK@ + correction
+echo "heldrow $&master_hz $&held"
+alter vhold dc = $&held
+resume
+
+* ---- reference onto the master's edges
 * The master runs near 2 MHz with a random phase; released so, the loop
-* slips cycles and hunts. The reference is moved onto the master's edges
-* instead, one microsecond before vctl is let go.
+* slips cycles and hunts. The reference is moved so that the buffered
+* reference edge meets the master's edge one microsecond later, and vctl
+* and z are let go one cycle after that. The move falls in the low half
+* of a reference period, so the source makes no step.
 meas tran t_master when v(xdut.xloop.fb) = @LEVEL@ rise = last
-let t_reference = t_master + 1u - 2.5n
+meas tran t_source when v(refsrc) = @LEVEL@ rise = last
+meas tran t_buffered when v(xdut.xloop.refb) = @LEVEL@ rise = last
+let buffer_delay = t_buffered - t_source
+let t_reference = t_master + 1u - 2.5n - buffer_delay
+echo "alignrow $&t_master $&buffer_delay $&t_reference"
 alter @vref[pulse] = [ 0 @VDD@ $&t_reference 5n 5n 245n 500n ]
 resume
 alter rhold = 1e12
+alter rholdz = 1e12
 resume
-wrdata trim_lock.dat v(xdut.xloop.refb) v(xdut.xloop.fb) v(xdut.vctl) v(xdut.ibn) v(xdut.ibp) v(vcm) v(xdut.vbp_flt)
+
+* ---- early end once C1 has settled
+* From a hold time after the release on, the run ends once node z has
+* moved by less than the settled limit over the last hold time. The lock
+* is still judged by the edge rule afterwards.
+let check = @FIRST@
+while check < @STOP@
+  let since = check - @HOLD@
+  meas tran z_high max v(xdut.xloop.xlf.z) from = $&since to = $&check
+  meas tran z_low  min v(xdut.xloop.xlf.z) from = $&since to = $&check
+  let swing = z_high - z_low
+  if swing < @SETTLED@
+    break
+  end
+  let check = check + 1u
+  resume
+end
+wrdata trim_lock.dat v(xdut.xloop.refb) v(xdut.xloop.fb) v(xdut.vctl) v(xdut.xloop.xlf.z) v(xdut.xloop.xlf.xpreset.hold) v(xdut.ibn) v(xdut.ibp) v(vcm) v(xdut.vbp_flt)
 .endc
 }]
 spice::run trim_lock "trim: whole circuit released near lock" $body
@@ -105,6 +176,37 @@ foreach edge $ref_edges {
         lappend released $edge
     }
 }
+
+# ---- held point, alignment and the preset
+set channel [open [file join $directory trim_lock.log] r]
+set log [read $channel]
+close $channel
+if {![regexp -line {^heldrow\s+(\S+)\s+(\S+)\s*$} $log -> master_hz held]
+    || ![regexp -line {^alignrow\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $log -> t_master buffer_delay t_reference]} {
+    puts "trim: the lock run printed no held point or alignment"
+    exit 1
+}
+puts "trim: held master [format %.4f [expr {$master_hz / 1e6}]] MHz at vctl $lock V, moved to $held V"
+puts "trim: reference buffer delay [format %.1f [expr {$buffer_delay * 1e9}]] ns,\
+      first aligned edge at [format %.4f [expr {$t_reference * 1e6}]] us"
+set preset [measure::mean $times [measure::column $table v(xdut.xloop.xlf.xpreset.hold)] \
+                [expr {$release - 0.1e-6}] $release]
+if {$preset > $level} {
+    puts "trim: the preset still drives C1 at the release ([format %.2f $preset] V on its switch)"
+    exit 1
+}
+
+# ---- skew, master, vctl and z after the release
+set z [measure::column $table v(xdut.xloop.xlf.z)]
+puts "trim: lock run ended at [format %.1f [expr {[lindex $times end] * 1e6}]] us"
+foreach row [trim::skew_profile $released $feedback_edges $release [lindex $times end] 2e-6] {
+    lassign $row from to skew periods
+    set frequency [expr {$periods eq "" ? "no edges" : "[format %.4f [expr {1e-6 / $periods}]] MHz"}]
+    puts [format "trim: %5.1f to %5.1f us, worst skew %6.1f ns, master %s, vctl %.4f V, z %.4f V" \
+              [expr {$from * 1e6}] [expr {$to * 1e6}] [expr {$skew * 1e9}] $frequency \
+              [measure::mean $times $vctl $from $to] [measure::mean $times $z $from $to]]
+}
+
 if {[catch {measure::lock_time $released $feedback_edges $times $vctl \
                 10e-9 0.8 [expr {$vdd - 0.8}] $hold} locked]} {
     puts "trim: $locked"

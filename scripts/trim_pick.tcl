@@ -81,6 +81,54 @@ proc trim::nearest_code {centres {target_hz 2.0e6}} {
     return $best
 }
 
+# Skew after the release, window by window: for each window of the given
+# width from start to stop, {from to worst_skew mean_period}, where the
+# skew is that of each reference edge to its nearest feedback edge and the
+# period is the feedback edges' mean ("" with fewer than two).
+proc trim::skew_profile {ref_edges feedback_edges start stop width} {
+    foreach value [list $start $stop $width {*}$ref_edges {*}$feedback_edges] {
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "trim: '$value' is not a time"
+        }
+    }
+    if {$width <= 0 || $stop <= $start} {
+        error "trim: no window from $start to $stop s"
+    }
+    if {[llength $feedback_edges] == 0} {
+        error "trim: no feedback edges"
+    }
+    set rows {}
+    for {set from $start} {$from + 0.5 * $width < $stop} {set from [expr {$from + $width}]} {
+        set to [expr {min($from + $width, $stop)}]
+        set worst 0.0
+        foreach edge $ref_edges {
+            if {$edge < $from || $edge >= $to} {
+                continue
+            }
+            set nearest ""
+            foreach feedback $feedback_edges {
+                set skew [expr {abs($feedback - $edge)}]
+                if {$nearest eq "" || $skew < $nearest} {
+                    set nearest $skew
+                }
+            }
+            set worst [expr {max($worst, $nearest)}]
+        }
+        set inside {}
+        foreach feedback $feedback_edges {
+            if {$feedback >= $from && $feedback < $to} {
+                lappend inside $feedback
+            }
+        }
+        set period ""
+        if {[llength $inside] >= 2} {
+            set period [expr {([lindex $inside end] - [lindex $inside 0]) / ([llength $inside] - 1)}]
+        }
+        lappend rows [list $from $to $worst $period]
+    }
+    return $rows
+}
+
 # The short deck's operating point against the whole circuit's means:
 # vdd - vbp_flt within vbp_limit volts and ibn within ibn_share. Returns
 # "" when they agree, else the reason.
