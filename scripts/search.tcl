@@ -12,6 +12,10 @@
 # (bias, mirror, bpf, vco, then the loop's limiter) and draw the same
 # values as the whole circuit does. Without mismatch the slave only loads
 # vbp_flt, and it is left out because it slows each run about 2.5 times.
+#
+# Steps are held at 2 ns, as in the lock bench: a 10 ns step across a
+# limiter edge stopped the tt Kvco run at 9.6 us (timestep too small at
+# ibn).
 
 source [file join [file dirname [file normalize [info script]]] slave.tcl]
 
@@ -62,7 +66,7 @@ option numdgt=9
     set index 0
     foreach voltage $voltages {
         append body "alter vhold dc = $voltage\n"
-        append body "tran 10n $length 0 10n\n"
+        append body "tran 10n $length 0 2n\n"
         append body "let vd = v(vcop) - v(vcon)\n"
         append body "wrdata ${name}_$index.dat v(fb) vd\n"
         append body "destroy all\n"

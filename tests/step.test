@@ -1,0 +1,166 @@
+# ==========================================================================
+# step.test  phase-step response and its second-order margin
+# ==========================================================================
+package require tcltest 2.5
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts step.tcl]
+
+# ---- synthetic locked loop
+# Reference edges every 500 ns, delayed by size at step_time; the feedback
+# follows the second-order loop's step response with a fixed offset, and
+# an optional deterministic jitter of the given rms.
+proc error_response {damping x} {
+    if {$damping < 1.0} {
+        set beta [expr {sqrt(1.0 - $damping ** 2)}]
+        return [expr {exp(-$damping * $x) * (cos($beta * $x) - $damping / $beta * sin($beta * $x))}]
+    }
+    return [expr {(1.0 - $x) * exp(-$x)}]
+}
+
+proc record {damping natural step_time size stop {jitter 0.0}} {
+    set pi 3.141592653589793
+    set ref {}
+    set feedback {}
+    set seed 12345
+    for {set edge 1e-6} {$edge < $stop} {set edge [expr {$edge + 500e-9}]} {
+        set noise 0.0
+        if {$jitter > 0} {
+            set seed [expr {(1103515245 * $seed + 12345) % 2147483648}]
+            set noise [expr {$jitter * sqrt(12.0) * ($seed / 2147483648.0 - 0.5)}]
+        }
+        if {$edge < $step_time} {
+            lappend ref $edge
+            lappend feedback [expr {$edge + 3e-9 + $noise}]
+        } else {
+            set x [expr {2 * $pi * $natural * ($edge - $step_time)}]
+            lappend ref [expr {$edge + $size}]
+            lappend feedback [expr {$edge + 3e-9 + $size * (1.0 - [error_response $damping $x]) + $noise}]
+        }
+    }
+    return [list $ref $feedback]
+}
+
+proc measured {damping size assumed {jitter 0.0}} {
+    lassign [record $damping 30e3 20.4e-6 $size 62e-6 $jitter] ref feedback
+    return [step::response [step::skews $ref $feedback] 20.4e-6 $assumed 5e-6]
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# ---- second-order loop in closed form
+test step-critical "critical damping: overshoot exp(-2), margin atan(2 sqrt(2 + sqrt 5))" -body {
+    list [near [step::overshoot 1.0] [expr {exp(-2.0)}] 1e-12] \
+        [near [step::margin 1.0] [expr {atan(2 * sqrt(2 + sqrt(5))) * 180 / 3.141592653589793}] 1e-9] \
+        [near [step::margin 0.5] [expr {atan(sqrt((1 + sqrt(5)) / 2)) * 180 / 3.141592653589793}] 1e-9]
+} -result {1 1 1}
+
+test step-underdamped "damping 0.6 undershoots by 24.88 %, found by scanning e(t)" -body {
+    set deepest 0.0
+    for {set i 0} {$i < 100000} {incr i} {
+        set value [error_response 0.6 [expr {$i * 1e-4}]]
+        if {$value < $deepest} {set deepest $value}
+    }
+    list [near [step::overshoot 0.6] [expr {-$deepest}] 1e-6] [near [step::overshoot 0.6] 0.24884 1e-4]
+} -result {1 1}
+
+test step-inverse "overshoot and margin invert back to the damping" -body {
+    set result {}
+    foreach damping {0.35 0.6 1.4} {
+        lappend result [near [step::damping [step::overshoot $damping]] $damping 1e-6] \
+            [near [step::damping_of_margin [step::margin $damping]] $damping 1e-6]
+    }
+    set result
+} -result {1 1 1 1 1 1}
+
+test step-order "a larger overshoot is a smaller damping and margin, in both orders" -body {
+    set low [step::damping 0.20]
+    set high [step::damping 0.30]
+    list [expr {$high < $low}] [expr {[step::margin $high] < [step::margin $low]}] \
+        [expr {[step::damping 0.30] < [step::damping 0.20]}]
+} -result {1 1 1}
+
+test step-range "no overshoot, or a garbled one, has no damping" -body {
+    list [catch {step::damping 0.0}] [catch {step::damping 1.5}] [catch {step::damping abc}] \
+        [catch {step::overshoot 0}] [catch {step::damping_of_margin 95}]
+} -result {1 1 1 1 1}
+
+# ---- measured response
+test step-delay "a 10 ns delay step of a damping 0.6 loop reads 24.9 % and 59.2 deg" -body {
+    set response [measured 0.6 10e-9 10e-9]
+    set overshoot [dict get $response overshoot]
+    set margin [step::margin [step::damping $overshoot]]
+    list [near $overshoot 0.2488 0.003] [near $margin 59.19 0.5] \
+        [near [dict get $response baseline] 3e-9 1e-12] [near [dict get $response peak_time] 12.3e-6 0.5e-6]
+} -result {1 1 1 1}
+
+test step-advance "a 10 ns advance reads the same overshoot" -body {
+    set response [measured 0.6 -10e-9 -10e-9]
+    near [dict get $response overshoot] 0.2488 0.003
+} -result 1
+
+test step-damped "a damping 1.0 loop reads 13.5 %, not the 0.6 loop's figure" -body {
+    set response [measured 1.0 10e-9 10e-9]
+    near [dict get $response overshoot] 0.1353 0.003
+} -result 1
+
+test step-jitter "0.2 ns rms of jitter moves the overshoot by under 1.5 points" -body {
+    set response [measured 0.6 10e-9 10e-9 0.2e-9]
+    list [near [dict get $response overshoot] 0.2488 0.015] [near [dict get $response jitter] 0.2e-9 0.05e-9]
+} -result {1 1}
+
+test step-size "a step taken as twice its size fails" -body {
+    catch {measured 0.6 10e-9 20e-9} message
+    set message
+} -match glob -result {*first edge after the step moved by 0.4*}
+
+test step-sign "a step taken with the wrong sign fails" -body {
+    catch {measured 0.6 10e-9 -10e-9} message
+    set message
+} -match glob -result {*first edge after the step moved by -0.9*}
+
+test step-unsettled "an error that never returns fails" -body {
+    lassign [record 0.6 30e3 20.4e-6 10e-9 62e-6] ref feedback
+    set stuck {}
+    foreach edge $feedback reference $ref {
+        lappend stuck [expr {$reference > 20.4e-6 ? $reference - 10e-9 + 3e-9 : $edge}]
+    }
+    catch {step::response [step::skews $ref $stuck] 20.4e-6 10e-9 5e-6} message
+    set message
+} -match glob -result {*not back at zero*}
+
+test step-short "a record that ends soon after the step fails" -body {
+    lassign [record 0.6 30e3 20.4e-6 10e-9 26e-6] ref feedback
+    catch {step::response [step::skews $ref $feedback] 20.4e-6 10e-9 5e-6} message
+    set message
+} -match glob -result {*record ends*}
+
+test step-missing "no edges, or none before the step, fail" -body {
+    lassign [record 0.6 30e3 20.4e-6 10e-9 62e-6] ref feedback
+    list [catch {step::skews {} $feedback}] \
+        [catch {step::response [lrange [step::skews $ref $feedback] 39 end] 20.4e-6 10e-9 5e-6}] \
+        [catch {step::response [step::skews $ref $feedback] 20.4e-6 0 5e-6}]
+} -result {1 1 1}
+
+test step-vertex "a parabola's lowest point is found from its samples" -body {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 40} {incr i} {
+        lappend times [expr {$i * 0.5e-6}]
+        lappend values [expr {2.0 * (($i * 0.5e-6 - 7.3e-6) / 1e-6) ** 2 - 0.25}]
+    }
+    lassign [step::vertex $times $values 8e-6 3e-6] time value
+    list [near $time 7.3e-6 1e-12] [near $value -0.25 1e-9] [step::vertex $times $values 8e-6 0.6e-6]
+} -result {1 1 {{} {}}}
+
+test step-skews "skews pair each reference edge with the nearest feedback edge, signed" -body {
+    set result {}
+    foreach pair [step::skews {1e-6 1.5e-6 2e-6} {0.998e-6 1.504e-6 2.001e-6 2.5e-6}] expected {-2e-9 4e-9 1e-9} {
+        lappend result [near [lindex $pair 1] $expected 1e-15]
+    }
+    set result
+} -result {1 1 1}
+
+cleanupTests
