@@ -22,8 +22,8 @@ set started   [clock seconds]
 # ---- transient timing
 set align     9e-6
 set release   10e-6
-set step_at   18e-6
-set stop      54e-6
+set step_at   28e-6
+set stop      78e-6
 set step_size 10e-9
 set window    5e-6
 set max_skew  10e-9
@@ -85,9 +85,13 @@ stop when time = @RELEASE@
 * steps of 2 ns at most across the limiter and detector edges
 tran 5n @STOP@ 0 2n
 
-* reference onto the master's edges before the release
+* Buffered reference onto the master's edges before the release. The
+* reference buffer's own delay is taken off as well: left in, it was 5 ns
+* of skew at ss_hot, still 1.6 ns when the step came 8 us later.
 meas tran t_master when v(xloop.fb) = @LEVEL@ rise = last
-let t_reference = t_master + 1u - 2.5n
+meas tran t_buffered when v(xloop.refb) = @LEVEL@ rise = last
+let t_source = 2u + 2.5n + 500n * floor((t_buffered - 2u) / 500n)
+let t_reference = t_master + 1u - 2.5n - (t_buffered - t_source)
 alter @vref[pulse] = [ 0 @VDD@ $&t_reference 5n 5n 245n 500n ]
 resume
 alter rhold = 1e12
