@@ -6,7 +6,7 @@ SIGNOFF  ?= signoff
 TCLSH    ?= tclsh
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff sim runtime lock-check cases crossings layout layout-png
+.PHONY: test unit signoff sim runtime lock-check cases crossings step layout layout-png
 
 # ---- what CI runs
 test: unit layout signoff
@@ -45,6 +45,10 @@ runtime:
 	stop=$$(date +%s); \
 	cat build/runtime.log; \
 	echo "runtime: lock at tt, 160 us simulated, $$((stop - start)) s, $$(echo "scale=2; ($$stop - $$start) / 160" | bc) s/us"
+
+# ---- DR-3's reference step at the four corners, outside CI
+step:
+	$(SIGNOFF) sim benches/blocks.toml step --corner tt,ss_cold,ss_hot,ff_cold
 
 # ---- every block bench at the four corners and the crossings, outside CI
 BLOCK_BENCHES := $(shell sed -n 's|^deck = "benches/\(.*\)\.sp"$$|\1|p' benches/blocks.toml)

@@ -52,9 +52,9 @@ are named as in the README's results section.
      - Lock is phase: skew under 10 ns on every later edge for 30 us with vctl in the window
      - tests/measure.test (a loop that slips a cycle every 125 us reads no lock); planted
        mirror-gain fault
-     - tests pass; the fault's patch is written but not entered, since a search that finds
-       no 2 MHz point ends the pll bench, which sign-off counts as a crash, not a catch (open,
-       fault_mirror)
+     - tests pass; the planted fault (XD1 at a quarter of its width) fails cover_high as a
+       figure, 1.1735 MHz at ss_hot and 1.5304 MHz at ss_cold against 2.4970 and 3.2046 MHz
+       without it; tests/pll.test
    * - DR-5
      - The before-trim error budget does not add up
      - high
@@ -84,9 +84,10 @@ are named as in the README's results section.
      - Seeded trrandom noise on the master's nodes; held operating points checked against
        the transient; master running within 10 us of the bias
      - lock bench log; held operating point check; a deck with the bias start-up removed
-     - the master starts from the injected noise in every run; it starts 25 us after the bias
-       at tt, not within 10 us (open, vco_start); the start-up-removed deck is not built
-       (open, op_startup_fault)
+     - the master starts from the injected noise in every run, 2.2 to 3.0 us after the bias
+       reaches 90 % (run L); the bias_startup fault fails bias_start as a figure at all four
+       corners (77.5, 155.5, 35.6 and 82.2 us, against 0 to 0.78 us without it);
+       tests/startup.test
    * - DR-9
      - bias_start cannot be measured as first written
      - medium
@@ -162,19 +163,18 @@ a read of every cell and bench, and short simulations of the search and the slav
    * - R-1
      - ff_cold never holds lock
      - high
-     - Tried outside main: pump halved to 2.5 uA, mirror recentred (lock points 1.17 V at
-       ff_cold and 1.80 V at ss_hot by DC), C1 preset at power-up
-     - lock bench at ff_cold
-     - open: with those changes ss_hot ran 180 us without lock, because a slow feedback edge
-       set the detector's dn flip-flop, and ff_cold stopped at 17.4 us (R-10); doc/failures.md
-       items 16 and 17
+     - Pump halved to 2.5 uA, mirror recentred, C1 preset at power-up, two inverters on each
+       detector clock
+     - lock bench at four corners (run L)
+     - ff_cold locks at 110.5 us with vctl at 1.170 V, 0.37 V above the window's bottom;
+       ss_hot at 1.801 V, 0.40 V below its top
    * - R-2
      - Lock is slow, and the bench cannot see a lock after 130 us
      - high
      - A preset of C1 at power-up so the master starts within 10 us of the bias
      - lock bench at four corners
-     - open: the preset holds C1 at 1.45 to 1.57 V until 6.5 to 8.4 us in a bias and filter
-       deck, but it waits on R-1's detector fix
+     - t_lock 34.5 us at tt, 44.0 us at ss_hot and 110.5 us at ff_cold; the run ends once C1
+       has settled, up to 180 us (run L)
    * - R-3
      - fc_trim has no figure
      - high
@@ -182,10 +182,11 @@ a read of every cell and bench, and short simulations of the search and the slav
        25 us whole-circuit lock each on decks whose instances lead the whole netlist; the short
        deck's operating point checked against the whole circuit
      - trim bench, 10 samples at tt; tests/trim_bench.test
-     - open: on the reordered top level (run E) six of ten samples locked and gave 1.993 to
-       2.010 MHz after trim, each with code equal to code_ac, and the held deck agreed with
-       the whole circuit within 0.04 mV; four held no lock after release. The top level is
-       back in its landed order with R-10 (drawn_core), so the decks no longer lead it
+     - all ten samples lock at the first edges after a release that holds C1 beside vctl
+       (run K). Samples 1 to 9 give 1.9950 to 2.0353 MHz before trim and 1.9925 to 2.0103 MHz
+       after it, code equal to code_ac, their short decks' operating points equal to the whole
+       circuit's. Sample 10's slave path finds no operating point at its AC points (open,
+       fc_trim)
    * - R-4
      - A dead master passes the frequency search
      - high
@@ -205,9 +206,7 @@ a read of every cell and bench, and short simulations of the search and the slav
      - medium
      - C1 in twenty 72 x 72 um plates, the mirror's capacitor in two 57.7 um plates
      - a read of every cap_cmim in cells/
-     - open: the split holds the same totals (lf_ac 160.8 pF at tt, run H), but it is held
-       back with the landed netlist because any edit of the whole circuit moved R-10's stop
-       (doc/failures.md item 19; mim_plates)
+     - done: the largest plate is 72 x 72 um (5184 um^2); lf_ac 160.8 pF at tt (run H)
    * - R-7
      - Figures taken at the wrong state
      - medium
@@ -231,9 +230,8 @@ a read of every cell and bench, and short simulations of the search and the slav
    * - R-10
      - The whole-circuit transient stops between the corners
      - high
-     - Wire loads on the Schmitt nets, gear integration and tighter tolerances were tried
-     - lock at ff_cold with R-1's changes
-     - open: each only moved the stop (17.4, 24.6, 33.5 and 5.96 us); the step collapses to
-       1.25e-20 s at a Schmitt flip, so the cause is still unknown (doc/failures.md item 17).
-       The drawn core, the reordered top level and the split capacitors each also moved it
-       into the 160 us run at ff_cold (item 19), which keeps them out of the whole circuit
+     - Whole-circuit transients held to 2 ns steps; the limiter's Schmitt nets given 50 and
+       20 fF, so their regeneration is slower than a step
+     - ngspice's debug output at the stop; four kicked runs at each step size; lock bench at
+       four corners (run L)
+     - R10RESULT
