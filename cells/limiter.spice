@@ -53,16 +53,16 @@ XMp14  out   e     vdd   vdd  sg13_hv_pmos w=4u   l=1u    $ drives the detector 
 XMn14  out   e     vss   vss  sg13_hv_nmos w=2u   l=1u    $ drives the detector and wire
 
 * ==========================================================================
-* Wire loads
+* Wire loads and Schmitt capacitors
 * ==========================================================================
-* The Schmitt stage's inner nets carry their wiring too. Without it the
-* only charge on pm, nm and e is the devices' own, the regenerative flip
-* has no time constant left, and ngspice's transient stopped at the flip
-* (timestep too small) at ordinary points of the range.
-XCc    c     vss   cparasitic c=10f    $ gain node wire load
-XCe    e     vss   cparasitic c=10f    $ Schmitt net wire load
-XCpm   pm    vss   cparasitic c=5f     $ Schmitt net wire load
-XCnm   nm    vss   cparasitic c=5f     $ Schmitt net wire load
-XCo    out   vss   cparasitic c=20f    $ clock net wire load
+* The Schmitt's inner nets carry 50 and 20 fF of MIM, which slows their
+* regeneration past the 2 ns step of the whole-circuit transient. With
+* wire loads alone the flip was faster than a step, and the lock run at
+* ss_cold stopped there (timestep too small).
+XCc    c     vss   cparasitic c=10f        $ gain node wire load
+XCe    e     vss   cap_cmim w=5.8u l=5.8u  $ 50 fF, regeneration above 1 ns
+XCpm   pm    vss   cap_cmim w=3.7u l=3.7u  $ 20 fF, regeneration above 1 ns
+XCnm   nm    vss   cap_cmim w=3.7u l=3.7u  $ 20 fF, regeneration above 1 ns
+XCo    out   vss   cparasitic c=20f        $ clock net wire load
 
 .ends limiter
