@@ -166,15 +166,18 @@ a read of every cell and bench, and short simulations of the search and the slav
      - Pump halved to 2.5 uA, mirror recentred, C1 preset at power-up, two inverters on each
        detector clock
      - lock bench at four corners (run L)
-     - ff_cold locks at 110.5 us with vctl at 1.170 V, 0.37 V above the window's bottom;
-       ss_hot at 1.801 V, 0.40 V below its top
+     - open: ss_hot holds lock at 1.801 V, 0.40 V below the window's top, but ff_cold still
+       hunts over the whole 180 us (vctl 1.11 to 1.39 V, 20 to 23 feedback edges per 10 us,
+       skew up to 450 ns, run L). Without the limiter's Schmitt capacitors it locked at
+       110.5 us at 1.170 V, so the loop has no margin there (doc/failures.md item 30)
    * - R-2
      - Lock is slow, and the bench cannot see a lock after 130 us
      - high
      - A preset of C1 at power-up so the master starts within 10 us of the bias
      - lock bench at four corners
-     - t_lock 34.5 us at tt, 44.0 us at ss_hot and 110.5 us at ff_cold; the run ends once C1
-       has settled, up to 180 us (run L)
+     - the master passes 100 mV 2.2 to 3.3 us after the bias at every corner; t_lock 34.0 us
+       at tt, 26.0 us at ss_cold and 44.0 us at ss_hot; the run ends once C1 has settled, at
+       180 us at most (run L); ff_cold open with R-1
    * - R-3
      - fc_trim has no figure
      - high
@@ -234,4 +237,9 @@ a read of every cell and bench, and short simulations of the search and the slav
        20 fF, so their regeneration is slower than a step
      - ngspice's debug output at the stop; four kicked runs at each step size; lock bench at
        four corners (run L)
-     - R10RESULT
+     - the stop is a NaN: the compiled transistor model has no voltage limiting and returns
+       NaN past about 1e9 V, a long trial step across an edge sent Newton there, and ngspice
+       retries from the last iterate (doc/failures.md item 25). With 2 ns steps and the
+       Schmitt capacitors the lock run completes at the four corners, at ss_hot with 3.6 V
+       and at ff_cold with 3.0 V (runs L and Q); open while a flip faster than a step can
+       still stop a run (transient_range)

@@ -19,32 +19,31 @@ Ometune is a 2 MHz Gm-C channel-select bandpass filter for the low-IF receive pa
 
 ## 2. Results
 
-Run I, `bash .ci/run` on a fresh clone at 13:38, passed in 1728 s on 8 cores: signoff/ometune.toml ended SIGNOFF OPEN with every failure on signoff/pending, and signoff/vco.toml, the drawn core (DRC, LVS, extraction, vco_amp 196.5 mV at tt, its frequency 2.9 % below the schematic core's at 1.5 V), ended SIGNOFF PASS. The whole circuit keeps its landed netlist (doc/failures.md item 19), so its lock figures equal run A's below. doc/runs.md names every other run.
+CIRUN
 
-The table below gives each row of the specification with its limit, the worst figure over the corners where it is judged, the corner that gave it, and its status. Every figure is from the schematic (transistor level, with junction areas and estimated wire loads); no block is drawn yet. Run A is the sign-off run started 2026-12-23 06:28 (`signoff run signoff/ometune.toml`, stopped after its lock, pll, cmfb, startup, noise and hd3 benches had finished, because the trim bench had a fault since mended). Run B is `signoff sim signoff/ometune.toml pll --corner ss_hot` and `--corner ss_cold` at 07:00, after the search was made to read a master that does not start at 0.8 V. Run C is `signoff sim signoff/ometune.toml trim --corner tt --samples 2` at 07:07. The lock figures at tt come from run A and from `make sim` at 06:07, which agree.
+The table below gives each row of the specification with its limit, the worst figure over the corners where it is judged, the corner that gave it, and its status. Every figure is from transistor-level schematics with the master's core drawn and extracted (capacitance only). Run L is `signoff sim signoff/ometune.toml lock --corner tt,ss_cold,ss_hot,ff_cold` at 18:02 on the netlist that CI signs off. Run K is the trim bench on ten mismatch samples at 17:24, on the same netlist less the limiter's Schmitt capacitors. Run M is the pll and hd3 benches at tt at 18:14, and run P the pll bench at the slow corners and the planted faults. doc/runs.md names every run.
 
 | row | limit | worst figure | corner | status | run |
 |---|---|---|---|---|---|
-| fc_mid, locked centre before trim | 1.90 to 2.10 MHz | 2.0159 MHz (tt 2.0051, ss_cold 2.0114) | ss_hot | met at tt, ss_cold, ss_hot; not measured at ff_cold, which does not lock | A |
-| fc_trim, centre after trim, 10 samples | 1.97 to 2.03 MHz | not measured: sample 2's transient stopped at 5.15 us (timestep too small), and sample 1 locked but read a dead slave from the whole circuit's operating point | tt | pending | C |
-| bw, -3 dB bandwidth | 1.02 to 1.38 MHz | 1.2231 MHz | ss_cold | met at three corners; not measured at ff_cold | A |
-| att1m, attenuation at 1 MHz | at least 10 dB | 15.61 dB | ss_cold | met at three corners; not measured at ff_cold | A |
-| t_lock, start and lock from power-up | at most 150 us | 129.0 us at ss_cold; no lock in 160 us at ff_cold | ff_cold | pending: ff_cold | A |
-| vco_amp, differential peak | 100 to 400 mV | 183.8 mV (ff_cold) to 268.2 mV (ss_hot) | all | met | A |
-| power, tt 3.3 V 27 C | at most 8 mW | 3.821 mW | tt | met | A |
-| main_tt, 2 MHz tone gain | -1 to +1 dB | +0.412 dB | tt | met | A |
-| main_all, 2 MHz tone gain | -2 to +2 dB | +0.412 dB (ss_hot +0.343) | tt | pending: not measured at ff_cold | A |
-| pll_pm, loop phase margin with the sampling lag | at least 45 deg | 58.48 deg (crossover 126 kHz) | ff_cold | met | A, B |
-| cmfb_pm, common-mode loop at the most shared node | at least 45 deg | 70.29 deg | ff_cold | met | A |
-| bias_start, bias established | at most 20 us | 0.775 us | ss_hot | met | A |
-| cover_high, f at vdd - 0.8 V (project row) | at least 2.2 MHz | 2.638 MHz | ss_hot | met | B |
-| cover_low, f at 0.8 V (project row) | at most 1.8 MHz | 1.320 MHz | ff_cold | met | A |
+| fc_mid, locked centre before trim | 1.90 to 2.10 MHz | 2.0144 MHz (tt 2.0106, ss_cold 2.0096) | ss_hot | met at tt, ss_cold, ss_hot; not measured at ff_cold, which does not lock | L |
+| fc_trim, centre after trim, 10 samples | 1.97 to 2.03 MHz | 1.9925 to 2.0103 MHz on samples 1 to 9, code equal to code_ac in each; sample 10 has no slave operating point at its AC points | tt | pending: sample 10 | K |
+| bw, -3 dB bandwidth | 1.02 to 1.38 MHz | 1.2220 MHz | ss_cold | met at three corners; not measured at ff_cold | L |
+| att1m, attenuation at 1 MHz | at least 10 dB | 15.58 dB | ss_cold | met at three corners; not measured at ff_cold | L |
+| t_lock, start and lock from power-up | at most 150 us | 44.0 us at ss_hot; no lock in 180 us at ff_cold | ff_cold | pending: ff_cold | L |
+| vco_amp, differential peak, locked | 100 to 400 mV | 187.9 mV (ss_cold) to 263.2 mV (ss_hot) | all | met at three corners; not measured at ff_cold | L |
+| power, tt 3.3 V 27 C | at most 8 mW | 3.836 mW | tt | met | L |
+| main_tt, 2 MHz tone gain | -1 to +1 dB | +0.424 dB | tt | met | L |
+| main_all, 2 MHz tone gain | -2 to +2 dB | +0.425 dB (ss_cold) | ss_cold | pending: not measured at ff_cold | L |
+| pll_pm, loop phase margin with the sampling lag | at least 45 deg | 61.44 deg at tt (ss_hot 61.06, ss_cold 62.13) | tt | met | M, P |
+| cmfb_pm, common-mode loop at the most shared node | at least 45 deg | see CI's log | | judged in CI | |
+| bias_start, bias established | at most 20 us | 0.775 us | ss_hot | met | P |
+| cover_high, f at vdd - 0.8 V (project row) | at least 2.2 MHz | 2.4970 MHz | ss_hot | met | P |
+| cover_low, f at 0.8 V (project row) | at most 1.8 MHz | see CI's log | ff_cold | judged in CI | |
 | model_fc, model against transistors | at most 2 % | no model yet | | pending | |
 | logic_bench, logic_reset, flow_route, flow_setup, flow_hold | 0 failures, 0 unknown, 0 violations, slack at least 0 | no self-test logic yet | | pending | |
-| hd3 (stretch), 50 mV peak | below -40 dBc | -101.7 dBc | tt | met, printed only | A |
-| noise (stretch), 1 to 3 MHz, estimate from .noise | below 200 uV | 134.6 uV | tt | met, printed only | A |
+| hd3 (stretch), 50 mV peak | below -40 dBc | -83.6 dBc | tt | met, printed only | M |
 
-At ff_cold the loop acquires but never holds phase lock: its 2 MHz point (0.96 to 1.07 V) sits at the knee of the mirror's V-to-I near the bottom of the control window, where each pump pulse's 0.3 V step across the loop filter's resistor moves the master far. The list signoff/pending carries this and every other open item with its reason.
+The master now runs 2.2 to 3.3 us after the bias reaches 90 %, because a replica presets the loop filter's C1 at power-up, and tt, ss_cold and ss_hot lock within 44 us. At ff_cold the loop still hunts over the whole run (doc/failures.md item 30), and the whole-circuit transient needs 2 ns steps to run at all (item 25). The list signoff/pending carries these and every other open item with its reason.
 
 A few figures of the blocks, from their first-cut block benches at tt (design runs outside the sign-off configuration): the unit transconductor gives 74.5 uA/V with 0.14 % compression at 200 mV and 0.42 % at 350 mV peak, 44.7 dB of DC gain and a noise excess factor of 5.2 (ota_gm, ota_ac, ota_noise); the pump gives 5.25 uA up and 5.21 uA down (pfdcp_match); the loop filter is 59 kohm, 155 pF and 5 pF (lf_ac).
 

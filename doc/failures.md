@@ -146,3 +146,23 @@ Fix: such a ramp prints the time from 90 % of vdd to the end of the run, a lower
 Symptom: the first lock runs of the merged loop printed their lock figures and then stopped in the post with "invalid command name slave::body".
 Cause: slave.tcl was sourced inside lock::main, so its procs were defined in a namespace under lock and their own calls did not resolve.
 Fix: the post sources spice.tcl and slave.tcl at its top level.
+
+## 30. Whole loop: ff_cold hunts once the limiter is slower
+Symptom: with 50 and 20 fF on the limiter's Schmitt nets (item 25), the ff_cold lock run hunted for the whole 180 us: vctl swung between 1.11 and 1.39 V, the feedback gave 20 to 23 edges per 10 us, and the skew reached 450 ns (run L). The same netlist without those capacitors locked at 110.5 us, and C1 settled only at 145 us.
+Cause: not found. The preset starts vctl at 1.55 V at ff_cold, 0.38 V above its lock point, so the master starts fast and the loop acquires through cycle slips. Each pump pulse then moves the master by about 0.4 MHz (2.5 uA through 59 kohm at 2.8 MHz/V), so the loop reaches its linear range only when a slip happens to end near zero skew.
+Fix: open. The replica of the preset could track the fast corner's lower lock point, or the zero resistor could be smaller at a larger C1.
+
+## 31. Search: 10 ns steps stopped the Kvco run
+Symptom: on the merged loop the pll bench at tt stopped at 9.6 us in its Kvco run, with "timestep too small" at ibn.
+Cause: 10 ns trial steps across the limiter's edges, as in item 25.
+Fix: the search's decks hold their steps to 2 ns.
+
+## 32. Step bench: the release transient entered the baseline
+Symptom: at ss_hot the phase error did not return to its starting value after the 10 ns reference step, and at tt a step 8 us after the release read 19.4 % of overshoot against 23.5 % for a later step.
+Cause: the reference was aligned without the reference buffer's delay, which left 5 ns of skew at the release, decaying over about 10 us. The held point's 0.08 % frequency error also moves C1 after the release.
+Fix: the alignment takes the buffer's delay off, and the step comes 18 us after the release. The frequency error is not removed, so ss_hot still fails its settling check (pll_step).
+
+## 33. Step bench: trapezoidal integration stopped the transient
+Symptom: the step transient at tt stopped at 50.8 us with "timestep too small" at ibp for a hold at 1.4233 V, and ran through at 1.42333 V.
+Cause: the same fragility as item 25.
+Fix: the step bench integrates with gear.

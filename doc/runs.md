@@ -6,10 +6,11 @@ The sign-off run's cost is planned from the table below. Each row is one bench a
 
 | bench | corners | samples | one run | cost of one run | core-minutes in all | run |
 |---|---|---|---|---|---|---|
-| lock | 4 | 1 | 160 us of the whole circuit from power-up, then AC of the slave's path | about 20 min (7.4 s per simulated us) | about 80 | A, I |
-| trim | tt | 10 | search on the leading decks (three runs of 9 us with the slave), a 25 us whole-circuit lock, 16 AC points | 4.1 to 4.5 min (248 to 272 s) where the sample locks | about 43 | E |
+| lock | 4 | 1 | the whole circuit from power-up in 2 ns steps until C1 settles (70 us at tt, 75 at ss_cold, 95 at ss_hot, 145 at ff_cold), then AC of the slave's path | 12 to 25 min (about 10 s per simulated us with the machine shared) | about 67 | L |
+| trim | tt | 10 | search on the leading decks (two bracket points and one secant step, 9 us each with the slave), whole-circuit lock held to 8.5 us and ended at 20 us once C1 settles, 16 AC points | 4.5 to 5.6 min (269 to 334 s, machine shared; one sample 370 s) | about 50 | K |
 | vco (signoff/vco.toml) | 4 | 1 | search on the extracted core, then the fixed-vctl runs of the schematic and extracted cores | about 7.8 min (466 s for four at once) | about 31 | F |
-| pll | 4 | 1 | 5 to 7 runs of 22 us of the master with its bias and limiter, AC of pump and filter | 3.6 min | about 15 | A, G |
+| pll | 4 | 1 | 5 to 7 runs of 22 us of the master with its bias and limiter in 2 ns steps, AC of pump and filter | about 3 min (169 to 174 s at the slow corners) | about 12 | P |
+| faults (signoff/ometune.toml) | 4, 2 | 1 | bias_startup: the startup bench; mirror_gain: the pll bench's window runs | 2 s and 1.1 min | about 3 | P |
 | hd3 | tt | 1 | the pll search, then 40 us of the whole circuit with the loop released at 10 us | 5.7 min | 6 | A |
 | noise | tt | 1 | the pll search, then .noise of the slave's path | 1.8 min | 2 | A |
 | cmfb | 4 | 1 | 6 AC runs on the slave's and the master's paths | 0.3 min | 1 | A |
@@ -18,7 +19,7 @@ The sign-off run's cost is planned from the table below. Each row is one bench a
 | startup | 4 | 1 | 160 us of three bias copies | 4 s | under 1 | A |
 | drc, lvs, pex, layout fault (signoff/vco.toml) | | | Magic and KLayout on the drawn core | 17 s | under 1 | F |
 
-The sum is about 180 core-minutes, above the 160 core-minutes that DR-10 and R-8 allow, and the lock bench is nearly half of it. Its run ends only at 160 us because the loop locks late (R-2). A lock run that may end once settled, tried outside main, cost 5.6 s per simulated us at ss_hot, and it waits on the loop mend of doc/failures.md item 16.
+The sum is about 165 core-minutes, still above the 160 core-minutes that DR-10 and R-8 allow (signoff/pending, ci_time). The lock bench ends once C1 has settled, but the 2 ns steps that every transient with the limiter's edges now takes (doc/failures.md item 25) cost more than the early end saves at ff_cold, which locks last. On a 2-core machine about 165 core-minutes take about 85 minutes of wall time.
 
 ## 2. Whole run
 
@@ -32,6 +33,13 @@ Run D was `bash .ci/run` on a fresh clone of main with a copy of shared beside i
 | F | `signoff run signoff/vco.toml`: DRC, LVS, extraction, the vco bench at four corners and the layout fault | 12:43 |
 | G | `signoff sim signoff/ometune.toml nodes` at four corners (09:50 with the schematic master, 12:43 with the extracted core), `cpfollow` at four corners, and `pll` at ff_cold, tt and ss_hot after the search's change | 09:50 to 13:30 |
 | J | `signoff sim signoff/ometune.toml lock --corner ff_cold` on four copies of the tree, each taking back part of run D's changes (schematic core; landed order; landed capacitors; all three): they stopped at 29.5, 40.1, 23.4 and 96.6 us; the same at tt was stopped unfinished for run I | 13:22 |
+| K | `signoff sim signoff/ometune.toml trim --corner tt --samples 10 -j 2`, the trim bench with C1 held beside vctl and the release after the preset; sample 10 timed out in its slave AC | 17:24 |
+| L | `signoff sim signoff/ometune.toml lock --corner tt,ss_cold,ss_hot,ff_cold` on the merged loop with the drawn core, 2 ns steps and the limiter's Schmitt capacitors | 18:02 |
+| M | `signoff sim signoff/ometune.toml pll hd3 --corner tt` on the netlist of run L | 18:14 |
+| N | The transient stop (doc/failures.md item 25): the ff_cold lock deck without noise, kicked four ways, at 10, 4 and 2 ns steps and with cshunt, ideal passives, the other matrix solver, more iterations and resistors for the detector's transmission gates; a single transistor at 1e3 to 1e20 V at DC | 15:25 to 16:10 |
+| O | `signoff sim benches/blocks.toml step` (make step) at the four corners, and three earlier forms of the bench at tt | 16:40 to 18:05 |
+| P | `signoff sim signoff/ometune.toml startup pll` at the four corners and at ss_hot and ss_cold, with and without the planted faults' patches on a copy of the tree | 16:40 to 17:50 |
+| Q | `signoff sim signoff/ometune.toml lock --corner ss_hot --at vdd=3.6` and `--corner ff_cold --at vdd=3.0` on the netlist of run L | 18:16 |
 | H | `make crossings` benches: every block bench at the four corners and the three crossings below | 09:45 and 12:48 |
 
 ## 4. Crossings
@@ -60,3 +68,18 @@ Each block's bench ran once at the four corners and at three crossings that the 
 | reference buffer duty, % | 50.09 | 50.10 | 50.09 | 50.09 | 50.08 | 50.09 | 50.09 |
 
 Every block works at every crossing. The one figure outside its target is vcm with passives against transistors (+7.4 % and -7.3 % against +-3 %), which stands in signoff/pending (vcm_crossing). The loop filter and mirror rows were taken with their capacitors split into drawable plates of the same total, which the landed netlist does not yet carry (signoff/pending, mim_plates). The mirror's 2 MHz point by DC is the mirror bench's own estimate; the loop's own lock points come from the pll bench.
+
+## 5. Transient range
+
+The whole-circuit lock run was made at the four corners (run L) and at two more points of the specification's range (run Q), on the netlist that CI signs off. The table below gives each point with its lock and held-lock figures.
+
+| point | process | vdd, V | temp, C | run ends, us | t_lock, us | vctl, V | fc_mid, MHz | run |
+|---|---|---|---|---|---|---|---|---|
+| tt | tt | 3.3 | 27 | 70 | 34.0 | 1.423 | 2.0106 | L |
+| ss_cold | ss | 3.0 | -20 | 75 | 26.0 | 1.519 | 2.0096 | L |
+| ss_hot | ss | 3.0 | 85 | 95 | 44.0 | 1.801 | 2.0144 | L |
+| ff_cold | ff | 3.6 | -20 | 180 | no lock | 1.198 (mean, hunting) | not measured | L |
+| ss, high supply | ss | 3.6 | 85 | 85 | 36.0 | 1.787 | 2.0145 | Q |
+| ff, low supply | ff | 3.0 | -20 | 75 | 40.0 | 1.185 | 2.0100 | Q |
+
+Every run completed without a stop. Before the Schmitt capacitors (doc/failures.md item 25), the same four corners with 2 ns steps stopped once, at ss_cold at 35.5 us.
