@@ -44,8 +44,10 @@ are named as in the README's results section.
      - high
      - pll bench includes the pump's lag exp(-sT/2) with Kvco at each corner's own 2 MHz point
      - pll bench; tests/loop.test; a 10 ns reference step in a locked transient
-     - 58.5 deg at ff_cold with the lag (run A); the reference step is not built (open,
-       pll_step)
+     - 61.44 deg at tt with the lag (run M); the step bench (make step, tests/step.test) reads
+       61.2 deg at ff_cold against the model's 60.8 and 62.4 against 62.1 at ss_cold, but
+       54.8 to 67.7 deg in four runs at tt against 61.4, and ss_hot gives no figure (run O;
+       open, pll_step)
    * - DR-4
      - Lock judged by period passes a loop that never locks
      - high
@@ -69,14 +71,14 @@ are named as in the README's results section.
      - VCO amplitude scales as I/C, not sqrt(I)
      - medium
      - Typical amplitude near 200 mV, 130 to 310 mV over the corners
-     - lock bench prints vco_amp_mv at each corner
-     - README results, run I
+     - lock bench prints vco_amp_mv at each corner, from the locked part of the run
+     - 196.8 mV at tt, 187.9 to 263.2 mV at the slow corners (run L); ff_cold does not lock
    * - DR-7
      - The tuning window has no margin at ss_hot
      - high
      - Coverage rows at each corner's own supply
      - pll bench, rows cover_high (ss_hot, ss_cold) and cover_low (ff_cold)
-     - README results, run I
+     - cover_high 2.4970 MHz at ss_hot and 3.2046 MHz at ss_cold (run P)
    * - DR-8
      - The VCO never starts, and operating points fall to zero current, in a noiseless
        simulator
