@@ -38,12 +38,7 @@ proc lock::locked_window {locked stop} {
 proc lock::main {} {
     global env
     variable ibn_tolerance
-    set directory [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
-    if {![info exists env(SIGNOFF_VDD)]} {
-        puts stderr "lock_post: SIGNOFF_VDD is not set"
-        exit 1
-    }
-    set vdd $env(SIGNOFF_VDD)
+    lassign [measure::post_environment lock_post] directory vdd
 
     set table [measure::read_table [file join $directory lock.dat]]
     set times [measure::column $table time]

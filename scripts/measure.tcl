@@ -95,6 +95,23 @@ proc measure::crossings {times values level {direction rise}} {
 # Phase lock
 # --------------------------------------------------------------------------
 
+# Pairs {time skew} at every reference edge, the skew being the nearest
+# feedback edge's time less the reference edge's
+proc measure::edge_skews {ref_edges feedback_edges} {
+    set result {}
+    set index 0
+    set count [llength $feedback_edges]
+    foreach edge $ref_edges {
+        while {$index + 1 < $count &&
+               abs([lindex $feedback_edges [expr {$index + 1}]] - $edge) <=
+               abs([lindex $feedback_edges $index] - $edge)} {
+            incr index
+        }
+        lappend result [list $edge [expr {[lindex $feedback_edges $index] - $edge}]]
+    }
+    return $result
+}
+
 # Lock is phase, not period: the reference edge at which every later
 # reference edge has a feedback edge within max_skew, the control voltage
 # stays inside [window_low, window_high] from there on, and at least
@@ -108,15 +125,8 @@ proc measure::lock_time {ref_edges feedback_edges control_times control_values \
 
     # skew of each reference edge to its nearest feedback edge
     set skews {}
-    set index 0
-    set count [llength $feedback_edges]
-    foreach edge $ref_edges {
-        while {$index + 1 < $count &&
-               abs([lindex $feedback_edges [expr {$index + 1}]] - $edge) <=
-               abs([lindex $feedback_edges $index] - $edge)} {
-            incr index
-        }
-        lappend skews [expr {abs([lindex $feedback_edges $index] - $edge)}]
+    foreach pair [measure::edge_skews $ref_edges $feedback_edges] {
+        lappend skews [expr {abs([lindex $pair 1])}]
     }
 
     # last time the control voltage was outside its window
@@ -345,4 +355,15 @@ proc measure::bias_matches {vdd vbp_held vbp_tran {tolerance 1.5e-3}} {
         error "measure: vbp at or above vdd $vdd V"
     }
     return [expr {abs(($vdd - $vbp_held) - ($vdd - $vbp_tran)) <= $tolerance}]
+}
+
+# Run folder and supply of a post script, from sign-off's environment
+proc measure::post_environment {script} {
+    global env
+    set directory [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
+    if {![info exists env(SIGNOFF_VDD)]} {
+        puts stderr "$script: SIGNOFF_VDD is not set"
+        exit 1
+    }
+    return [list $directory $env(SIGNOFF_VDD)]
 }

@@ -62,12 +62,7 @@ proc startup::ramp_settle {times columns goods start} {
 proc startup::main {} {
     global env
     variable least_current
-    set directory [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
-    if {![info exists env(SIGNOFF_VDD)]} {
-        puts stderr "startup_post: SIGNOFF_VDD is not set"
-        exit 1
-    }
-    set vdd $env(SIGNOFF_VDD)
+    lassign [measure::post_environment startup_post] directory vdd
 
     set good [measure::read_table [file join $directory startup_op.dat] 1]
     set in_good [lindex [measure::column $good in_good] 0]

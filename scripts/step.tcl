@@ -15,6 +15,8 @@
 # with wd = wn sqrt(1 - zeta^2), and whose margin is
 #   PM = atan(2 zeta sqrt(2 zeta^2 + sqrt(4 zeta^4 + 1))).
 
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
 namespace eval step {
     variable pi 3.141592653589793
     variable least_damping 0.05
@@ -109,17 +111,7 @@ proc step::skews {ref_edges feedback_edges} {
     if {[llength $ref_edges] < 2 || [llength $feedback_edges] < 2} {
         error "step: too few edges ([llength $ref_edges] reference, [llength $feedback_edges] feedback)"
     }
-    set result {}
-    set index 0
-    set count [llength $feedback_edges]
-    foreach edge $ref_edges {
-        while {$index + 1 < $count &&
-               abs([lindex $feedback_edges [expr {$index + 1}]] - $edge) <=
-               abs([lindex $feedback_edges $index] - $edge)} {
-            incr index
-        }
-        lappend result [list $edge [expr {[lindex $feedback_edges $index] - $edge}]]
-    }
+    set result [measure::edge_skews $ref_edges $feedback_edges]
     return $result
 }
 
