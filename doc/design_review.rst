@@ -44,7 +44,7 @@ are named as in the README's results section.
      - high
      - pll bench includes the pump's lag exp(-sT/2) with Kvco at each corner's own 2 MHz point
      - pll bench; tests/loop.test; a 10 ns reference step in a locked transient
-     - 61.44 deg at tt with the lag (run M); the step bench (make step, tests/step.test) reads
+     - 59.84 deg at ff_cold with the lag (run S); the step bench (make step, tests/step.test) reads
        61.2 deg at ff_cold against the model's 60.8 and 62.4 against 62.1 at ss_cold, but
        54.8 to 67.7 deg in four runs at tt against 61.4, and ss_hot gives no figure (run O;
        open, pll_step)
@@ -72,13 +72,14 @@ are named as in the README's results section.
      - medium
      - Typical amplitude near 200 mV, 130 to 310 mV over the corners
      - lock bench prints vco_amp_mv at each corner, from the locked part of the run
-     - 196.8 mV at tt, 187.9 to 263.2 mV at the slow corners (run L); ff_cold does not lock
+     - 153.9 mV at ff_cold to 263.3 mV at ss_hot, 196.8 mV at tt (run R)
    * - DR-7
      - The tuning window has no margin at ss_hot
      - high
      - Coverage rows at each corner's own supply
      - pll bench, rows cover_high (ss_hot, ss_cold) and cover_low (ff_cold)
-     - cover_high 2.4970 MHz at ss_hot and 3.2046 MHz at ss_cold (run P)
+     - cover_high 2.5716 MHz at ss_hot and 3.2895 MHz at ss_cold, cover_low 1.4546 MHz at
+       ff_cold (run S)
    * - DR-8
      - The VCO never starts, and operating points fall to zero current, in a noiseless
        simulator
@@ -87,7 +88,7 @@ are named as in the README's results section.
        the transient; master running within 10 us of the bias
      - lock bench log; held operating point check; a deck with the bias start-up removed
      - the master starts from the injected noise in every run, 2.2 to 3.0 us after the bias
-       reaches 90 % (run L); the bias_startup fault fails bias_start as a figure at all four
+       reaches 90 % (runs L and R); the bias_startup fault fails bias_start as a figure at all four
        corners (77.5, 155.5, 35.6 and 82.2 us, against 0 to 0.78 us without it);
        tests/startup.test
    * - DR-9
@@ -168,18 +169,16 @@ a read of every cell and bench, and short simulations of the search and the slav
      - Pump halved to 2.5 uA, mirror recentred, C1 preset at power-up, two inverters on each
        detector clock
      - lock bench at four corners (run L)
-     - open: ss_hot holds lock at 1.801 V, 0.40 V below the window's top, but ff_cold still
-       hunts over the whole 180 us (vctl 1.11 to 1.39 V, 20 to 23 feedback edges per 10 us,
-       skew up to 450 ns, run L). Without the limiter's Schmitt capacitors it locked at
-       110.5 us at 1.170 V, so the loop has no margin there (doc/failures.md item 30)
+     - ff_cold locks at 58.0 us at 1.046 V, 0.25 V above the window's bottom, and ss_hot at
+       1.727 V, 0.47 V below its top (run R). With a 1 uA floor ff_cold hunted over the whole
+       180 us (run L, doc/failures.md item 30), so its acquisition margin is not known
    * - R-2
      - Lock is slow, and the bench cannot see a lock after 130 us
      - high
      - A preset of C1 at power-up so the master starts within 10 us of the bias
      - lock bench at four corners
-     - the master passes 100 mV 2.2 to 3.3 us after the bias at every corner; t_lock 34.0 us
-       at tt, 26.0 us at ss_cold and 44.0 us at ss_hot; the run ends once C1 has settled, at
-       180 us at most (run L); ff_cold open with R-1
+     - t_lock 35.0 us at tt, 41.0 us at ss_cold, 45.0 us at ss_hot and 58.0 us at ff_cold;
+       the run ends once C1 has settled, at 180 us at most (run R)
    * - R-3
      - fc_trim has no figure
      - high
@@ -242,6 +241,6 @@ a read of every cell and bench, and short simulations of the search and the slav
      - the stop is a NaN: the compiled transistor model has no voltage limiting and returns
        NaN past about 1e9 V, a long trial step across an edge sent Newton there, and ngspice
        retries from the last iterate (doc/failures.md item 25). With 2 ns steps and the
-       Schmitt capacitors the lock run completes at the four corners, at ss_hot with 3.6 V
-       and at ff_cold with 3.0 V (runs L and Q); open while a flip faster than a step can
+       Schmitt capacitors the lock run completes at the four corners (runs L and R), at ss_hot
+       with 3.6 V and at ff_cold with 3.0 V (run Q); open while a flip faster than a step can
        still stop a run (transient_range)

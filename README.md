@@ -19,31 +19,31 @@ Ometune is a 2 MHz Gm-C channel-select bandpass filter for the low-IF receive pa
 
 ## 2. Results
 
-CIRUN
+CI runs `make test`, which signs off signoff/ometune.toml and signoff/vco.toml; only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure stands on signoff/pending. The last CI run of this netlist is named in doc/runs.md, section 2.
 
-The table below gives each row of the specification with its limit, the worst figure over the corners where it is judged, the corner that gave it, and its status. Every figure is from transistor-level schematics with the master's core drawn and extracted (capacitance only). Run L is `signoff sim signoff/ometune.toml lock --corner tt,ss_cold,ss_hot,ff_cold` at 18:02 on the netlist that CI signs off. Run K is the trim bench on ten mismatch samples at 17:24, on the same netlist less the limiter's Schmitt capacitors. Run M is the pll and hd3 benches at tt at 18:14, and run P the pll bench at the slow corners and the planted faults. doc/runs.md names every run.
+The table below gives each row of the specification with its limit, the worst figure over the corners where it is judged, the corner that gave it, and its status. Every figure is from transistor-level schematics with the master's core drawn and extracted (capacitance only). Run R is `signoff sim signoff/ometune.toml lock --corner tt,ss_cold,ss_hot,ff_cold` at 18:52 on the netlist that CI signs off, and run S is `signoff sim signoff/ometune.toml pll --corner ff_cold,ss_hot,ss_cold` on the same netlist. Run K is the trim bench on ten mismatch samples at 17:24, on the netlist before the limiter's Schmitt capacitors and the mirror's 3 uA floor. Run M is the pll and hd3 benches at tt at 18:14, before the 3 uA floor, and run P the startup bench and the planted faults. doc/runs.md names every run.
 
 | row | limit | worst figure | corner | status | run |
 |---|---|---|---|---|---|
-| fc_mid, locked centre before trim | 1.90 to 2.10 MHz | 2.0144 MHz (tt 2.0106, ss_cold 2.0096) | ss_hot | met at tt, ss_cold, ss_hot; not measured at ff_cold, which does not lock | L |
+| fc_mid, locked centre before trim | 1.90 to 2.10 MHz | 2.0143 MHz (tt 2.0106, ff_cold 2.0105, ss_cold 2.0098) | ss_hot | met | R |
 | fc_trim, centre after trim, 10 samples | 1.97 to 2.03 MHz | 1.9925 to 2.0103 MHz on samples 1 to 9, code equal to code_ac in each; sample 10 has no slave operating point at its AC points | tt | pending: sample 10 | K |
-| bw, -3 dB bandwidth | 1.02 to 1.38 MHz | 1.2220 MHz | ss_cold | met at three corners; not measured at ff_cold | L |
-| att1m, attenuation at 1 MHz | at least 10 dB | 15.58 dB | ss_cold | met at three corners; not measured at ff_cold | L |
-| t_lock, start and lock from power-up | at most 150 us | 44.0 us at ss_hot; no lock in 180 us at ff_cold | ff_cold | pending: ff_cold | L |
-| vco_amp, differential peak, locked | 100 to 400 mV | 187.9 mV (ss_cold) to 263.2 mV (ss_hot) | all | met at three corners; not measured at ff_cold | L |
-| power, tt 3.3 V 27 C | at most 8 mW | 3.836 mW | tt | met | L |
-| main_tt, 2 MHz tone gain | -1 to +1 dB | +0.424 dB | tt | met | L |
-| main_all, 2 MHz tone gain | -2 to +2 dB | +0.425 dB (ss_cold) | ss_cold | pending: not measured at ff_cold | L |
-| pll_pm, loop phase margin with the sampling lag | at least 45 deg | 61.44 deg at tt (ss_hot 61.06, ss_cold 62.13) | tt | met | M, P |
-| cmfb_pm, common-mode loop at the most shared node | at least 45 deg | see CI's log | | judged in CI | |
+| bw, -3 dB bandwidth | 1.02 to 1.38 MHz | 1.2221 MHz | ss_cold | met | R |
+| att1m, attenuation at 1 MHz | at least 10 dB | 15.58 dB | ss_cold | met | R |
+| t_lock, start and lock from power-up | at most 150 us | 58.0 us (tt 35.0, ss_cold 41.0, ss_hot 45.0) | ff_cold | met | R |
+| vco_amp, differential peak, locked | 100 to 400 mV | 153.9 mV (ff_cold) to 263.3 mV (ss_hot) | all | met | R |
+| power, tt 3.3 V 27 C | at most 8 mW | 3.836 mW | tt | met | R |
+| main_tt, 2 MHz tone gain | -1 to +1 dB | +0.424 dB | tt | met | R |
+| main_all, 2 MHz tone gain | -2 to +2 dB | +0.425 dB (ss_hot +0.356) | ss_cold | met | R |
+| pll_pm, loop phase margin with the sampling lag | at least 45 deg | 59.84 deg (crossover 60.0 kHz) | ff_cold | met | S |
+| cmfb_pm, common-mode loop at the most shared node | at least 45 deg | in CI's log | | judged in CI | |
 | bias_start, bias established | at most 20 us | 0.775 us | ss_hot | met | P |
-| cover_high, f at vdd - 0.8 V (project row) | at least 2.2 MHz | 2.4970 MHz | ss_hot | met | P |
-| cover_low, f at 0.8 V (project row) | at most 1.8 MHz | see CI's log | ff_cold | judged in CI | |
+| cover_high, f at vdd - 0.8 V (project row) | at least 2.2 MHz | 2.5716 MHz | ss_hot | met | S |
+| cover_low, f at 0.8 V (project row) | at most 1.8 MHz | 1.4546 MHz | ff_cold | met | S |
 | model_fc, model against transistors | at most 2 % | no model yet | | pending | |
 | logic_bench, logic_reset, flow_route, flow_setup, flow_hold | 0 failures, 0 unknown, 0 violations, slack at least 0 | no self-test logic yet | | pending | |
 | hd3 (stretch), 50 mV peak | below -40 dBc | -83.6 dBc | tt | met, printed only | M |
 
-The master now runs 2.2 to 3.3 us after the bias reaches 90 %, because a replica presets the loop filter's C1 at power-up, and tt, ss_cold and ss_hot lock within 44 us. At ff_cold the loop still hunts over the whole run (doc/failures.md item 30), and the whole-circuit transient needs 2 ns steps to run at all (item 25). The list signoff/pending carries these and every other open item with its reason.
+The master now runs 2 to 3 us after the bias reaches 90 %, because a replica presets the loop filter's C1 at power-up, and every corner locks within 58 us. The whole-circuit transient needs 2 ns steps and slower Schmitt nets in the limiter to run at all (doc/failures.md item 25). The list signoff/pending carries every open item with its reason.
 
 A few figures of the blocks, from their first-cut block benches at tt (design runs outside the sign-off configuration): the unit transconductor gives 74.5 uA/V with 0.14 % compression at 200 mV and 0.42 % at 350 mV peak, 44.7 dB of DC gain and a noise excess factor of 5.2 (ota_gm, ota_ac, ota_noise); the pump gives 5.25 uA up and 5.21 uA down (pfdcp_match); the loop filter is 59 kohm, 155 pF and 5 pF (lf_ac).
 

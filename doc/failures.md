@@ -150,7 +150,7 @@ Fix: the post sources spice.tcl and slave.tcl at its top level.
 ## 30. Whole loop: ff_cold hunts once the limiter is slower
 Symptom: with 50 and 20 fF on the limiter's Schmitt nets (item 25), the ff_cold lock run hunted for the whole 180 us: vctl swung between 1.11 and 1.39 V, the feedback gave 20 to 23 edges per 10 us, and the skew reached 450 ns (run L). The same netlist without those capacitors locked at 110.5 us, and C1 settled only at 145 us.
 Cause: not found. The preset starts vctl at 1.55 V at ff_cold, 0.38 V above its lock point, so the master starts fast and the loop acquires through cycle slips. Each pump pulse then moves the master by about 0.4 MHz (2.5 uA through 59 kohm at 2.8 MHz/V), so the loop reaches its linear range only when a slip happens to end near zero skew.
-Fix: open. The replica of the preset could track the fast corner's lower lock point, or the zero resistor could be smaller at a larger C1.
+Fix: the mirror's 3 uA floor of item 34 moved the lock point to 1.05 V and the ff_cold run locked at 58.0 us (run R). The margin of this acquisition is not known.
 
 ## 31. Search: 10 ns steps stopped the Kvco run
 Symptom: on the merged loop the pll bench at tt stopped at 9.6 us in its Kvco run, with "timestep too small" at ibn.
@@ -166,3 +166,8 @@ Fix: the alignment takes the buffer's delay off, and the step comes 18 us after 
 Symptom: the step transient at tt stopped at 50.8 us with "timestep too small" at ibp for a hold at 1.4233 V, and ran through at 1.42333 V.
 Cause: the same fragility as item 25.
 Fix: the step bench integrates with gear.
+
+## 34. pll bench: the master too small at the window's bottom at ff_cold
+Symptom: on the merged loop, cover_low had no figure at ff_cold. At vctl 0.8 V the master ran steadily at about 1.0 MHz, but at 78.6 mV peak, below the search's 100 mV acceptance.
+Cause: the recentred mirror's 1 uA floor gave the master too little current at the window's bottom. A 1.5 uA floor gave 89.4 mV.
+Fix: a 3 uA floor (XFm three times as wide), which gives 1.4546 MHz at 0.8 V at ff_cold and moves the lock points down a little.

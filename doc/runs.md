@@ -6,7 +6,7 @@ The sign-off run's cost is planned from the table below. Each row is one bench a
 
 | bench | corners | samples | one run | cost of one run | core-minutes in all | run |
 |---|---|---|---|---|---|---|
-| lock | 4 | 1 | the whole circuit from power-up in 2 ns steps until C1 settles (70 us at tt, 75 at ss_cold, 95 at ss_hot, 145 at ff_cold), then AC of the slave's path | 12 to 25 min (about 10 s per simulated us with the machine shared) | about 67 | L |
+| lock | 4 | 1 | the whole circuit from power-up in 2 ns steps until C1 settles (80 us at tt, 75 at ss_cold, 85 at ss_hot, 95 at ff_cold), then AC of the slave's path | 12 to 16 min (about 10 s per simulated us with the machine shared) | about 55 | L, R |
 | trim | tt | 10 | search on the leading decks (two bracket points and one secant step, 9 us each with the slave), whole-circuit lock held to 8.5 us and ended at 20 us once C1 settles, 16 AC points | 4.5 to 5.6 min (269 to 334 s, machine shared; one sample 370 s) | about 50 | K |
 | vco (signoff/vco.toml) | 4 | 1 | search on the extracted core, then the fixed-vctl runs of the schematic and extracted cores | about 7.8 min (466 s for four at once) | about 31 | F |
 | pll | 4 | 1 | 5 to 7 runs of 22 us of the master with its bias and limiter in 2 ns steps, AC of pump and filter | about 3 min (169 to 174 s at the slow corners) | about 12 | P |
@@ -19,7 +19,7 @@ The sign-off run's cost is planned from the table below. Each row is one bench a
 | startup | 4 | 1 | 160 us of three bias copies | 4 s | under 1 | A |
 | drc, lvs, pex, layout fault (signoff/vco.toml) | | | Magic and KLayout on the drawn core | 17 s | under 1 | F |
 
-The sum is about 165 core-minutes, still above the 160 core-minutes that DR-10 and R-8 allow (signoff/pending, ci_time). The lock bench ends once C1 has settled, but the 2 ns steps that every transient with the limiter's edges now takes (doc/failures.md item 25) cost more than the early end saves at ff_cold, which locks last. On a 2-core machine about 165 core-minutes take about 85 minutes of wall time.
+The sum is about 155 core-minutes, just under the 160 core-minutes that DR-10 and R-8 allow with little margin (signoff/pending, ci_time). The lock bench ends once C1 has settled, but every transient with the limiter's edges now takes 2 ns steps (doc/failures.md item 25). On a 2-core machine about 155 core-minutes take about 80 minutes of wall time.
 
 ## 2. Whole run
 
@@ -40,6 +40,8 @@ Run D was `bash .ci/run` on a fresh clone of main with a copy of shared beside i
 | O | `signoff sim benches/blocks.toml step` (make step) at the four corners, and three earlier forms of the bench at tt | 16:40 to 18:05 |
 | P | `signoff sim signoff/ometune.toml startup pll` at the four corners and at ss_hot and ss_cold, with and without the planted faults' patches on a copy of the tree | 16:40 to 17:50 |
 | Q | `signoff sim signoff/ometune.toml lock --corner ss_hot --at vdd=3.6` and `--corner ff_cold --at vdd=3.0` on the netlist of run L | 18:16 |
+| R | `signoff sim signoff/ometune.toml lock --corner tt,ss_cold,ss_hot,ff_cold` on the netlist that CI signs off, with the mirror's 3 uA floor | 18:52 |
+| S | `signoff sim signoff/ometune.toml pll --corner ff_cold,ss_hot,ss_cold` on the netlist of run R, and the same with a 1.5 uA floor | 18:45 and 18:52 |
 | H | `make crossings` benches: every block bench at the four corners and the three crossings below | 09:45 and 12:48 |
 
 ## 4. Crossings
@@ -71,15 +73,19 @@ Every block works at every crossing. The one figure outside its target is vcm wi
 
 ## 5. Transient range
 
-The whole-circuit lock run was made at the four corners (run L) and at two more points of the specification's range (run Q), on the netlist that CI signs off. The table below gives each point with its lock and held-lock figures.
+The whole-circuit lock run was made at the four corners on the netlist that CI signs off (run R), and on the netlist before the mirror's 3 uA floor at the four corners (run L) and at two more points of the specification's range (run Q). The table below gives each point with its lock and held-lock figures.
 
 | point | process | vdd, V | temp, C | run ends, us | t_lock, us | vctl, V | fc_mid, MHz | run |
 |---|---|---|---|---|---|---|---|---|
-| tt | tt | 3.3 | 27 | 70 | 34.0 | 1.423 | 2.0106 | L |
-| ss_cold | ss | 3.0 | -20 | 75 | 26.0 | 1.519 | 2.0096 | L |
-| ss_hot | ss | 3.0 | 85 | 95 | 44.0 | 1.801 | 2.0144 | L |
-| ff_cold | ff | 3.6 | -20 | 180 | no lock | 1.198 (mean, hunting) | not measured | L |
-| ss, high supply | ss | 3.6 | 85 | 85 | 36.0 | 1.787 | 2.0145 | Q |
-| ff, low supply | ff | 3.0 | -20 | 75 | 40.0 | 1.185 | 2.0100 | Q |
+| tt | tt | 3.3 | 27 | 80 | 35.0 | 1.330 | 2.0106 | R |
+| ss_cold | ss | 3.0 | -20 | 75 | 41.0 | 1.449 | 2.0098 | R |
+| ss_hot | ss | 3.0 | 85 | 85 | 45.0 | 1.727 | 2.0143 | R |
+| ff_cold | ff | 3.6 | -20 | 95 | 58.0 | 1.046 | 2.0105 | R |
+| tt, 1 uA floor | tt | 3.3 | 27 | 70 | 34.0 | 1.423 | 2.0106 | L |
+| ss_cold, 1 uA floor | ss | 3.0 | -20 | 75 | 26.0 | 1.519 | 2.0096 | L |
+| ss_hot, 1 uA floor | ss | 3.0 | 85 | 95 | 44.0 | 1.801 | 2.0144 | L |
+| ff_cold, 1 uA floor | ff | 3.6 | -20 | 180 | no lock | 1.198 (mean, hunting) | not measured | L |
+| ss, high supply, 1 uA floor | ss | 3.6 | 85 | 85 | 36.0 | 1.787 | 2.0145 | Q |
+| ff, low supply, 1 uA floor | ff | 3.0 | -20 | 75 | 40.0 | 1.185 | 2.0100 | Q |
 
 Every run completed without a stop. Before the Schmitt capacitors (doc/failures.md item 25), the same four corners with 2 ns steps stopped once, at ss_cold at 35.5 us.
