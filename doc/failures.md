@@ -171,3 +171,13 @@ Fix: the step bench integrates with gear.
 Symptom: on the merged loop, cover_low had no figure at ff_cold. At vctl 0.8 V the master ran steadily at about 1.0 MHz, but at 78.6 mV peak, below the search's 100 mV acceptance.
 Cause: the recentred mirror's 1 uA floor gave the master too little current at the window's bottom. A 1.5 uA floor gave 89.4 mV.
 Fix: a 3 uA floor (XFm three times as wide), which gives 1.4546 MHz at 0.8 V at ff_cold and moves the lock points down a little.
+
+## 35. Trim bench: C1 left to the preset at the release
+Symptom: with the loop filter's power-up preset, the trim bench held vctl alone and let it go at 5 us, while the preset's switch was still on (its hold signal falls between 5 and 6 us at tt). A correction read over the master's first cycles, which run slow (1.95 MHz in the first), left C1 to drift 2 mV after the release.
+Cause: the preset drives node z, so z is no longer charged from vctl alone, and a loop released then starts from the replica's voltage rather than the search's point.
+Fix: z is held beside vctl through 1 mohm and both are let go at 8.5 us, after the preset, which every run checks. The held master is read over four cycles from 4.5 us and moved onto 2 MHz by the search's Kvco, and the buffered reference edge is put on the master's edge. All ten samples of run K locked at the first edges after the release, with at most 2.1 ns of skew.
+
+## 36. Trim bench: no operating point for the slave's path at sample 10
+Symptom: sample 10 locked at 8.73 us, but its slave AC deck ran past the 15-minute limit. Gmin and source stepping failed, and the transient operating point failed ten times with "timestep too small".
+Cause: every ac command recomputes the operating point, and this sample's draw misses it despite the nodesets from the whole circuit's means. Not found further.
+Fix: open (fc_trim).
