@@ -21,7 +21,7 @@ Ometune is a 2 MHz Gm-C channel-select bandpass filter for the low-IF receive pa
 
 CI runs `make test`, which signs off signoff/ometune.toml and signoff/vco.toml; only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure stands on signoff/pending. The last CI run of this netlist is named in doc/runs.md, section 2.
 
-The table below gives each row of the specification with its limit, the worst figure over the corners where it is judged, the corner that gave it, and its status. Every figure is from transistor-level schematics with the master's core drawn and extracted (capacitance only). Run R is `signoff sim signoff/ometune.toml lock --corner tt,ss_cold,ss_hot,ff_cold` at 18:52 on the netlist that CI signs off, and run S is `signoff sim signoff/ometune.toml pll --corner ff_cold,ss_hot,ss_cold` on the same netlist. Run K is the trim bench on ten mismatch samples at 17:24, on the netlist before the limiter's Schmitt capacitors and the mirror's 3 uA floor. Run M is the pll and hd3 benches at tt at 18:14, before the 3 uA floor, and run P the startup bench and the planted faults. doc/runs.md names every run.
+The table below gives each row of the specification with its limit, the worst figure over the corners where it is judged, the corner that gave it, and its status. Every figure is from transistor-level schematics with the master's core drawn and extracted (capacitance only). Run R is `signoff sim signoff/ometune.toml lock --corner tt,ss_cold,ss_hot,ff_cold` at 18:52 on the netlist that CI signs off, and run S is `signoff sim signoff/ometune.toml pll --corner ff_cold,ss_hot,ss_cold` on the same netlist. Run K is the trim bench on ten mismatch samples at 17:24, on the netlist before the limiter's Schmitt capacitors and the mirror's 3 uA floor. Run T is the hd3 bench at tt at 19:10 on the netlist of run R, and run P the startup bench and the planted faults. doc/runs.md names every run.
 
 | row | limit | worst figure | corner | status | run |
 |---|---|---|---|---|---|
@@ -41,7 +41,7 @@ The table below gives each row of the specification with its limit, the worst fi
 | cover_low, f at 0.8 V (project row) | at most 1.8 MHz | 1.4546 MHz | ff_cold | met | S |
 | model_fc, model against transistors | at most 2 % | no model yet | | pending | |
 | logic_bench, logic_reset, flow_route, flow_setup, flow_hold | 0 failures, 0 unknown, 0 violations, slack at least 0 | no self-test logic yet | | pending | |
-| hd3 (stretch), 50 mV peak | below -40 dBc | -83.6 dBc | tt | met, printed only | M |
+| hd3 (stretch), 50 mV peak | below -40 dBc | -89.1 dBc | tt | met, printed only | T |
 
 The master now runs 2 to 3 us after the bias reaches 90 %, because a replica presets the loop filter's C1 at power-up, and every corner locks within 58 us. The whole-circuit transient needs 2 ns steps and slower Schmitt nets in the limiter to run at all (doc/failures.md item 25). The list signoff/pending carries every open item with its reason.
 

@@ -42,6 +42,7 @@ Run D was `bash .ci/run` on a fresh clone of main with a copy of shared beside i
 | Q | `signoff sim signoff/ometune.toml lock --corner ss_hot --at vdd=3.6` and `--corner ff_cold --at vdd=3.0` on the netlist of run L | 18:16 |
 | R | `signoff sim signoff/ometune.toml lock --corner tt,ss_cold,ss_hot,ff_cold` on the netlist that CI signs off, with the mirror's 3 uA floor | 18:52 |
 | S | `signoff sim signoff/ometune.toml pll --corner ff_cold,ss_hot,ss_cold` on the netlist of run R, and the same with a 1.5 uA floor | 18:45 and 18:52 |
+| T | `signoff sim signoff/ometune.toml hd3 --corner tt` on the netlist of run R | 19:10 |
 | H | `make crossings` benches: every block bench at the four corners and the three crossings below | 09:45 and 12:48 |
 
 ## 4. Crossings
