@@ -186,11 +186,9 @@ a read of every cell and bench, and short simulations of the search and the slav
        25 us whole-circuit lock each on decks whose instances lead the whole netlist; the short
        deck's operating point checked against the whole circuit
      - trim bench, 10 samples at tt; tests/trim_bench.test
-     - all ten samples lock at the first edges after a release that holds C1 beside vctl
-       (run K). Samples 1 to 9 give 1.9950 to 2.0353 MHz before trim and 1.9925 to 2.0103 MHz
-       after it, code equal to code_ac, their short decks' operating points equal to the whole
-       circuit's. Sample 10's slave path finds no operating point at its AC points (open,
-       fc_trim)
+     - all ten samples lock at the first edges after a release that holds C1 beside vctl and
+       give 1.9926 to 2.0103 MHz after trim (run U); on the netlist before the Schmitt
+       capacitors and the 3 uA floor, sample 10's slave path found no operating point (run K)
    * - R-4
      - A dead master passes the frequency search
      - high

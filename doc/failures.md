@@ -180,4 +180,4 @@ Fix: z is held beside vctl through 1 mohm and both are let go at 8.5 us, after t
 ## 36. Trim bench: no operating point for the slave's path at sample 10
 Symptom: sample 10 locked at 8.73 us, but its slave AC deck ran past the 15-minute limit. Gmin and source stepping failed, and the transient operating point failed ten times with "timestep too small".
 Cause: every ac command recomputes the operating point, and this sample's draw misses it despite the nodesets from the whole circuit's means. Not found further.
-Fix: open (fc_trim).
+Fix: none made in the bench. On the landed netlist, with the Schmitt capacitors and the 3 uA floor, sample 10 gives 2.0044 MHz after trim (run U), so the failure is not understood.

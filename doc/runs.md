@@ -7,7 +7,7 @@ The sign-off run's cost is planned from the table below. Each row is one bench a
 | bench | corners | samples | one run | cost of one run | core-minutes in all | run |
 |---|---|---|---|---|---|---|
 | lock | 4 | 1 | the whole circuit from power-up in 2 ns steps until C1 settles (80 us at tt, 75 at ss_cold, 85 at ss_hot, 95 at ff_cold), then AC of the slave's path | 12 to 16 min (about 10 s per simulated us with the machine shared) | about 55 | L, R |
-| trim | tt | 10 | search on the leading decks (two bracket points and one secant step, 9 us each with the slave), whole-circuit lock held to 8.5 us and ended at 20 us once C1 settles, 16 AC points | 4.5 to 5.6 min (269 to 334 s, machine shared; one sample 370 s) | about 50 | K |
+| trim | tt | 10 | search on the leading decks (two bracket points and one secant step, 9 us each with the slave), whole-circuit lock held to 8.5 us and ended at 20 us once C1 settles, 16 AC points | 4.5 to 5.6 min (269 to 334 s, machine shared; one sample 370 s) | about 50 | K, U |
 | vco (signoff/vco.toml) | 4 | 1 | search on the extracted core, then the fixed-vctl runs of the schematic and extracted cores | about 7.8 min (466 s for four at once) | about 31 | F |
 | pll | 4 | 1 | 5 to 7 runs of 22 us of the master with its bias and limiter in 2 ns steps, AC of pump and filter | about 3 min (169 to 174 s at the slow corners) | about 12 | P |
 | faults (signoff/ometune.toml) | 4, 2 | 1 | bias_startup: the startup bench; mirror_gain: the pll bench's window runs | 2 s and 1.1 min | about 3 | P |
@@ -43,6 +43,7 @@ Run D was `bash .ci/run` on a fresh clone of main with a copy of shared beside i
 | R | `signoff sim signoff/ometune.toml lock --corner tt,ss_cold,ss_hot,ff_cold` on the netlist that CI signs off, with the mirror's 3 uA floor | 18:52 |
 | S | `signoff sim signoff/ometune.toml pll --corner ff_cold,ss_hot,ss_cold` on the netlist of run R, and the same with a 1.5 uA floor | 18:45 and 18:52 |
 | T | `signoff sim signoff/ometune.toml hd3 --corner tt` on the netlist of run R | 19:10 |
+| U | `bash .ci/run` on a fresh clone of main with a copy of shared beside it, on the netlist of run R: signoff/ometune.toml ended SIGNOFF FAIL after 1698 s of its spec benches, only on the stale pending rows fc_trim and load_saturation, which all ten samples met (1.9926 to 2.0103 MHz, load margin at least 629.6 mV) | 19:09 |
 | H | `make crossings` benches: every block bench at the four corners and the three crossings below | 09:45 and 12:48 |
 
 ## 4. Crossings
