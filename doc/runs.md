@@ -23,7 +23,7 @@ The sum is about 155 core-minutes, just under the 160 core-minutes that DR-10 an
 
 ## 2. Whole run
 
-Run D was `bash .ci/run` on a fresh clone of main with a copy of shared beside it, started at 12:57 on 8 cores with the drawn core in the whole circuit. Its sign-off of signoff/ometune.toml ended SIGNOFF FAIL after 1203 s of benches: the lock run stopped at tt and ff_cold (doc/failures.md item 19) and the search at tt crept up on 2 MHz from one side and ran out of steps. Run I is the same command at 13:38 after both were dealt with. Its wall time and core count are on CI's last line, and the README's results section records them. On a 2-core machine about 180 core-minutes take about 90 minutes of wall time, under the 120-minute limit but above the 90 minutes aimed at.
+Run U was `bash .ci/run` on a fresh clone of main with a copy of shared beside it, started at 19:09 on 8 cores with the merged loop, the drawn core in every whole-circuit bench and the 2 ns steps. Its sign-off of signoff/ometune.toml took 1698 s for the spec benches and 124 s for the two planted faults, and ended SIGNOFF FAIL only because fc_trim and load_saturation, met on all ten samples, still stood on signoff/pending. Every other row was met or on the list, and both faults were caught. Its signoff/vco.toml run was stopped unfinished to start run V. Run V is the same command at 19:45 after the two rows left the list. Earlier whole runs (D at 12:57, I at 13:38) were on the landed netlist before the merged loop.
 
 ## 3. Runs outside CI
 
