@@ -6,6 +6,8 @@
 # instead; a centre that is high lifts the upper edge and drops the lower
 # one. A higher code adds capacitance and lowers the centre.
 
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
 namespace eval trim {
     variable low_edge_hz  1.488e6
     variable high_edge_hz 2.688e6
@@ -97,22 +99,16 @@ proc trim::skew_profile {ref_edges feedback_edges start stop width} {
     if {[llength $feedback_edges] == 0} {
         error "trim: no feedback edges"
     }
+    set pairs [measure::edge_skews $ref_edges $feedback_edges]
     set rows {}
     for {set from $start} {$from + 0.5 * $width < $stop} {set from [expr {$from + $width}]} {
         set to [expr {min($from + $width, $stop)}]
         set worst 0.0
-        foreach edge $ref_edges {
-            if {$edge < $from || $edge >= $to} {
-                continue
+        foreach pair $pairs {
+            lassign $pair edge skew
+            if {$edge >= $from && $edge < $to} {
+                set worst [expr {max($worst, abs($skew))}]
             }
-            set nearest ""
-            foreach feedback $feedback_edges {
-                set skew [expr {abs($feedback - $edge)}]
-                if {$nearest eq "" || $skew < $nearest} {
-                    set nearest $skew
-                }
-            }
-            set worst [expr {max($worst, $nearest)}]
         }
         set inside {}
         foreach feedback $feedback_edges {
