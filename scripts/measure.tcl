@@ -41,7 +41,7 @@ proc measure::read_table {path {least_rows 2}} {
             error "measure: $path line $row has [llength $fields] fields, not $columns"
         }
         foreach name $names value $fields {
-            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            if {![measure::number $value]} {
                 close $channel
                 error "measure: $path line $row: '$value' is not a number"
             }
@@ -274,7 +274,7 @@ proc measure::worst {figures} {
     set worst_index 0
     set index 0
     foreach figure $figures {
-        if {![string is double -strict $figure] || [regexp -nocase {nan|inf} $figure]} {
+        if {![measure::number $figure]} {
             error "measure: '$figure' is not a number"
         }
         if {$figure > [lindex $figures $worst_index]} {
@@ -305,7 +305,7 @@ proc measure::master_frequency {times limiter master level start stop {least_amp
     }
     foreach list [list $times $limiter $master] {
         foreach value $list {
-            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            if {![measure::number $value]} {
                 error "measure: '$value' is not a number"
             }
         }
@@ -347,7 +347,7 @@ proc measure::master_frequency {times limiter master level start stop {least_amp
 # about 0.5 % of fc at 7.2 MHz per volt (tt).
 proc measure::bias_matches {vdd vbp_held vbp_tran {tolerance 1.5e-3}} {
     foreach value [list $vdd $vbp_held $vbp_tran] {
-        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+        if {![measure::number $value]} {
             error "measure: '$value' is not a voltage"
         }
     }
@@ -355,6 +355,11 @@ proc measure::bias_matches {vdd vbp_held vbp_tran {tolerance 1.5e-3}} {
         error "measure: vbp at or above vdd $vdd V"
     }
     return [expr {abs(($vdd - $vbp_held) - ($vdd - $vbp_tran)) <= $tolerance}]
+}
+
+# 1 if the value is a finite number, 0 if not (empty, garbled, NaN, inf)
+proc measure::number {value} {
+    expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
 }
 
 # Run folder and supply of a post script, from sign-off's environment

@@ -17,6 +17,7 @@
 # limiter edge stopped the tt Kvco run at 9.6 us (timestep too small at
 # ibn).
 
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
 source [file join [file dirname [file normalize [info script]]] slave.tcl]
 
 namespace eval search {
@@ -95,10 +96,6 @@ option numdgt=9
     return $result
 }
 
-proc search::number {value} {
-    expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
-}
-
 proc search::mhz {frequency} {
     if {$frequency eq ""} {
         return "no oscillation"
@@ -131,8 +128,8 @@ proc search::bracket {points} {
     }
     foreach point $points {
         lassign $point voltage frequency
-        if {[llength $point] != 2 || ![search::number $voltage] ||
-            ($frequency ne "" && ![search::number $frequency])} {
+        if {[llength $point] != 2 || ![measure::number $voltage] ||
+            ($frequency ne "" && ![measure::number $frequency])} {
             error "search: '$point' is not a control voltage and a frequency"
         }
     }

@@ -19,10 +19,6 @@ namespace eval startup {
 # Settling of one ramp
 # --------------------------------------------------------------------------
 
-proc startup::number {value} {
-    expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
-}
-
 # Returns {seconds settled} for one ramp's quantities against their good
 # values. A quantity still outside its band when the record ends has not
 # settled within the run, so the record's length after start is returned
@@ -33,15 +29,15 @@ proc startup::ramp_settle {times columns goods start} {
         error "startup: [llength $columns] columns against [llength $goods] good values"
     }
     set stop [lindex $times end]
-    if {![startup::number $stop] || ![startup::number $start] || $stop <= $start} {
+    if {![measure::number $stop] || ![measure::number $start] || $stop <= $start} {
         error "startup: no record after the 90 % point at '$start' s"
     }
     foreach values $columns good $goods {
-        if {![startup::number $good] || $good == 0} {
+        if {![measure::number $good] || $good == 0} {
             error "startup: '$good' is no good value to settle to"
         }
         set last [lindex $values end]
-        if {![startup::number $last]} {
+        if {![measure::number $last]} {
             error "startup: the record ends at '$last', not a number"
         }
         if {abs($last - $good) > abs($good) * $tolerance} {

@@ -31,7 +31,7 @@ proc trim::pick {rows reference_db} {
         }
         lassign $row code low high
         foreach value [list $code $low $high] {
-            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            if {![measure::number $value]} {
                 error "trim: row '$row' holds '$value', not a number"
             }
         }
@@ -73,7 +73,7 @@ proc trim::nearest_code {centres {target_hz 2.0e6}} {
     }
     set best ""
     dict for {code centre} $centres {
-        if {![string is double -strict $centre] || [regexp -nocase {nan|inf} $centre] || $centre <= 0} {
+        if {![measure::number $centre] || $centre <= 0} {
             error "trim: code $code has centre '$centre', not a frequency"
         }
         if {$best eq "" || abs($centre - $target_hz) < abs([dict get $centres $best] - $target_hz)} {
@@ -89,7 +89,7 @@ proc trim::nearest_code {centres {target_hz 2.0e6}} {
 # period is the feedback edges' mean ("" with fewer than two).
 proc trim::skew_profile {ref_edges feedback_edges start stop width} {
     foreach value [list $start $stop $width {*}$ref_edges {*}$feedback_edges] {
-        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+        if {![measure::number $value]} {
             error "trim: '$value' is not a time"
         }
     }
@@ -130,7 +130,7 @@ proc trim::skew_profile {ref_edges feedback_edges start stop width} {
 # "" when they agree, else the reason.
 proc trim::operating_point_differs {vbp_short vbp_whole ibn_short ibn_whole {vbp_limit 1.5e-3} {ibn_share 0.02}} {
     foreach value [list $vbp_short $vbp_whole $ibn_short $ibn_whole] {
-        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+        if {![measure::number $value]} {
             error "trim: operating point value '$value' is not a number"
         }
     }
