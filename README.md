@@ -19,7 +19,7 @@ Ometune is a 2 MHz Gm-C channel-select bandpass filter for the low-IF receive pa
 
 ## 2. Results
 
-CI runs `make test`, which signs off signoff/ometune.toml and signoff/vco.toml; only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure stands on signoff/pending. The last CI run of this netlist is named in doc/runs.md, section 2.
+CI runs `make test`, which signs off signoff/ometune.toml and signoff/vco.toml; only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure stands on signoff/pending. Run V, `bash .ci/run` on a fresh clone at 19:45, passed in 2187 s on 8 cores, with signoff/ometune.toml SIGNOFF OPEN and signoff/vco.toml SIGNOFF PASS (doc/runs.md, section 2).
 
 The table below gives each row of the specification with its limit, the worst figure over the corners where it is judged, the corner that gave it, and its status. Every figure is from transistor-level schematics with the master's core drawn and extracted (capacitance only). Run R is `signoff sim signoff/ometune.toml lock --corner tt,ss_cold,ss_hot,ff_cold` at 18:52 on the netlist that CI signs off, and run S is `signoff sim signoff/ometune.toml pll --corner ff_cold,ss_hot,ss_cold` on the same netlist. Run U is `bash .ci/run` on a fresh clone at 19:09, whose sign-off of signoff/ometune.toml failed only because fc_trim and load_saturation, met on all ten samples, still stood on signoff/pending. Run T is the hd3 bench at tt at 19:10 on the netlist of run R, and run P the startup bench and the planted faults. doc/runs.md names every run.
 
@@ -35,7 +35,7 @@ The table below gives each row of the specification with its limit, the worst fi
 | main_tt, 2 MHz tone gain | -1 to +1 dB | +0.424 dB | tt | met | R |
 | main_all, 2 MHz tone gain | -2 to +2 dB | +0.425 dB (ss_hot +0.356) | ss_cold | met | R |
 | pll_pm, loop phase margin with the sampling lag | at least 45 deg | 59.84 deg (crossover 60.0 kHz) | ff_cold | met | S |
-| cmfb_pm, common-mode loop at the most shared node | at least 45 deg | 70.48 deg | ff_cold | met | U |
+| cmfb_pm, common-mode loop at the most shared node | at least 45 deg | 70.48 deg | ff_cold | met | U, V |
 | bias_start, bias established | at most 20 us | 0.775 us | ss_hot | met | P |
 | cover_high, f at vdd - 0.8 V (project row) | at least 2.2 MHz | 2.5716 MHz | ss_hot | met | S |
 | cover_low, f at 0.8 V (project row) | at most 1.8 MHz | 1.4546 MHz | ff_cold | met | S |

@@ -23,7 +23,7 @@ The sum is about 155 core-minutes, just under the 160 core-minutes that DR-10 an
 
 ## 2. Whole run
 
-Run U was `bash .ci/run` on a fresh clone of main with a copy of shared beside it, started at 19:09 on 8 cores with the merged loop, the drawn core in every whole-circuit bench and the 2 ns steps. Its sign-off of signoff/ometune.toml took 1698 s for the spec benches and 124 s for the two planted faults, and ended SIGNOFF FAIL only because fc_trim and load_saturation, met on all ten samples, still stood on signoff/pending. Every other row was met or on the list, and both faults were caught. Its signoff/vco.toml run was stopped unfinished to start run V. Run V is the same command at 19:45 after the two rows left the list. Earlier whole runs (D at 12:57, I at 13:38) were on the landed netlist before the merged loop.
+Run U was `bash .ci/run` on a fresh clone of main with a copy of shared beside it, started at 19:09 on 8 cores with the merged loop, the drawn core in every whole-circuit bench and the 2 ns steps. Its sign-off of signoff/ometune.toml took 1698 s for the spec benches and 124 s for the two planted faults, and ended SIGNOFF FAIL only because fc_trim and load_saturation, met on all ten samples, still stood on signoff/pending. Every other row was met or on the list, and both faults were caught. Its signoff/vco.toml run was stopped unfinished to start run V. Run V is the same command at 19:45 after the two rows left the list. It passed in 2187 s on 8 cores: signoff/ometune.toml ended SIGNOFF OPEN with every failure on signoff/pending (1597 s of spec benches, 123 s of faults), and signoff/vco.toml ended SIGNOFF PASS. That wall time is above the 30 minutes DR-10 plans (signoff/pending, ci_time). Earlier whole runs (D at 12:57, I at 13:38) were on the landed netlist before the merged loop.
 
 ## 3. Runs outside CI
 
