@@ -66,7 +66,8 @@ are named as in the README's results section.
      - dGm at 200 mV at most 0.64 % (ff_cold); at 350 mV 3.2 % at ff_cold (open,
        ota_linearity); node_match on the schematic master 0.60 % at tt, 0.99 % at ss_cold,
        0.10 % at ff_cold and 1.18 % at ss_hot, and with the extracted core 0.27, 0.85, 0.94
-       and 1.03 % (run G; open at ss_hot, node_match)
+       and 1.03 % at vctl = vdd / 2 (run G); at each corner's locked bias 0.35, 0.89, 0.37
+       and 0.92 % (run W, met at every corner)
    * - DR-6
      - VCO amplitude scales as I/C, not sqrt(I)
      - medium

@@ -37,6 +37,7 @@ The table below gives each row of the specification with its limit, the worst fi
 | pll_pm, loop phase margin with the sampling lag | at least 45 deg | 59.84 deg (crossover 60.0 kHz) | ff_cold | met | S |
 | cmfb_pm, common-mode loop at the most shared node | at least 45 deg | 70.48 deg | ff_cold | met | U, V |
 | bias_start, bias established | at most 20 us | 0.775 us | ss_hot | met | P |
+| node_match, master node pair against each slave resonator (project row) | at most 1 % | 0.922 % (tt 0.350, ss_cold 0.889, ff_cold 0.372) | ss_hot | met | W |
 | cover_high, f at vdd - 0.8 V (project row) | at least 2.2 MHz | 2.5716 MHz | ss_hot | met | S |
 | cover_low, f at 0.8 V (project row) | at most 1.8 MHz | 1.4546 MHz | ff_cold | met | S |
 | model_fc, model against transistors | at most 2 % | no model yet | | pending | |

@@ -90,7 +90,7 @@ Fix: open (R-10).
 ## 18. Node match: the master's extra devices move with bias
 Symptom: the nodes bench reads the master pair 0.27 % off the slave at tt, +0.94 % at ff_cold and 1.03 % at ss_hot with the extracted core, and the sign differs between corners.
 Cause: negres, Gm2 and the limiter add device capacitance to the master's nodes that changes with the locked bias and temperature, while the MIM cut that balances them is fixed.
-Fix: none yet. A fixed plate can centre the spread but not remove it, so node_match stays open at ss_hot.
+Fix: the nodes bench held vctl at vdd / 2, which is not the current the loop locks to (1.8 V at ff_cold against a lock at 1.05 V, 1.5 V at ss_hot against 1.73 V). It now holds vctl where the slave's own AC centre is 2.000 MHz (a secant over the slave's AC, within 0.1 %), which lands within 11 mV of each corner's lock point. There the master pair reads -0.35 % at tt, -0.89 % at ss_cold, -0.92 % at ss_hot and +0.37 % at ff_cold against the slave's first resonator (run W), inside the 1 % row, with 0.08 % of margin at ss_hot.
 
 ## 19. Whole circuit: the lock run stopped once the netlist changed
 Symptom: with the extracted core in the loop, the reordered top level and the split capacitors, the lock run stopped with "timestep too small" at tt (129 us, xdut.ibn) and at ff_cold (26.6 us, xdut.xbias.n1), where the landed netlist had run the whole 160 us (CI run D). Taking back each change alone (schematic core, landed order, landed capacitors) or all three together still stopped the ff_cold run, between 23 and 97 us.

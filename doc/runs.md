@@ -44,6 +44,7 @@ Run U was `bash .ci/run` on a fresh clone of main with a copy of shared beside i
 | S | `signoff sim signoff/ometune.toml pll --corner ff_cold,ss_hot,ss_cold` on the netlist of run R, and the same with a 1.5 uA floor | 18:45 and 18:52 |
 | T | `signoff sim signoff/ometune.toml hd3 --corner tt` on the netlist of run R | 19:10 |
 | U | `bash .ci/run` on a fresh clone of main with a copy of shared beside it, on the netlist of run R: signoff/ometune.toml ended SIGNOFF FAIL after 1698 s of its spec benches, only on the stale pending rows fc_trim and load_saturation, which all ten samples met (1.9926 to 2.0103 MHz, load margin at least 629.6 mV) | 19:09 |
+| W | `signoff sim signoff/ometune.toml nodes --corner tt,ss_cold,ss_hot,ff_cold` with the bench holding vctl at the slave's 2 MHz point: node_match 0.350, 0.889, 0.922 and 0.372 % | 21:50 |
 | H | `make crossings` benches: every block bench at the four corners and the three crossings below | 09:45 and 12:48 |
 
 ## 4. Crossings
