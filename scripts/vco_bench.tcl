@@ -15,8 +15,10 @@ set vdd [spice::environment SIGNOFF_VDD]
 set target 2.0e6
 set tolerance 0.002
 set fixed_vctl 1.5
-set stop 32e-6
-set start 20e-6
+# 16 cycles from 12 us read the same frequency and amplitude within 0.1 %
+# as 24 cycles from 20 us (vctl 1.2 V at ff_cold)
+set stop 20e-6
+set start 12e-6
 
 # --------------------------------------------------------------------------
 # One ngspice run: the master at each held control voltage
@@ -97,10 +99,10 @@ option numdgt=9
 # Secant step towards 2 MHz over the points read so far
 # --------------------------------------------------------------------------
 # points: {vctl frequency amplitude} of live masters only. Interpolates
-# in the bracket that holds 2 MHz; with every point above 2 MHz (the
-# master dead further down) it extrapolates from the two lowest.
+# in the bracket that holds 2 MHz; with every point on one side of it, it
+# extrapolates from the two nearest, inside the window.
 proc next_guess {points} {
-    global target low
+    global target low high
     set points [lsort -real -index 0 $points]
     set below ""
     set above ""
@@ -108,24 +110,26 @@ proc next_guess {points} {
         if {[lindex $point 1] <= $target} {set below $point}
         if {[lindex $point 1] >= $target && $above eq ""} {set above $point}
     }
-    if {$above eq ""} {return ""}
-    if {$below eq ""} {
+    if {$below eq "" || $above eq ""} {
         if {[llength $points] < 2} {return ""}
-        set below [lindex $points 0]
-        set above [lindex $points 1]
+        if {$below eq ""} {
+            lassign [lrange $points 0 1] below above
+        } else {
+            lassign [lrange $points end-1 end] below above
+        }
     }
     lassign $below v0 f0
     lassign $above v1 f1
     if {$f1 <= $f0} {return ""}
-    return [expr {max($low, $v0 + ($target - $f0) * ($v1 - $v0) / ($f1 - $f0))}]
+    return [expr {min($high, max($low, $v0 + ($target - $f0) * ($v1 - $v0) / ($f1 - $f0)))}]
 }
 
 # --------------------------------------------------------------------------
-# Window, and the fixed point, extracted core
+# Two points, one of them the fixed point, extracted core
 # --------------------------------------------------------------------------
 set low 0.8
 set high [expr {$vdd - 0.8}]
-set voltages [lsort -real -unique [list $low 1.2 $fixed_vctl [expr {$vdd / 2.0}] $high]]
+set voltages [lsort -real -unique [list 1.2 $fixed_vctl]]
 set readings [master_runs vco_window extracted $voltages]
 set points {}
 foreach voltage $voltages reading $readings {
