@@ -181,3 +181,8 @@ Fix: z is held beside vctl through 1 mohm and both are let go at 8.5 us, after t
 Symptom: sample 10 locked at 8.73 us, but its slave AC deck ran past the 15-minute limit. Gmin and source stepping failed, and the transient operating point failed ten times with "timestep too small".
 Cause: every ac command recomputes the operating point, and this sample's draw misses it despite the nodesets from the whole circuit's means. Not found further.
 Fix: none made in the bench. On the landed netlist, with the Schmitt capacitors and the 3 uA floor, sample 10 gives 2.0044 MHz after trim (run U), so the failure is not understood.
+
+## 37. Bias: vcm misses +-3 % at the crossings
+Symptom: vcm reads 1.289 V (+7.4 %) at ss_bcs, 1.113 V (-7.3 %) at ff_wcs and 1.158 V (-3.5 %) at ff_hot_low (bias_op), and up to 7.9 % at those crossings' temperature ends.
+Cause: a zero-slope sum of gate-source voltages and a PTAT drop moves with the threshold, and the kit's ss and ff shifts are about 5 % of that sum on every hv NMOS and PMOS tried. The four corners fall inside only because their rppd corners move vcm about 2 % the other way, through a core current that follows R^-1.4.
+Fix: none on sg13_hv MOS and rppd. Three attempts removed the rppd and supply terms, and the best worst case was 6.25 % (vcm at the crossings, section 2). In a check the kit's vertical PNP held vcm within +-0.9 %, but it is outside the specification's device set.
