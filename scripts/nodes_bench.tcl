@@ -11,47 +11,14 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here spice.tcl]
 source [file join $here slave.tcl]
 
-namespace eval nodes {}
-
 set vdd [spice::environment SIGNOFF_VDD]
 set frequency 50e6
 
 # ---- the corner's locked bias
 # Device capacitance moves with the tail current, so the nodes are read
-# at the current the loop locks to. The loop sets the master at 2 MHz,
-# and the slave tracks it within its mismatch, so vctl is taken where
-# the slave's own AC centre is 2 MHz: a secant from two held points,
-# each an operating point and an AC of the slave's path.
-proc nodes::centre {vctl vdd step} {
-    set response [slave::response nodes_centre_$step $vctl $vdd 8]
-    set centre [dict get $response fc_mhz]
-    puts "nodes: vctl [format %.4f $vctl] V, slave centre [format %.4f $centre] MHz"
-    return $centre
-}
-set points {}
-foreach vctl [list [expr {$vdd * 0.4}] [expr {$vdd * 0.5}]] {
-    lappend points [list $vctl [nodes::centre $vctl $vdd [llength $points]]]
-}
-set vctl ""
-for {set step 0} {$step < 4} {incr step} {
-    lassign [lindex $points end-1] v1 f1
-    lassign [lindex $points end] v2 f2
-    if {$f2 == $f1} {
-        error "nodes: the slave's centre does not move with vctl"
-    }
-    set guess [expr {$v2 + (2.0 - $f2) * ($v2 - $v1) / ($f2 - $f1)}]
-    if {$guess < 0.5 || $guess > $vdd - 0.5} {
-        error "nodes: the slave's 2 MHz point [format %.3f $guess] V is outside the control range"
-    }
-    lappend points [list $guess [nodes::centre $guess $vdd [llength $points]]]
-    if {abs([lindex $points end 1] / 2.0 - 1.0) < 0.001} {
-        set vctl $guess
-        break
-    }
-}
-if {$vctl eq ""} {
-    error "nodes: no vctl within 0.1 % of a 2 MHz slave centre after four steps"
-}
+# at the current the loop locks to, where the slave's own AC centre is
+# 2 MHz (within 11 mV of the lock runs' vctl at the four corners).
+lassign [slave::centre_point nodes_centre $vdd 8 [list [expr {$vdd * 0.4}] [expr {$vdd * 0.5}]]] vctl
 puts "nodes: locked bias at vctl [format %.4f $vctl] V"
 
 # ---- one probe run a node

@@ -88,3 +88,35 @@ echo "centre_db = $&g_centre"
     }
     return $result
 }
+
+# Control voltage where this deck's slave centres on 2 MHz at the given
+# code, by a secant over AC runs from two guesses. Returns {vctl slope},
+# slope in Hz per volt from the last two points. The master is made of the
+# same cells, so this lands within the master-slave mismatch of the lock.
+proc slave::centre_point {name vdd code guesses {tolerance 0.001}} {
+    set points {}
+    foreach vctl $guesses {
+        set centre [dict get [slave::response ${name}_[llength $points] $vctl $vdd $code] fc_mhz]
+        puts "slave: vctl [format %.4f $vctl] V, centre [format %.4f $centre] MHz"
+        lappend points [list $vctl [expr {$centre * 1e6}]]
+    }
+    for {set step 0} {$step < 4} {incr step} {
+        lassign [lindex $points end-1] v1 f1
+        lassign [lindex $points end] v2 f2
+        if {$f2 == $f1} {
+            error "slave: the centre does not move with vctl"
+        }
+        set slope [expr {($f2 - $f1) / ($v2 - $v1)}]
+        if {abs($f2 / 2e6 - 1.0) < $tolerance} {
+            return [list $v2 $slope]
+        }
+        set guess [expr {$v2 + (2e6 - $f2) / $slope}]
+        if {$guess < 0.5 || $guess > $vdd - 0.5} {
+            error "slave: the 2 MHz point [format %.3f $guess] V is outside the control range"
+        }
+        set centre [dict get [slave::response ${name}_[llength $points] $guess $vdd $code] fc_mhz]
+        puts "slave: vctl [format %.4f $guess] V, centre [format %.4f $centre] MHz"
+        lappend points [list $guess [expr {$centre * 1e6}]]
+    }
+    error "slave: no vctl within [expr {$tolerance * 100}] % of a 2 MHz centre after four steps"
+}
