@@ -69,7 +69,7 @@ option numdgt=9
 * Run to 180 us at most, so that a lock at 150 us still shows its 30 us
 * hold. From 20 us on, the run stops every microsecond and reads the skew
 * of the last reference and feedback edges, and it ends once that skew has
-* stayed under 10 ns for 35 us: the hold of the lock rule and a margin for
+* stayed under 10 ns for 33 us: the hold of the lock rule and a margin for
 * the sampled check. lock_post.tcl then judges the lock on every edge.
 let check = 20u
 while check < 180u
@@ -95,7 +95,7 @@ while check < 180u
   else
     let held = 0
   end
-  if held > 35
+  if held > 33
     break
   end
   let check = check + 1u

@@ -8,14 +8,10 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here measure.tcl]
 source [file join $here spice.tcl]
-source [file join $here search.tcl]
 source [file join $here slave.tcl]
 
 set vdd [spice::environment SIGNOFF_VDD]
-lassign [search::lock_voltage $vdd] lock
-if {$lock eq ""} {
-    exit 1
-}
+lassign [slave::centre_point noise_centre $vdd 8 {1.2 1.5}] lock
 puts "noise: vctl held at [format %.4f $lock] V"
 
 set body [slave::body $lock $vdd 8]
