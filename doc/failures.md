@@ -181,3 +181,18 @@ Fix: z is held beside vctl through 1 mohm and both are let go at 8.5 us, after t
 Symptom: sample 10 locked at 8.73 us, but its slave AC deck ran past the 15-minute limit. Gmin and source stepping failed, and the transient operating point failed ten times with "timestep too small".
 Cause: every ac command recomputes the operating point, and this sample's draw misses it despite the nodesets from the whole circuit's means. Not found further.
 Fix: none made in the bench. On the landed netlist, with the Schmitt capacitors and the 3 uA floor, sample 10 gives 2.0044 MHz after trim (run U), so the failure is not understood.
+
+## 37. Transconductor: noise excess factor out of reach
+Symptom: the noise excess factor is 5.0 to 5.4 at the four corners and three crossings against 2.7 (ota_noise). Re-sizing the loads into the ss_cold headroom brought it to 4.26 to 4.57 and no further.
+Cause: the pair and its triode degeneration give about 2.1 on their own. Each tail unit copies the vbp diode, so its channel noise is fixed outside the cell and reaches the output as about 1.4. The loads can drop at most about 0.64 V with 0.2 V of swing at ss_cold, which leaves them near 0.9.
+Fix: none inside the cell. Three attempts and the analysis are kept in the records of the transconductor's noise and linearity attempts, and the best figure is 4.26 to 4.57.
+
+## 38. Transconductor: Gm expands at ff_cold's locked current
+Symptom: |dGm| at 350 mV peak is 3.2 % at ff_cold's locked current (0.68 of typical) against 0.7 % (ota_gm). Re-sizing the pair and its degeneration traded it for compression at the slow corners, 1.06 % at best.
+Cause: the triode cell expands at low tail current and compresses at high current, and ff_cold locks lowest, where a 350 mV peak moves each half's current by 61 %. The curves span about 3.8 % between the corners' locked currents.
+Fix (not landed): a 59 k rppd across the sources beside the triode devices compresses most at low current and flattens the family, giving at most 0.61 % at every corner and crossing. It was not landed because the noise target is still missed and the slow corners would lock at up to 5.6 % more supply current.
+
+## 39. Transconductor: CMFB margin lost with half the CMFB current
+Symptom: with the CMFB tails halved to give the pair 1.25 times the current, the CMFB margin fell from 73 to 41 to 43 deg against 45 (ota_cmfb).
+Cause: the CMFB diode became 0.4 of a load unit, so the mirror from the cmfb line to the loads gained 2.5 times, and the loop's crossover rose from 3.4 to 4.6 MHz at tt, toward its second pole.
+Fix: the current split was left as landed. The change also gave back all of the noise gained on the loads.

@@ -1,0 +1,119 @@
+# Transconductor linearity
+
+The landed transconductor's Gm changes by 3.2 % at 350 mV peak at ff_cold's locked current (tune = 0.68) and by 0.66 % at ss_hot's (tune = 1.39), against the first-cut target of 0.7 %. The Gm curve depends mainly on the tail current against Gm. At every corner the cell expands at low current and compresses at high current, and ff_cold locks at the lowest current, where a 350 mV peak input moves each half's current by 61 %. The family of curves spans about 3.8 % between ff_cold's and ss_hot's locked currents, and re-sizing the pair and its degeneration only moves the whole family up or down. The headroom is not the limit here: at ss_cold the pair, tail and load keep 0.59, 0.60 and 0.44 V of margin with 0.2 V of single-ended swing. For noise the cell's contributions are pair 0.88, triode degeneration 1.19, tails 1.53 and loads 1.60 at tt (the noise record, section 1). Three attempts were made, each aimed at both this target and the noise target. Attempt 3, which puts a fixed rppd share of the degeneration across the sources, meets this target at every corner and crossing (at most 0.61 %) but misses the noise target, so it was not landed.
+
+## 1. Gm curve of the landed cell
+
+The table below gives the landed cell's signed change of Gm at 350 mV peak against its value at 1 mV, from the ota_gm bench's describing-function sweep, at five tail currents given as a fraction of the typical 55 uA. The locked currents are 0.98 at ss_cold, 1.00 at tt, 1.39 at ss_hot and 0.68 at ff_cold.
+
+| tail current | 0.6 | 0.8 | 1.0 | 1.2 | 1.4 |
+|---|---|---|---|---|---|
+| ff_cold, % | +3.90 | +2.26 | +1.14 | +0.39 | -0.13 |
+| ss_cold, % | +2.36 | +1.04 | +0.16 | -0.42 | -0.80 |
+| tt, % | +2.68 | +1.30 | +0.42 | -0.14 | -0.50 |
+| ss_hot, % | +1.67 | +0.58 | -0.06 | -0.44 | -0.67 |
+
+## 2. Why the target is missed
+
+A split-tail pair with degeneration between its sources drives (i(outp) - i(outn))/2 = Gm v/2 through the degeneration, so a 350 mV peak moves each half's current by m = 0.175 V Gm/I against its tail current I. The lock fixes each corner's Gm (65.4 uA/V at ff_cold with its bcs capacitors), and fast, cold devices reach it at 0.68 of the typical current, so m = 0.61 there, against 0.47 at tt and 0.37 at ss_hot. At ff_cold the change grows five-fold from 200 mV (+0.64 %) to 350 mV (+3.17 %), faster than the square of the amplitude, which is the cell's behaviour near the end of its range and not a wrong beta ratio alone. At high current the curve settles toward a compression of -0.5 to -0.8 % that the ratio sets.
+
+The beta ratio, the pair's inversion level and the lengths shift the whole family. Lowering the ratio pulls ff_cold down but pushes ss_cold and ss_hot below -0.9 %, and the best balance found in the landed topology is attempt 1's 1.06 %. The remedies are a lower m at ff_cold (more tail current against Gm, which the noise target and the supply current forbid), or a degeneration whose share changes with current so that it compresses where the triode cell expands.
+
+## 3. How the figures were made
+
+Every attempt is a changed copy of cells/ota.spice, run through a copy of benches/blocks.toml whose schematic path is the variable cells (the noise record, section 3, gives the command that makes it). The figures at the four corners and three crossings, at each corner's recorded tune, come from:
+
+    signoff sim build/try/blocks.toml ota_noise ota_gm ota_ac ota_cmfb -D cells=build/attempts/aN_cells \
+        -j 2 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot_low,ss_bcs,ff_wcs --out build/attempts/out_aN
+
+The loop locks Gm and not current, so an attempt would lock where its Gm equals the landed cell's at the corner's recorded tune (74.46, 79.40, 79.78 and 65.40 uA/V at tt, ss_cold, ss_hot and ff_cold). That current was found by a DC sweep of the bias current outside the benches, and ota_gm was run again there, one corner a run:
+
+    signoff sim build/try/blocks.toml ota_gm -D cells=build/attempts/aN_cells --corner CORNER --at tune=T \
+        --out build/attempts/out_aN_t_CORNER
+
+The crossings have no lock run and stay at the typical current. The sizes of each attempt came from a Nelder-Mead search over the pair's finger width and length and the degeneration's width and length (and the rppd's length in attempt 3), with the worst |dGm| at 350 mV over the four corners at their own locked currents as the cost and a penalty on Gm0 more than 2 % from 74.5 uA/V.
+
+## 4. Attempt 1: pair and degeneration re-sized, loads degenerated
+
+The topology and the current were kept. The pair was lengthened a little and its fingers narrowed for the flattest curve over the four locked currents. The load units were made 20u/2u with 180u of rppd (46 k, 0.64 V) for noise. The table below lists every change against cells/ota.spice. XD and XRd follow the load unit through the same parameters.
+
+| item | landed | attempt 1 |
+|---|---|---|
+| wpair per finger (4 fingers) | 3.75u | 3.51u |
+| XM1p, XM1n length | 0.7u | 0.75u |
+| wdeg | 3u | 3.0u |
+| XM2p, XM2n length | 1.1u | 1.12u |
+| wload | 8u | 20u |
+| XLp1 to XLn2 and XD length | 4u | 2u |
+| lload | 70u | 180u |
+
+The table below gives its |dGm| at the recorded tune, then at its own locked current, with the landed cell's 350 mV figure for comparison.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|---|
+| landed, 350 mV, % | 0.42 | 0.23 | 0.66 | 3.17 | 0.58 | 0.03 | 0.85 |
+| 200 mV at the recorded tune, % | 0.40 | 0.58 | 0.37 | 0.10 | 0.24 | 0.46 | 0.33 |
+| 350 mV at the recorded tune, % | 0.67 | 0.94 | 1.06 | 0.89 | 0.41 | 0.92 | 0.40 |
+| own locked current (tune) | 0.977 | 0.961 | 1.374 | 0.655 | | | |
+| 200 mV at its own lock, % | 0.39 | 0.57 | 0.37 | 0.05 | | | |
+| 350 mV at its own lock, % | 0.62 | 0.90 | 1.06 | 1.02 | | | |
+| Gm0 at the typical current, uA/V | 75.4 | 81.2 | 67.0 | 83.6 | 68.9 | 74.3 | 76.4 |
+
+DC gain (43.1 to 45.0 dB), excess phase (at most 0.034 deg), CMFB margin (67.2 to 68.7 deg) and supply current (below the landed cell's at each of the four corners) hold, and at ss_cold the load keeps 0.17 V of margin with 0.2 V of swing. The attempt was not kept. ff_cold's expansion was traded for compression at ss_cold, ss_hot and ss_bcs, and the worst figure is 1.06 %, and its noise excess factor is 4.26 to 4.57.
+
+## 5. Attempt 2: part of the CMFB current moved into the pair
+
+To lower m at every corner for the same supply current, the CMFB tails were halved (wtailc = 10u) and the pair's tails widened to 25u, so the pair carries 1.25 times the current. Pair and degeneration were re-sized for the same Gm0, the CMFB diode was made 0.4 of a load unit (8u/2u over 360u of rppd) and the loads took 144u of rppd (37 k, 0.64 V). The noise record, section 5, lists every change. The table below gives its figures.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|---|
+| 200 mV at the recorded tune, % | 0.30 | 0.45 | 0.28 | 0.15 | 0.18 | 0.35 | 0.25 |
+| 350 mV at the recorded tune, % | 0.64 | 0.86 | 0.88 | 0.74 | 0.41 | 0.83 | 0.45 |
+| own locked current (tune) | 0.978 | 0.964 | 1.401 | 0.640 | | | |
+| 200 mV at its own lock, % | 0.30 | 0.45 | 0.28 | 0.10 | | | |
+| 350 mV at its own lock, % | 0.60 | 0.83 | 0.88 | 0.98 | | | |
+| Gm0 at the typical current, uA/V | 75.4 | 81.0 | 66.7 | 83.9 | 68.9 | 74.1 | 76.6 |
+
+The attempt was not kept. The worst figure only fell to 0.98 %, because m fell by a fifth while the ss corners' third-order compression stayed. The CMFB margin dropped to 41.0 to 43.0 deg against 45, the noise excess factor went back to 5.05 to 5.40 with the larger current in loads and tails, and at ss_hot the cell would draw 115.3 uA against 114.4.
+
+## 6. Attempt 3: a fixed share of the degeneration in rppd
+
+An rppd resistor XRg (w = 1u, l = 231u, about 59 k) was placed from sp to sn beside the two triode devices, and pair and degeneration were re-sized around it. The triode devices' conductance follows the pair's overdrive and so the tail current, while the resistor's does not. Its share of the degeneration is therefore largest at low current, where resistive degeneration's compression offsets the triode cell's expansion, and small at high current, where the curve stays close to the triode cell's. The loads are attempt 1's. The table below lists every change against cells/ota.spice. The new lines are `XRg sp sn vss rppd w=1u l={ldegr}` and `.param ldegr = {floor(231e-6/k*1e8+0.5)*1e-8}`, so the resistor's conductance scales with k like every other size.
+
+| item | landed | attempt 3 |
+|---|---|---|
+| wpair per finger (4 fingers) | 3.75u | 4.16u |
+| XM1p, XM1n length | 0.7u | 0.77u |
+| wdeg | 3u | 2.22u |
+| XM2p, XM2n length | 1.1u | 1.12u |
+| XRg, sp to sn | none | rppd w=1u, l=231u |
+| wload | 8u | 20u |
+| XLp1 to XLn2 and XD length | 4u | 2u |
+| lload | 70u | 180u |
+
+The table below gives its figures.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|---|
+| 200 mV at the recorded tune, % | 0.22 | 0.31 | 0.23 | 0.08 | 0.17 | 0.32 | 0.12 |
+| 350 mV at the recorded tune, % | 0.09 | 0.01 | 0.58 | 0.58 | 0.22 | 0.48 | 0.31 |
+| own locked current (tune) | 0.989 | 1.016 | 1.468 | 0.606 | | | |
+| 200 mV at its own lock, % | 0.22 | 0.32 | 0.23 | 0.02 | | | |
+| 350 mV at its own lock, % | 0.08 | 0.05 | 0.61 | 0.53 | | | |
+| Gm0 at the typical current, uA/V | 74.9 | 78.8 | 66.4 | 83.3 | 70.4 | 75.1 | 74.7 |
+| DC gain, dB | 44.6 | 45.2 | 43.5 | 45.2 | 43.5 | 44.8 | 44.3 |
+| excess phase at 2 MHz, deg | 0.001 | 0.011 | 0.007 | 0.008 | 0.013 | 0.001 | 0.001 |
+| CMFB margin, deg | 67.9 | 67.4 | 68.3 | 67.6 | 68.6 | 68.7 | 67.2 |
+
+It meets the linearity target at the four corners, both at the recorded tune and at its own locked current, and at the three crossings, with at most 0.61 %. Gm0, DC gain, excess phase and CMFB margin hold everywhere. At ss_cold the load keeps 0.13 V of margin with 0.2 V of swing (0.44 V landed), the CMFB sensing device 0.27 V, the tail 0.59 V and the pair 0.60 V, with 43.7 dB of DC gain there.
+
+The same resistor was also tried with attempt 2's current split in the sizing search. It reached 0.65 % at the four corners, no better than with the landed split, and attempt 2 had already shown that the split costs CMFB margin and noise, so the current move was dropped.
+
+The attempt was not kept, for three reasons:
+- Its noise excess factor is 4.51 to 4.57 against 2.7 (the noise record, section 6).
+- Gm follows the tail current less, so the locks spread from 0.61 at ff_cold to 1.47 at ss_hot (landed 0.68 to 1.39). At its own locks the cell draws 81.7 uA at tt and 50.2 uA at ff_cold (landed 82.6 and 56.3), but 83.7 uA at ss_cold and 120.8 uA at ss_hot (landed 80.7 and 114.4), which is 3.7 % and 5.6 % more supply current at the slow corners.
+- The master's tuning coverage at ss_hot and ss_cold (DR-7) rests on the lock current, and neither the pll bench nor the lock bench was run with this cell.
+
+## 7. Result
+
+The linearity target is reachable: attempt 3 meets it at every corner and crossing with a worst |dGm| at 350 mV of 0.61 %, against 3.17 % landed. It does not meet every target, because the noise excess factor stays at 4.51 to 4.57 and the slow corners' locked supply current rises by up to 5.6 %. cells/ota.spice and the drawn core's device list (layout/vcocore.tcl) are unchanged. Before attempt 3 could land, the lock, pll and cmfb benches of the whole circuit would have to show the master's coverage and lock points with it, and the drawn core would need the new resistor and the changed loads.
