@@ -1,6 +1,6 @@
 # Transconductor noise excess factor
 
-The landed transconductor has a noise excess factor of 5.0 to 5.4 against the first-cut target of 2.7 (design review, DR-11). Its .noise contributions at 2 MHz split into four nearly equal parts: the input pair 0.85 to 0.91, its triode degeneration 1.17 to 1.20, the split tails 1.48 to 1.58 and the degenerated NMOS loads 1.45 to 1.78 (resistors and devices together). The pair and its degeneration alone come to about 2.1, so the loads and tails would have to add 0.6 together, where they add 3.0 to 3.3. The tails cannot be quieter inside the cell, because each unit copies the vbp diode and its channel noise is fixed by that diode's overdrive. The loads are limited by headroom. At ss_cold with the outputs 0.2 V below vcm, the landed load unit has 0.44 V of margin, and using it for more rppd drop brings the loads to 0.98 with 0.13 to 0.17 V of margin left. Three attempts were made, each aimed at both this target and the linearity target. The best reached 4.26 to 4.57 (attempt 1). The target is out of reach in this topology, supply and current.
+The landed transconductor has a noise excess factor of 5.0 to 5.4 against the first-cut target of 2.7 (design review, DR-11). Its .noise contributions at 2 MHz split into four parts: the input pair 0.85 to 0.91, its triode degeneration 1.17 to 1.20, the split tails 1.48 to 1.58 and the degenerated NMOS loads 1.45 to 1.78 (resistors and devices together). The pair and its degeneration alone come to about 2.1, so the loads and tails would have to add 0.6 together, where they add 3.0 to 3.3. The tails cannot be quieter inside the cell, because each unit copies the vbp diode and its channel noise is fixed by that diode's overdrive. The loads are limited by headroom. At ss_cold with the outputs 0.2 V below vcm, the landed load unit has 0.44 V of margin, and using it for more rppd drop brings the loads to 0.98 with 0.13 to 0.17 V of margin left. Three attempts were made, each aimed at both this target and the linearity target. The best reached 4.26 to 4.57 (attempt 1). The target is out of reach in this topology, supply and current.
 
 ## 1. Contributions of the landed cell
 
