@@ -1,26 +1,26 @@
 # ==========================================================================
 # hd3_bench.tcl  third harmonic of a 50 mV tone through the locked slave
 # ==========================================================================
-# The slave's path runs alone with vctl held where its own centre is
-# 2 MHz, which is the lock within the master-slave mismatch. The pump's
-# ripple on vbp_flt (0.2 mV p-p) is left out. The run starts from the
-# operating point, and the spectrum is read over the last 20 us.
+# The loop starts near lock: vctl is held at the searched 2 MHz voltage
+# while the master starts, then released, and the spectrum is read over
+# the last 20 us.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here measure.tcl]
 source [file join $here spice.tcl]
-source [file join $here slave.tcl]
+source [file join $here search.tcl]
 
 set vdd [spice::environment SIGNOFF_VDD]
-lassign [slave::centre_point hd3_centre $vdd 8 {1.2 1.5}] vctl
-puts "hd3: vctl held at [format %.4f $vctl] V"
+lassign [search::lock_voltage $vdd] lock
+if {$lock eq ""} {
+    exit 1
+}
 
-set body [string map [list @VCTL@ $vctl] {
-xbias      ibp ibn vcm vdd 0  bias
-xmirror    vctl vbp_vco vbp_flt vdd 0  mirror
-xbpf       inp inn outp outn vbp_flt vcm t0 t1 t2 t3 vdd 0  bpf
-vvdd       vdd 0 {vdd}
-vhold      vctl 0 dc @VCTL@
+set body [string map [list @VCTL@ $lock] {
+xdut       vdd 0 ref inp inn outp outn vcm t0 t1 t2 t3  ometune
+vvdd       vdd 0 pwl(0 0 2u {vdd})
+vref       refsrc 0 pulse(0 {vdd} 2u 5n 5n 245n 500n)
+rref       refsrc ref 1k
 vinp       inpsrc 0 dc 1.2 sin(1.2  25m 2meg)
 vinn       innsrc 0 dc 1.2 sin(1.2 -25m 2meg)
 rinp       inpsrc inp 1k
@@ -32,20 +32,28 @@ rt3        t3src t3 1k
 rt2        t2 0 1k
 rt1        t1 0 1k
 rt0        t0 0 1k
+inoise_ap  0 xdut.xvco.ap dc 0 trrandom(2 10n 0 20n 0)
+inoise_an  0 xdut.xvco.an dc 0 trrandom(2 10n 0 20n 0)
+inoise_op  0 xdut.vcop    dc 0 trrandom(2 10n 0 20n 0)
+inoise_on  0 xdut.vcon    dc 0 trrandom(2 10n 0 20n 0)
+rhold      hold xdut.vctl 1m
+vhold      hold 0 dc @VCTL@
 .option method=trap
 .save v(outp) v(outn)
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-* steps of 2 ns at most, 250 a period of the tone, so that the integration
-* error stays far below the third harmonic
-tran 5n 25u 0 2n
+stop when time = 10u
+* steps of 2 ns at most, as in the lock bench, across the limiter edges
+tran 5n 40u 0 2n
+alter rhold = 1e12
+resume
 let vout = v(outp) - v(outn)
 wrdata hd3.dat vout
 .endc
 }]
-spice::run hd3 "hd3: tone through the slave at the held lock" $body {bpf}
+spice::run hd3 "hd3: tone through the locked slave" $body
 set table [measure::read_table [file join [spice::environment SIGNOFF_DIR] hd3.dat]]
 set times [measure::column $table time]
 set output [measure::column $table vout]
