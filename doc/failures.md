@@ -201,3 +201,8 @@ Fix (not landed): a 59 k rppd across the sources beside the triode devices compr
 Symptom: with the CMFB tails halved to give the pair 1.25 times the current, the CMFB margin fell from 73 to 41 to 43 deg against 45 (ota_cmfb).
 Cause: the CMFB diode became 0.4 of a load unit, so the mirror from the cmfb line to the loads gained 2.5 times, and the loop's crossover rose from 3.4 to 4.6 MHz at tt, toward its second pole.
 Fix: the current split was left as landed. The change also gave back all of the noise gained on the loads.
+
+## 41. Third harmonic: the slave alone hides the master's coupling
+Symptom: the hd3 bench moved to the slave's path alone, with vctl held at the slave's 2 MHz point, read -106.8 dBc at tt, against -89.1 dBc for the whole circuit (run T).
+Cause: in the whole circuit the master's 6 MHz content reaches the slave's output through the shared bias lines and supply, and it sets the reading. The slave's own third harmonic is 17 dB lower.
+Fix: the hd3 bench stays on the whole circuit, which is the figure a user sees.
