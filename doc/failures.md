@@ -204,5 +204,5 @@ Fix: the current split was left as landed. The change also gave back all of the 
 
 ## 41. Third harmonic: the slave alone hides the master's coupling
 Symptom: the hd3 bench moved to the slave's path alone, with vctl held at the slave's 2 MHz point, read -106.8 dBc at tt, against -89.1 dBc for the whole circuit (run T).
-Cause: in the whole circuit the master's 6 MHz content reaches the slave's output through the shared bias lines and supply, and it sets the reading. The slave's own third harmonic is 17 dB lower.
+Cause: the difference is the rest of the circuit. In the whole circuit the master, the detector and the pump share the bias lines and the supply with the slave, and one of them puts 6 MHz content at the output 17 dB above the slave's own third harmonic. Which path carries it was not traced.
 Fix: the hd3 bench stays on the whole circuit, which is the figure a user sees.
