@@ -67,41 +67,28 @@ set wr_vecnames
 option numdgt=9
 
 * Run to 180 us at most, so that a lock at 150 us still shows its 30 us
-* hold. From 20 us on, the run stops every microsecond and reads the skew
-* of the last reference and feedback edges, and it ends once that skew has
-* stayed under 10 ns for 33 us: the hold of the lock rule and a margin for
-* the sampled check. lock_post.tcl then judges the lock on every edge.
-let check = 20u
+* hold. From 60 us on, the run stops every 5 us and ends once C1 (node z,
+* free of the pump's ripple on vctl) has moved by less than 1.5 mV over the
+* last 35 us; lock_post.tcl then judges the lock by its own edge rule.
+let check = 60u
 while check < 180u
   stop when time = $&check
-  let check = check + 1u
+  let check = check + 5u
 end
 tran 5n 180u 0 2n
-let level = vecmax(v(xdut.xloop.refb)) / 2
-let held = 0
-let check = 20u
+let check = 60u
 while check < 180u
-  meas tran lock_ref_edge when v(xdut.xloop.refb) = $&level rise = last
-  meas tran lock_fb_edge when v(xdut.xloop.fb) = $&level rise = last
-  let skew = lock_fb_edge - lock_ref_edge
-  if skew < -250n
-    let skew = skew + 500n
-  end
-  if skew > 250n
-    let skew = skew - 500n
-  end
-  if abs(skew) < 10n
-    let held = held + 1
-  else
-    let held = 0
-  end
-  if held > 33
+  let since = check - 35u
+  meas tran lock_z_high max v(xdut.xloop.xlf.z) from = $&since to = $&check
+  meas tran lock_z_low  min v(xdut.xloop.xlf.z) from = $&since to = $&check
+  let swing = lock_z_high - lock_z_low
+  echo "lock: C1 moved $&swing V from $&since to $&check s"
+  if swing < 1.5m
     break
   end
-  let check = check + 1u
+  let check = check + 5u
   resume
 end
-echo "lock: the run ends at $&check s"
 
 let vco  = v(xdut.vcop) - v(xdut.vcon)
 let vout = v(outp) - v(outn)

@@ -15,12 +15,9 @@ XMp3   vss   x     pm    vdd  sg13_hv_pmos w=2u   l=1u     $ feedback sets the l
 XMn2   x     in    nm    vss  sg13_hv_nmos w=2u   l=1u     $ inner pull-down
 XMn1   nm    in    vss   vss  sg13_hv_nmos w=2u   l=1u     $ outer pull-down
 XMn3   vdd   x     nm    vss  sg13_hv_nmos w=1u   l=1u     $ feedback sets the high threshold
-* The Schmitt nets carry MIM as in the limiter: with wire loads alone the
-* flip outran a 2 ns step, and a trim sample's run stopped at pm at 5.8 us
-* (timestep too small).
-XCx    x     vss   cap_cmim w=5.8u l=5.8u  $ 50 fF, regeneration above 1 ns
-XCpm   pm    vss   cap_cmim w=3.7u l=3.7u  $ 20 fF, regeneration above 1 ns
-XCnm   nm    vss   cap_cmim w=3.7u l=3.7u  $ 20 fF, regeneration above 1 ns
+XCx    x     vss   cparasitic c=20f  $ clock net wire load
+XCpm   pm    vss   cparasitic c=5f   $ Schmitt net wire load, bounds the flip
+XCnm   nm    vss   cparasitic c=5f   $ Schmitt net wire load, bounds the flip
 
 * ==========================================================================
 * Output buffer, three inversions

@@ -1,13 +1,13 @@
 # ==========================================================================
-# trim_bench.tcl  one mismatch sample: start point, lock and code pick
+# trim_bench.tcl  one mismatch sample: search, lock and code pick
 # ==========================================================================
 # The whole circuit's operating point does not converge, so each part of
 # the sample runs on the shortest deck that holds it. The top level puts
 # bias, mirror and bpf first and the master after them, and a deck whose
 # instances lead the whole netlist in the same order draws the same
-# mismatch for them. The slave's AC on bias, mirror and bpf gives the
-# starting point; a short whole-circuit transient, held there, corrected
-# onto the master's 2 MHz and then released, gives the locked vctl; the slave's AC at each code runs
+# mismatch for them. The 2 MHz search runs on bias, mirror, bpf, vco and
+# the limiter; a short whole-circuit transient, held at that point and
+# then released, gives the locked vctl; the slave's AC at each code runs
 # on bias, mirror and bpf at the held lock. The short deck's operating
 # point must equal the whole circuit's, or the sample fails.
 
@@ -15,7 +15,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here measure.tcl]
 source [file join $here spice.tcl]
 source [file join $here trim_pick.tcl]
-source [file join $here slave.tcl]
+source [file join $here search.tcl]
 
 set vdd       [spice::environment SIGNOFF_VDD]
 set directory [spice::environment SIGNOFF_DIR]
@@ -34,25 +34,37 @@ set ibn_limit   0.02
 set mid_code    8
 
 # ==========================================================================
-# Starting point from this sample's slave
+# 2 MHz point of this sample's master
 # ==========================================================================
-# The slave's path leads the whole netlist, so its AC draws this sample's
-# mismatch. Its 2 MHz point lies within the master-slave mismatch of the
-# lock, and its slope stands for Kvco in the held master's correction.
-if {[catch {slave::centre_point trim_centre $vdd $mid_code {1.2 1.5}} point]} {
-    puts "trim: $point"
+set search::slave  1
+set search::length 9e-6
+set search::settle 4e-6
+set search::tolerance 0.01
+set bracket {1.2 1.5}
+set points {}
+foreach voltage $bracket frequency [search::vco_frequencies trim_bracket $bracket] {
+    puts "trim: search, vctl $voltage V gives [search::mhz $frequency]"
+    if {$frequency ne ""} {
+        lappend points [list $voltage $frequency]
+    }
+}
+set lock [search::refine $points trim_search 3]
+if {$lock eq ""} {
+    puts "trim: no 2 MHz point for this sample's master"
     exit 1
 }
-lassign $point lock slope
-set lock [format %.5f $lock]
-puts "trim: slave's 2 MHz point [format %.4f $lock] V, [format %.3f [expr {$slope / 1e6}]] MHz/V"
+puts "search_vctl = $lock"
+
+# Kvco across the bracket, for the held master's frequency correction
+lassign [lsort -real -index 0 $points] first second
+set slope [expr {([lindex $second 1] - [lindex $first 1]) / ([lindex $second 0] - [lindex $first 0])}]
 if {$slope <= 0} {
-    puts "trim: the slave's centre does not rise with vctl"
+    puts "trim: the master's frequency does not rise with vctl across the bracket"
     exit 1
 }
 
 # ==========================================================================
-# Whole circuit, held at that point and released
+# Whole circuit, held at the search's point and released
 # ==========================================================================
 set body [string map [list @LOCK@ $lock] {
 xdut       vdd 0 ref inp inn outp outn vcm t0 t1 t2 t3  ometune
@@ -95,9 +107,10 @@ end
 tran 5n @STOP@ 0 2n
 
 * ---- held master onto 2 MHz
+* The search stops within 1 % of 2 MHz and its decks leave out the loop.
 * The held master's frequency is read over four cycles, once its start-up
 * has settled (the first cycles after start-up run up to 3 % slow), and
-* vctl and z are moved by the slave's slope, so the loop needs no pull-in.
+* vctl and z are moved by the search's Kvco, so the loop needs no pull-in.
 meas tran master_span trig v(xdut.xloop.fb) val=@LEVEL@ rise=1 td=@FROM@ targ v(xdut.xloop.fb) val=@LEVEL@ rise=5 td=@FROM@
 let master_hz = 4 / master_span
 let correction = (2e6 - master_hz) / @SLOPE@
