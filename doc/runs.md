@@ -45,6 +45,11 @@ Run U was `bash .ci/run` on a fresh clone of main with a copy of shared beside i
 | T | `signoff sim signoff/ometune.toml hd3 --corner tt` on the netlist of run R | 19:10 |
 | U | `bash .ci/run` on a fresh clone of main with a copy of shared beside it, on the netlist of run R: signoff/ometune.toml ended SIGNOFF FAIL after 1698 s of its spec benches, only on the stale pending rows fc_trim and load_saturation, which all ten samples met (1.9926 to 2.0103 MHz, load margin at least 629.6 mV) | 19:09 |
 | W | `signoff sim signoff/ometune.toml nodes --corner tt,ss_cold,ss_hot,ff_cold` with the bench holding vctl at the slave's 2 MHz point: node_match 0.350, 0.889, 0.922 and 0.372 % | 21:50 |
+| X | `signoff sim signoff/ometune.toml lock --corner tt` on the netlist of run V, on this session's machine (8 cores, AMD EPYC at 2.0 GHz): the same figures as run R, 27.8 min of CPU for 80 us | 21:42 |
+| Y | The tt lock deck cut to 20 us, with rusage, at 2, 4 and 10 ns maximum steps, noise draws every 200 ns, reltol = 2e-3 and trtol = 20 (doc/attempts/ci_time.md) | 22:17 to 22:45 |
+| Z | `signoff sim signoff/vco.toml vco --corner tt,ff_cold` with the old and the new search of the vco bench, and `--corner ss_cold,ss_hot` with the new: vco_amp 196.9, 154.0, 187.9 and 263.1 mV | 21:52 and 22:58 |
+| AA | `signoff sim signoff/ometune.toml trim --corner tt --samples 10 -j 4` with each sample started from its slave's 2 MHz point, before and after MIM on the reference buffer's Schmitt nets; stopped after sample 1 had stopped both times (doc/attempts/ci_time.md) | 22:38 and 22:44 |
+| AB | `signoff sim signoff/ometune.toml hd3 noise --corner tt` with both on the slave's path at its 2 MHz point: hd3 -106.78 dBc, noise 134.71 uV | 22:45 |
 | H | `make crossings` benches: every block bench at the four corners and the three crossings below | 09:45 and 12:48 |
 
 ## 4. Crossings
