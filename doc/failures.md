@@ -209,5 +209,5 @@ Fix: the hd3 bench stays on the whole circuit, which is the figure a user sees.
 
 ## 42. Trim bench: sample 1 stopped once its start point moved
 Symptom: with each trim sample started from its slave's 2 MHz point, sample 1's whole-circuit run stopped with "timestep too small" at 5.8 us at the reference buffer's Schmitt node, and, with 50 and 20 fF of MIM on that buffer's Schmitt nets, at 18.8 us at vctl (run AA). From the master's searched point the same sample runs through (runs U and V).
-Cause: R-10's stop (item 25). A held vctl 4 mV away gives another trajectory, and a flip that outruns a step sends the compiled model to NaN.
+Cause: R-10's stop (item 25). Another held vctl gives another trajectory, and a flip that outruns a step sends the compiled model to NaN.
 Fix: the searched start point and the buffer without MIM were kept, the netlist that runs U and V signed off.
