@@ -196,8 +196,11 @@ a read of every cell and bench, and short simulations of the search and the slav
      - The search reads the limiter's output edges and accepts a point only with at least
        100 mV peak of master swing in each quarter of the window
      - tests/search.test (a dead master with 40 noise edges, a 60 mV master and a late start
-       read no frequency; 2 MHz and 1 MHz read right; garbled inputs fail)
-     - tests pass; the negres-removed search on transistors was not run
+       read no frequency; 2 MHz and 1 MHz read right; garbled inputs fail); the pll
+       bench at tt on a copy of the tree with negres taken out of vcocore (run AE)
+     - tests pass; with negres removed the master swings 0.3 to 0.7 mV peak at 0.8, 1.65
+       and 2.5 V, the search reads no frequency at any of them, and the pll bench prints no
+       figure, so pll_pm, cover_high and cover_low fail as not measured (run AE)
    * - R-5
      - The held operating point check is six times looser than fc_mid
      - high

@@ -50,6 +50,7 @@ Run U was `bash .ci/run` on a fresh clone of main with a copy of shared beside i
 | Z | `signoff sim signoff/vco.toml vco --corner tt,ff_cold` with the old and the new search of the vco bench, and `--corner ss_cold,ss_hot` with the new: vco_amp 196.9, 154.0, 187.9 and 263.1 mV | 21:52 and 22:58 |
 | AA | `signoff sim signoff/ometune.toml trim --corner tt --samples 10 -j 4` with each sample started from its slave's 2 MHz point, before and after MIM on the reference buffer's Schmitt nets; stopped after sample 1 had stopped both times (doc/attempts/ci_time.md) | 22:38 and 22:44 |
 | AB | `signoff sim signoff/ometune.toml hd3 noise --corner tt` with both on the slave's path at its 2 MHz point: hd3 -106.78 dBc, noise 134.71 uV | 22:45 |
+| AE | `signoff sim signoff/ometune.toml pll --corner tt --schematic` on a copy of the tree with negres (xgm1) taken out of cells/vcocore.spice: the master swings 0.3 to 0.7 mV peak, the search reads no frequency, and no pll figure is printed (R-4) | 23:06 |
 | H | `make crossings` benches: every block bench at the four corners and the three crossings below | 09:45 and 12:48 |
 
 ## 4. Crossings
