@@ -2,8 +2,9 @@
 # noise_bench.tcl  slave output noise from 1 to 3 MHz at the held lock
 # ==========================================================================
 # An estimate from .noise: ngspice has no periodic noise analysis, so the
-# slave's path is analysed at the operating point of the held lock,
-# without the master's oscillation or the pump's switching.
+# slave's path is analysed at a held vctl, without the master's
+# oscillation or the pump's switching. vctl is where the slave's own AC
+# centre is 2 MHz, which is the lock within the master-slave mismatch.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here measure.tcl]
