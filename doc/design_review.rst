@@ -243,6 +243,7 @@ a read of every cell and bench, and short simulations of the search and the slav
      - the stop is a NaN: the compiled transistor model has no voltage limiting and returns
        NaN past about 1e9 V, a long trial step across an edge sent Newton there, and ngspice
        retries from the last iterate (doc/failures.md item 25). With 2 ns steps and the
-       Schmitt capacitors the lock run completes at the four corners (runs L and R), at ss_hot
-       with 3.6 V and at ff_cold with 3.0 V (run Q); open while a flip faster than a step can
-       still stop a run (transient_range)
+       Schmitt capacitors the lock run completes at the four corners (runs L and R), and on
+       the netlist that CI signs off at ss with 3.6 V and 85 C, ff with 3.0 V and -20 C, and
+       tt at 85 C and at -20 C (run AC; doc/runs.md, section 5); open, since a moved start
+       point stopped a trim sample twice (run AA, doc/failures.md item 42)

@@ -51,6 +51,7 @@ Run U was `bash .ci/run` on a fresh clone of main with a copy of shared beside i
 | AA | `signoff sim signoff/ometune.toml trim --corner tt --samples 10 -j 4` with each sample started from its slave's 2 MHz point, before and after MIM on the reference buffer's Schmitt nets; stopped after sample 1 had stopped both times (doc/attempts/ci_time.md) | 22:38 and 22:44 |
 | AB | `signoff sim signoff/ometune.toml hd3 noise --corner tt` with both on the slave's path at its 2 MHz point: hd3 -106.78 dBc, noise 134.71 uV | 22:45 |
 | AE | `signoff sim signoff/ometune.toml pll --corner tt --schematic` on a copy of the tree with negres (xgm1) taken out of cells/vcocore.spice: the master swings 0.3 to 0.7 mV peak, the search reads no frequency, and no pll figure is printed (R-4) | 23:06 |
+| AC | `signoff sim signoff/ometune.toml lock` at four more points of the range on the netlist that CI signs off (section 5) | 22:58 |
 | H | `make crossings` benches: every block bench at the four corners and the three crossings below | 09:45 and 12:48 |
 
 ## 4. Crossings
@@ -96,5 +97,9 @@ The whole-circuit lock run was made at the four corners on the netlist that CI s
 | ff_cold, 1 uA floor | ff | 3.6 | -20 | 180 | no lock | 1.198 (mean, hunting) | not measured | L |
 | ss, high supply, 1 uA floor | ss | 3.6 | 85 | 85 | 36.0 | 1.787 | 2.0145 | Q |
 | ff, low supply, 1 uA floor | ff | 3.0 | -20 | 75 | 40.0 | 1.185 | 2.0100 | Q |
+| ss, high supply | ss | 3.6 | 85 | 75 | 40.5 | 1.693 | 2.0146 | AC |
+| ff, low supply | ff | 3.0 | -20 | 90 | 52.0 | 1.090 | 2.0102 | AC |
+| tt, hot | tt | 3.3 | 85 | 80 | 33.5 | 1.461 | 2.0129 | AC |
+| tt, cold | tt | 3.3 | -20 | 90 | 53.5 | 1.246 | 2.0097 | AC |
 
-Every run completed without a stop. Before the Schmitt capacitors (doc/failures.md item 25), the same four corners with 2 ns steps stopped once, at ss_cold at 35.5 us.
+Every run completed without a stop. Run AC is `signoff sim signoff/ometune.toml lock` on four copies of the tree at 22:58, with `--corner ss_hot --at vdd=3.6`, `--corner ff_cold --at vdd=3.0`, `--corner tt --at temp=85` and `--corner tt --at temp=-20`, on the netlist that CI signs off. Its four points met every lock row: vco_amp 153.9 to 263.5 mV, tone gain +0.364 to +0.426 dB and the master above 100 mV 6.0 to 7.1 us after power-up. A trim sample whose start point moved did stop twice (run AA, doc/failures.md item 42), so the range stays open in signoff/pending (transient_range). Before the Schmitt capacitors (doc/failures.md item 25), the same four corners with 2 ns steps stopped once, at ss_cold at 35.5 us.
