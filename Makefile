@@ -47,8 +47,9 @@ runtime:
 	echo "runtime: lock at tt, 160 us simulated, $$((stop - start)) s, $$(echo "scale=2; ($$stop - $$start) / 160" | bc) s/us"
 
 # ---- DR-3's reference step at the four corners, outside CI
+# Two corners at a time: each run is a 191 us transient in 2 ns steps.
 step:
-	$(SIGNOFF) sim benches/blocks.toml step --corner tt,ss_cold,ss_hot,ff_cold
+	$(SIGNOFF) sim benches/blocks.toml step --corner tt,ss_cold,ss_hot,ff_cold -j 2
 
 # ---- every block bench at the four corners and the crossings, outside CI
 BLOCK_BENCHES := $(shell sed -n 's|^deck = "benches/\(.*\)\.sp"$$|\1|p' benches/blocks.toml)

@@ -115,64 +115,63 @@ proc step::skews {ref_edges feedback_edges} {
     return $result
 }
 
-# Response to a reference delayed by step_size (s, negative for an
-# advance) at step_time. The baseline is the mean skew over the window
-# before the step, and the error must be back within a tenth of the step
-# over the window at the record's end. Returns a dict: overshoot (a
-# fraction of the step), peak_time (from the step), baseline, jitter (rms
-# skew before the step), final (mean normalised error at the end) and
-# first (normalised error at the first edge after the step).
-proc step::response {skews step_time step_size window} {
+# One step's error, normalised to its size (s, negative for an advance),
+# over span from step_time. The baseline is the mean skew over the window
+# before the step. Returns a dict: times (from the step), errors,
+# baseline and jitter (rms skew before the step).
+proc step::normalised {skews step_time step_size window span} {
     if {![string is double -strict $step_size] || $step_size == 0} {
         error "step: the step must be a non-zero number, not '$step_size'"
     }
     set before {}
-    set after {}
+    set times {}
+    set errors {}
     foreach pair $skews {
         lassign $pair time skew
         if {$time < $step_time && $time >= $step_time - $window} {
             lappend before $skew
-        } elseif {$time >= $step_time} {
-            lappend after [list $time $skew]
+        } elseif {$time >= $step_time && $time < $step_time + $span} {
+            lappend times [expr {$time - $step_time}]
+            lappend errors $skew
         }
     }
     if {[llength $before] < 4} {
-        error "step: [llength $before] reference edges in the window before the step"
+        error "step: [llength $before] reference edges in the window before the step at\
+               [format %.2f [expr {$step_time * 1e6}]] us"
     }
-    if {[llength $after] < 8} {
-        error "step: [llength $after] reference edges after the step"
+    if {[llength $times] < 8} {
+        error "step: [llength $times] reference edges after the step at [format %.2f [expr {$step_time * 1e6}]] us"
     }
-    set end_time [lindex $after end 0]
-    if {$end_time - $step_time < 2.0 * $window} {
-        error "step: the record ends [format %.3g [expr {($end_time - $step_time) * 1e6}]] us after the step"
+    if {[lindex $times end] < 2.0 * $window} {
+        error "step: the record ends [format %.3g [expr {[lindex $times end] * 1e6}]] us after the step\
+               at [format %.2f [expr {$step_time * 1e6}]] us"
     }
 
-    set sum 0.0
-    foreach skew $before {
-        set sum [expr {$sum + $skew}]
-    }
-    set baseline [expr {$sum / [llength $before]}]
+    set baseline [expr {[tcl::mathop::+ {*}$before] / [llength $before]}]
     set square 0.0
     foreach skew $before {
         set square [expr {$square + ($skew - $baseline) ** 2}]
     }
     set jitter [expr {sqrt($square / [llength $before])}]
-
-    set times {}
-    set errors {}
-    foreach pair $after {
-        lassign $pair time skew
-        lappend times [expr {$time - $step_time}]
-        lappend errors [expr {($baseline - $skew) / $step_size}]
+    set normalised {}
+    foreach skew $errors {
+        lappend normalised [expr {($baseline - $skew) / $step_size}]
     }
-    set first [lindex $errors 0]
+    set first [lindex $normalised 0]
     if {$first < 0.8 || $first > 1.2} {
-        error "step: the first edge after the step moved by [format %.3g $first] of the step, not 1"
+        error "step: the first edge after the step at [format %.2f [expr {$step_time * 1e6}]] us\
+               moved by [format %.3g $first] of the step, not 1"
     }
+    return [dict create times $times errors $normalised baseline $baseline jitter $jitter]
+}
 
-    # A three-edge mean finds the undershoot, and a parabola fitted over a
-    # third of its delay on either side reads its depth, so the jitter does
-    # not deepen it.
+# Undershoot of one normalised error record. A three-edge mean finds it,
+# and a parabola fitted over a third of its delay on either side reads its
+# depth, so the jitter does not deepen it. The error must be back within
+# a tenth of the step over the last window. Returns a dict: overshoot (a
+# fraction of the step), peak_time, final (mean error over the last
+# window) and first (error at the first edge).
+proc step::reading {times errors window} {
     set deepest ""
     for {set i 1} {$i + 1 < [llength $errors]} {incr i} {
         set mean [expr {([lindex $errors [expr {$i - 1}]] + [lindex $errors $i] +
@@ -194,16 +193,54 @@ proc step::response {skews step_time step_size window} {
             lappend tail $error
         }
     }
-    set sum 0.0
-    foreach error $tail {
-        set sum [expr {$sum + $error}]
-    }
-    set final [expr {$sum / [llength $tail]}]
+    set final [expr {[tcl::mathop::+ {*}$tail] / [llength $tail]}]
     if {abs($final) > 0.1} {
         error "step: the error ends at [format %.3g $final] of the step, not back at zero"
     }
     return [dict create overshoot [expr {max(0.0, -$deepest)}] peak_time $peak_time \
-                baseline $baseline jitter $jitter final $final first $first]
+                final $final first [lindex $errors 0]]
+}
+
+# Response to a train of steps: step_times and step_sizes are lists, and
+# each step is read over span from its own time. The normalised errors
+# are averaged edge by edge, so the loop's own wander and any asymmetry
+# between a delay and an advance cancel, and the average is read once.
+# Every step is also read alone, for the spread. Returns the average's
+# reading with baseline and jitter (of the first step), overshoots (one
+# a step) and count.
+proc step::response {skews step_times step_sizes window span} {
+    if {[llength $step_times] == 0 || [llength $step_times] != [llength $step_sizes]} {
+        error "step: [llength $step_times] step times against [llength $step_sizes] sizes"
+    }
+    set records {}
+    foreach step_time $step_times step_size $step_sizes {
+        lappend records [step::normalised $skews $step_time $step_size $window $span]
+    }
+
+    set count [tcl::mathfunc::min {*}[lmap record $records {llength [dict get $record times]}]]
+    set times {}
+    set errors {}
+    for {set i 0} {$i < $count} {incr i} {
+        set time_sum 0.0
+        set error_sum 0.0
+        foreach record $records {
+            set time_sum [expr {$time_sum + [lindex [dict get $record times] $i]}]
+            set error_sum [expr {$error_sum + [lindex [dict get $record errors] $i]}]
+        }
+        lappend times [expr {$time_sum / [llength $records]}]
+        lappend errors [expr {$error_sum / [llength $records]}]
+    }
+
+    set result [step::reading $times $errors $window]
+    set overshoots {}
+    foreach record $records {
+        set single [step::reading [lrange [dict get $record times] 0 [expr {$count - 1}]] \
+                        [lrange [dict get $record errors] 0 [expr {$count - 1}]] $window]
+        lappend overshoots [dict get $single overshoot]
+    }
+    set first [lindex $records 0]
+    return [dict merge $result [dict create baseline [dict get $first baseline] \
+                jitter [dict get $first jitter] overshoots $overshoots count [llength $records]]]
 }
 
 # Least-squares parabola through the points within half_width of centre.

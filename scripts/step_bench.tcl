@@ -4,9 +4,11 @@
 # The margin that the pll bench prints comes from a linear loop model.
 # This bench checks it against the loop itself: the master's path (bias,
 # mirror, vco, loop; the slave only loads vbp_flt) is held at this corner's
-# 2 MHz point, released in lock, and its reference is then delayed by
-# 10 ns. The phase error's overshoot gives a margin through the
-# second-order loop of step.tcl, printed beside the model's own.
+# 2 MHz point and released in lock. Once the loop has finished pulling in
+# the held point's small frequency error, its reference is moved by 10 ns
+# five times, each step given time to settle. The phase errors, averaged
+# with their signs, give an overshoot and a margin through the
+# second-order loop of step.tcl, printed beside the model's.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here measure.tcl]
@@ -22,11 +24,17 @@ set started   [clock seconds]
 # ---- transient timing
 set align     9e-6
 set release   10e-6
-set step_at   28e-6
-set stop      78e-6
+set fade      1e-6
+set settle    30e-6
+set spacing   30e-6
 set step_size 10e-9
+# Of the four steps that follow another, two follow one of the same sign
+# and two one of the other, so the tail of each step's predecessor cancels
+# from the average.
+set signs     {1 1 -1 -1 1}
 set window    5e-6
 set max_skew  10e-9
+set stop      [expr {$release + $settle + [llength $signs] * $spacing + 1e-6}]
 
 # ==========================================================================
 # Linear model at the 2 MHz point
@@ -65,13 +73,23 @@ vhold      hold 0 dc @LOCK@
 rhold      hold vctl 1m
 rhold_z    hold xloop.xlf.z 1m
 }]
-append body [string map [list @ALIGN@ $align @RELEASE@ $release @STEP@ $step_at @STOP@ $stop \
-                             @VDD@ $vdd @LEVEL@ [expr {$vdd / 2.0}] @SIZE@ $step_size] {
-* seeded stand-in for the master's device noise, sized as in the lock bench
-inoise_ap  0 xvco.ap dc 0 trrandom(2 50n 0 8.9n 0)
-inoise_an  0 xvco.an dc 0 trrandom(2 50n 0 8.9n 0)
-inoise_op  0 vcop    dc 0 trrandom(2 50n 0 8.9n 0)
-inoise_on  0 vcon    dc 0 trrandom(2 50n 0 8.9n 0)
+append body [string map [list @RELEASE@ $release @FADED@ [expr {$release + $fade}]] {
+* Seeded stand-in for the master's device noise, sized as in the lock bench.
+* It is faded out after the release: it only has to break the master's
+* symmetric solution, and left on it wanders the phase by more than a
+* tenth of the 10 ns step.
+vnoise_ap  noise_ap 0 dc 0 trrandom(2 50n 0 1 0)
+vnoise_an  noise_an 0 dc 0 trrandom(2 50n 0 1 0)
+vnoise_op  noise_op 0 dc 0 trrandom(2 50n 0 1 0)
+vnoise_on  noise_on 0 dc 0 trrandom(2 50n 0 1 0)
+vfade      fade 0 pwl(0 1 @RELEASE@ 1 @FADED@ 0)
+binoise_ap 0 xvco.ap i = 8.9n * v(noise_ap) * v(fade)
+binoise_an 0 xvco.an i = 8.9n * v(noise_an) * v(fade)
+binoise_op 0 vcop    i = 8.9n * v(noise_op) * v(fade)
+binoise_on 0 vcon    i = 8.9n * v(noise_on) * v(fade)
+}]
+append body [string map [list @ALIGN@ $align @RELEASE@ $release @STOP@ $stop @VDD@ $vdd \
+                             @LEVEL@ [expr {$vdd / 2.0}] @FIRST@ [expr {$release + $settle}]] {
 * Gear integration: with trap the tt run stopped at 50.8 us with "timestep
 * too small" at ibp for one lock voltage and ran through for another.
 .option method=gear
@@ -99,18 +117,35 @@ alter rhold_z = 1e12
 
 * The delay is changed 100 ns before a rising edge, where the old and the
 * new waveforms are both low, so the reference makes no extra edge.
-let t_step = t_reference + 500n * floor((@STEP@ - t_reference) / 500n) + 400n
-let t_late = t_reference + @SIZE@
-echo "step_time_s = $&t_step"
-stop when time = $&t_step
+let t_first = t_reference + 500n * floor((@FIRST@ - t_reference) / 500n) + 400n
+}]
+set delay 0.0
+set k 0
+foreach sign $signs {
+    set delay [expr {$delay + $sign * $step_size}]
+    append body [string map [list @K@ $k @SPACING@ [expr {$k * $spacing}] @DELAY@ $delay @VDD@ $vdd] {
+let t_step@K@ = t_first + @SPACING@
+let t_delayed = t_reference + @DELAY@
+echo "step_time_@K@_s = $&t_step@K@"
+stop when time = $&t_step@K@
 resume
-alter @vref[pulse] = [ 0 @VDD@ $&t_late 5n 5n 245n 500n ]
-resume
+alter @vref[pulse] = [ 0 @VDD@ $&t_delayed 5n 5n 245n 500n ]
+}]
+    incr k
+}
+append body {resume
 wrdata step.dat v(xloop.refb) v(xloop.fb) v(vctl) v(xloop.xlf.z)
 .endc
-}]
+}
 set figures [spice::run step_tran "step: master's path stepped in lock" $body {vco loop}]
-set step_time [spice::figure $figures step_time_s]
+set step_times {}
+set step_sizes {}
+set k 0
+foreach sign $signs {
+    lappend step_times [spice::figure $figures step_time_${k}_s]
+    lappend step_sizes [expr {$sign * $step_size}]
+    incr k
+}
 
 # ==========================================================================
 # Phase error and margin
@@ -122,17 +157,20 @@ set ref_edges [measure::crossings $times [measure::column $table v(xloop.refb)] 
 set feedback_edges [measure::crossings $times [measure::column $table v(xloop.fb)] $level rise]
 set skews [step::skews $ref_edges $feedback_edges]
 
-# ---- lock before the step
+# ---- lock before every step
 foreach pair $skews {
     lassign $pair time skew
-    if {$time >= $step_time - $window && $time < $step_time && abs($skew) >= $max_skew} {
-        puts "step: no phase lock before the step, skew [format %.2f [expr {$skew * 1e9}]] ns at\
-              [format %.2f [expr {$time * 1e6}]] us"
-        exit 1
+    foreach step_time $step_times {
+        if {$time >= $step_time - $window && $time < $step_time && abs($skew) >= $max_skew} {
+            puts "step: no phase lock before the step at [format %.2f [expr {$step_time * 1e6}]] us,\
+                  skew [format %.2f [expr {$skew * 1e9}]] ns at [format %.2f [expr {$time * 1e6}]] us"
+            exit 1
+        }
     }
 }
 
-if {[catch {step::response $skews $step_time $step_size $window} response]} {
+# ---- averaged response, and each step alone
+if {[catch {step::response $skews $step_times $step_sizes $window $spacing} response]} {
     puts $response
     exit 1
 }
@@ -143,15 +181,27 @@ if {[catch {step::damping $overshoot} damping]} {
 }
 set step_pm [step::margin $damping]
 set expected [step::overshoot [step::damping_of_margin $pm]]
+set margins {}
+foreach single [dict get $response overshoots] step_time $step_times step_size $step_sizes {
+    if {[catch {step::margin [step::damping $single]} margin]} {
+        puts $margin
+        exit 1
+    }
+    lappend margins $margin
+    puts "step: [format %+.0f [expr {$step_size * 1e9}]] ns at [format %.2f [expr {$step_time * 1e6}]] us,\
+          [format %.2f [expr {$single * 100}]] % overshoot, [format %.2f $margin] deg"
+}
+set spread [expr {[tcl::mathfunc::max {*}$margins] - [tcl::mathfunc::min {*}$margins]}]
 puts "step: baseline skew [format %.2f [expr {[dict get $response baseline] * 1e9}]] ns,\
-      rms [format %.3f [expr {[dict get $response jitter] * 1e9}]] ns before the step"
-puts "step: deepest error at [format %.2f [expr {[dict get $response peak_time] * 1e6}]] us,\
+      rms [format %.3f [expr {[dict get $response jitter] * 1e9}]] ns before the first step"
+puts "step: deepest averaged error at [format %.2f [expr {[dict get $response peak_time] * 1e6}]] us,\
       [format %.3f [dict get $response final]] of the step left at the end"
 puts "step: damping [format %.3f $damping]; the model's [format %.2f $pm] deg implies\
       [format %.2f [expr {$expected * 100}]] % overshoot"
 puts "step_overshoot_pct = [format %.2f [expr {$overshoot * 100}]]"
 puts "step_pm_deg = [format %.2f $step_pm]"
 puts "step_pm_gap_deg = [format %.2f [expr {$step_pm - $pm}]]"
+puts "step_pm_spread_deg = [format %.2f $spread]"
 puts "step_peak_us = [format %.3f [expr {[dict get $response peak_time] * 1e6}]]"
 puts "step_jitter_ns = [format %.4f [expr {[dict get $response jitter] * 1e9}]]"
 puts "step: done in [expr {[clock seconds] - $started}] s"

@@ -7,9 +7,9 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts step.tcl]
 
 # ---- synthetic locked loop
-# Reference edges every 500 ns, delayed by size at step_time; the feedback
-# follows the second-order loop's step response with a fixed offset, and
-# an optional deterministic jitter of the given rms.
+# Reference edges every 500 ns, moved by each size at its step time; the
+# feedback follows the sum of the second-order loop's step responses with
+# a fixed offset, and an optional deterministic jitter of the given rms.
 proc error_response {damping x} {
     if {$damping < 1.0} {
         set beta [expr {sqrt(1.0 - $damping ** 2)}]
@@ -18,7 +18,7 @@ proc error_response {damping x} {
     return [expr {(1.0 - $x) * exp(-$x)}]
 }
 
-proc record {damping natural step_time size stop {jitter 0.0}} {
+proc record {damping natural step_times sizes stop {jitter 0.0}} {
     set pi 3.141592653589793
     set ref {}
     set feedback {}
@@ -29,21 +29,30 @@ proc record {damping natural step_time size stop {jitter 0.0}} {
             set seed [expr {(1103515245 * $seed + 12345) % 2147483648}]
             set noise [expr {$jitter * sqrt(12.0) * ($seed / 2147483648.0 - 0.5)}]
         }
-        if {$edge < $step_time} {
-            lappend ref $edge
-            lappend feedback [expr {$edge + 3e-9 + $noise}]
-        } else {
-            set x [expr {2 * $pi * $natural * ($edge - $step_time)}]
-            lappend ref [expr {$edge + $size}]
-            lappend feedback [expr {$edge + 3e-9 + $size * (1.0 - [error_response $damping $x]) + $noise}]
+        set delay 0.0
+        set follow 0.0
+        foreach step_time $step_times size $sizes {
+            if {$edge >= $step_time} {
+                set x [expr {2 * $pi * $natural * ($edge - $step_time)}]
+                set delay [expr {$delay + $size}]
+                set follow [expr {$follow + $size * (1.0 - [error_response $damping $x])}]
+            }
         }
+        lappend ref [expr {$edge + $delay}]
+        lappend feedback [expr {$edge + 3e-9 + $follow + $noise}]
     }
     return [list $ref $feedback]
 }
 
-proc measured {damping size assumed {jitter 0.0}} {
-    lassign [record $damping 30e3 20.4e-6 $size 62e-6 $jitter] ref feedback
-    return [step::response [step::skews $ref $feedback] 20.4e-6 $assumed 5e-6]
+# Five steps 30 us apart, the first at 20.4 us, in the bench's pattern;
+# assumed are the sizes that the reading is told.
+set train_times {20.4e-6 50.4e-6 80.4e-6 110.4e-6 140.4e-6}
+set train_sizes {10e-9 10e-9 -10e-9 -10e-9 10e-9}
+
+proc measured {damping sizes assumed {jitter 0.0}} {
+    global train_times
+    lassign [record $damping 30e3 $train_times $sizes 171e-6 $jitter] ref feedback
+    return [step::response [step::skews $ref $feedback] $train_times $assumed 5e-6 30e-6]
 }
 
 proc near {value expected tolerance} {
@@ -88,61 +97,92 @@ test step-range "no overshoot, or a garbled one, has no damping" -body {
 } -result {1 1 1 1 1}
 
 # ---- measured response
-test step-delay "a 10 ns delay step of a damping 0.6 loop reads 24.9 % and 59.2 deg" -body {
-    set response [measured 0.6 10e-9 10e-9]
+test step-delay "five 10 ns steps of a damping 0.6 loop read 24.9 % and 59.2 deg" -body {
+    set response [measured 0.6 $train_sizes $train_sizes]
     set overshoot [dict get $response overshoot]
     set margin [step::margin [step::damping $overshoot]]
-    list [near $overshoot 0.2488 0.003] [near $margin 59.19 0.5] \
+    list [near $overshoot 0.2488 0.003] [near $margin 59.19 0.5] [dict get $response count] \
         [near [dict get $response baseline] 3e-9 1e-12] [near [dict get $response peak_time] 12.3e-6 0.5e-6]
-} -result {1 1 1 1}
+} -result {1 1 5 1 1}
 
-test step-advance "a 10 ns advance reads the same overshoot" -body {
-    set response [measured 0.6 -10e-9 -10e-9]
+test step-each "each step alone reads within 2.5 points, its predecessor's tail left in" -body {
+    set response [measured 0.6 $train_sizes $train_sizes]
+    lmap single [dict get $response overshoots] {near $single 0.2488 0.025}
+} -result {1 1 1 1 1}
+
+test step-advance "a train that starts with an advance reads the same overshoot" -body {
+    set sizes {-10e-9 -10e-9 10e-9 10e-9 -10e-9}
+    set response [measured 0.6 $sizes $sizes]
     near [dict get $response overshoot] 0.2488 0.003
 } -result 1
 
-test step-damped "a damping 1.0 loop reads 13.5 %, not the 0.6 loop's figure" -body {
-    set response [measured 1.0 10e-9 10e-9]
-    near [dict get $response overshoot] 0.1353 0.003
-} -result 1
-
-test step-jitter "0.2 ns rms of jitter moves the overshoot by under 1.5 points" -body {
-    set response [measured 0.6 10e-9 10e-9 0.2e-9]
-    list [near [dict get $response overshoot] 0.2488 0.015] [near [dict get $response jitter] 0.2e-9 0.05e-9]
+test step-damped "a damping 1.0 loop reads 13.5 % and 76.3 deg, not the 0.6 loop's figures" -body {
+    set response [measured 1.0 $train_sizes $train_sizes]
+    set overshoot [dict get $response overshoot]
+    list [near $overshoot 0.1353 0.003] [near [step::margin [step::damping $overshoot]] 76.35 0.5]
 } -result {1 1}
 
-test step-size "a step taken as twice its size fails" -body {
-    catch {measured 0.6 10e-9 20e-9} message
+test step-jitter "0.5 ns rms of jitter moves the averaged margin by under 1 deg" -body {
+    set response [measured 0.6 $train_sizes $train_sizes 0.5e-9]
+    set margin [step::margin [step::damping [dict get $response overshoot]]]
+    list [near $margin 59.19 1.0] [near [dict get $response jitter] 0.5e-9 0.15e-9]
+} -result {1 1}
+
+test step-single "one step alone is still read" -body {
+    lassign [record 0.6 30e3 {20.4e-6} {10e-9} 62e-6] ref feedback
+    set response [step::response [step::skews $ref $feedback] {20.4e-6} {10e-9} 5e-6 30e-6]
+    list [near [dict get $response overshoot] 0.2488 0.003] [dict get $response count]
+} -result {1 1}
+
+test step-size "a train taken as twice its size fails" -body {
+    catch {measured 0.6 $train_sizes {20e-9 20e-9 -20e-9 -20e-9 20e-9}} message
     set message
-} -match glob -result {*first edge after the step moved by 0.4*}
+} -match glob -result {*first edge after the step at 20.40 us moved by 0.4* of the step*}
 
 test step-sign "a step taken with the wrong sign fails" -body {
-    catch {measured 0.6 10e-9 -10e-9} message
+    catch {measured 0.6 $train_sizes {10e-9 10e-9 10e-9 -10e-9 10e-9}} message
     set message
-} -match glob -result {*first edge after the step moved by -0.9*}
+} -match glob -result {*first edge after the step at 80.40 us moved by -0.9* of the step*}
 
-test step-unsettled "an error that never returns fails" -body {
-    lassign [record 0.6 30e3 20.4e-6 10e-9 62e-6] ref feedback
+test step-sizes "step times and sizes that do not pair fail" -body {
+    lassign [record 0.6 30e3 $train_times $train_sizes 171e-6] ref feedback
+    list [catch {step::response [step::skews $ref $feedback] $train_times {10e-9 10e-9} 5e-6 30e-6}] \
+        [catch {step::response [step::skews $ref $feedback] {} {} 5e-6 30e-6}]
+} -result {1 1}
+
+test step-unsettled "a loop that never brings the error back fails" -body {
+    lassign [record 0.6 30e3 $train_times $train_sizes 171e-6] ref feedback
     set stuck {}
     foreach edge $feedback reference $ref {
-        lappend stuck [expr {$reference > 20.4e-6 ? $reference - 10e-9 + 3e-9 : $edge}]
+        lappend stuck [expr {$reference > 20.4e-6 && $reference < 50.4e-6 ? $reference - 10e-9 + 3e-9 : $edge}]
     }
-    catch {step::response [step::skews $ref $stuck] 20.4e-6 10e-9 5e-6} message
+    catch {step::response [step::skews $ref $stuck] {20.4e-6} {10e-9} 5e-6 30e-6} message
     set message
 } -match glob -result {*not back at zero*}
 
-test step-short "a record that ends soon after the step fails" -body {
-    lassign [record 0.6 30e3 20.4e-6 10e-9 26e-6] ref feedback
-    catch {step::response [step::skews $ref $feedback] 20.4e-6 10e-9 5e-6} message
+test step-pulling "a loop still pulling, its skew drifting 1 ns every 10 us, fails" -body {
+    lassign [record 0.6 30e3 $train_times $train_sizes 171e-6] ref feedback
+    set drifting {}
+    foreach edge $feedback {
+        lappend drifting [expr {$edge + 1e-9 * $edge / 10e-6}]
+    }
+    catch {step::response [step::skews $ref $drifting] {20.4e-6} {10e-9} 5e-6 30e-6} message
     set message
-} -match glob -result {*record ends*}
+} -match glob -result {*not back at zero*}
 
-test step-missing "no edges, or none before the step, fail" -body {
-    lassign [record 0.6 30e3 20.4e-6 10e-9 62e-6] ref feedback
+test step-short "a record that ends soon after the last step fails" -body {
+    lassign [record 0.6 30e3 $train_times $train_sizes 146e-6] ref feedback
+    catch {step::response [step::skews $ref $feedback] $train_times $train_sizes 5e-6 30e-6} message
+    set message
+} -match glob -result {*record ends*after the step at 140.40 us*}
+
+test step-missing "no edges, none before the step, or a zero step fail" -body {
+    lassign [record 0.6 30e3 $train_times $train_sizes 171e-6] ref feedback
     list [catch {step::skews {} $feedback}] \
-        [catch {step::response [lrange [step::skews $ref $feedback] 39 end] 20.4e-6 10e-9 5e-6}] \
-        [catch {step::response [step::skews $ref $feedback] 20.4e-6 0 5e-6}]
-} -result {1 1 1}
+        [catch {step::response [lrange [step::skews $ref $feedback] 39 end] $train_times $train_sizes 5e-6 30e-6}] \
+        [catch {step::response [step::skews $ref $feedback] {20.4e-6} {0} 5e-6 30e-6}] \
+        [catch {step::response [step::skews $ref $feedback] {20.4e-6} {abc} 5e-6 30e-6}]
+} -result {1 1 1 1}
 
 test step-vertex "a parabola's lowest point is found from its samples" -body {
     set times {}
