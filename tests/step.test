@@ -110,6 +110,13 @@ test step-each "each step alone reads within 2.5 points, its predecessor's tail 
     lmap single [dict get $response overshoots] {near $single 0.2488 0.025}
 } -result {1 1 1 1 1}
 
+test step-pattern "plain alternation leaves the tails in, the bench's pattern cancels them" -body {
+    set plain {10e-9 -10e-9 10e-9 -10e-9 10e-9}
+    set alternating [dict get [measured 1.0 $plain $plain] overshoot]
+    set patterned [dict get [measured 1.0 $train_sizes $train_sizes] overshoot]
+    list [expr {abs($alternating - 0.1353) > 0.01}] [near $patterned 0.1353 0.003]
+} -result {1 1}
+
 test step-advance "a train that starts with an advance reads the same overshoot" -body {
     set sizes {-10e-9 -10e-9 10e-9 10e-9 -10e-9}
     set response [measured 0.6 $sizes $sizes]
