@@ -19,6 +19,7 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval step {
     variable pi 3.141592653589793
+    variable period        500e-9
     variable least_damping 0.05
     variable most_damping  5.0
 }
@@ -99,6 +100,68 @@ proc step::damping_of_margin {margin} {
         }
     }
     return [expr {($low + $high) / 2.0}]
+}
+
+# --------------------------------------------------------------------------
+# Linear model's own response
+# --------------------------------------------------------------------------
+
+# The pll bench's open loop, L(f) = Icp Kvco Z(f) / (j 2 pi f) exp(-j pi f
+# / fref), gives the phase error after a unit step as
+#   e(t) = 2/pi * integral over w of Re[1 / (j w (1 + L))] cos(w t),
+# taken here over the filter's AC points, each interval cut into eight in
+# log f with Z interpolated, and Re[] linear in w across each piece, which
+# integrates against cos(w t) in closed form. Returns e at the times.
+proc step::model_response {frequencies real_parts imaginary_parts icp kvco fref times} {
+    variable pi
+    set count [llength $frequencies]
+    if {$count < 2 || [llength $real_parts] != $count || [llength $imaginary_parts] != $count} {
+        error "step: impedance lists are missing or of unequal length"
+    }
+    set omegas {}
+    set values {}
+    for {set i 0} {$i + 1 < $count} {incr i} {
+        set pieces [expr {$i + 2 == $count ? 9 : 8}]
+        for {set k 0} {$k < $pieces} {incr k} {
+            set u [expr {$k / 8.0}]
+            set f0 [lindex $frequencies $i]
+            set f1 [lindex $frequencies [expr {$i + 1}]]
+            set frequency [expr {exp(log($f0) + $u * (log($f1) - log($f0)))}]
+            set z_real [expr {[lindex $real_parts $i] + $u * ([lindex $real_parts [expr {$i + 1}]] - [lindex $real_parts $i])}]
+            set z_imaginary [expr {[lindex $imaginary_parts $i] +
+                                   $u * ([lindex $imaginary_parts [expr {$i + 1}]] - [lindex $imaginary_parts $i])}]
+            # L = scale Z / j, rotated by the lag
+            set scale [expr {$icp * $kvco / (2.0 * $pi * $frequency)}]
+            set gain_real [expr {$scale * $z_imaginary}]
+            set gain_imaginary [expr {-$scale * $z_real}]
+            set lag [expr {-$pi * $frequency / $fref}]
+            set l_real [expr {$gain_real * cos($lag) - $gain_imaginary * sin($lag)}]
+            set l_imaginary [expr {$gain_real * sin($lag) + $gain_imaginary * cos($lag)}]
+            # Re[1 / (j w (1 + L))] = Im[1 / (1 + L)] / w
+            set omega [expr {2.0 * $pi * $frequency}]
+            set denominator [expr {(1.0 + $l_real) ** 2 + $l_imaginary ** 2}]
+            lappend omegas $omega
+            lappend values [expr {-$l_imaginary / $denominator / $omega}]
+        }
+    }
+    set result {}
+    foreach time $times {
+        if {![string is double -strict $time] || $time <= 0} {
+            error "step: the model's response is read at positive times, not '$time'"
+        }
+        set sum 0.0
+        for {set i 0} {$i + 1 < [llength $omegas]} {incr i} {
+            set w0 [lindex $omegas $i]
+            set w1 [lindex $omegas [expr {$i + 1}]]
+            set v0 [lindex $values $i]
+            set v1 [lindex $values [expr {$i + 1}]]
+            set slope [expr {($v1 - $v0) / ($w1 - $w0)}]
+            set sum [expr {$sum + ($v1 * sin($w1 * $time) - $v0 * sin($w0 * $time)) / $time +
+                           $slope * (cos($w1 * $time) - cos($w0 * $time)) / ($time * $time)}]
+        }
+        lappend result [expr {2.0 / $pi * $sum}]
+    }
+    return $result
 }
 
 # --------------------------------------------------------------------------
@@ -201,13 +264,137 @@ proc step::reading {times errors window} {
                 final $final first [lindex $errors 0]]
 }
 
-# Response to a train of steps: step_times and step_sizes are lists, and
-# each step is read over span from its own time. The normalised errors
-# are averaged edge by edge, so the loop's own wander and any asymmetry
-# between a delay and an advance cancel, and the average is read once.
-# Every step is also read alone, for the spread. Returns the average's
-# reading with baseline and jitter (of the first step), overshoots (one
-# a step) and count.
+# Response to a single step, recovered from a train of them. The skew at
+# every reference edge from the window before the first step to the end
+# is fitted, by least squares, as a baseline, a linear drift and the sum
+# of every step's own response, each scaled by its size, with the
+# response sampled once a reference period over span and zero beyond it.
+# The steps come closer than the slow tail of the loop's zero takes to
+# die away, so each one starts on its predecessor's tail, and this
+# separates them. Returns a dict: times and errors (the normalised
+# response, one a period), baseline, drift (s/s) and residual (rms, s).
+proc step::deconvolve {skews step_times step_sizes window span} {
+    variable period
+    set scale [expr {abs([lindex $step_sizes 0])}]
+    set first_time [lindex $step_times 0]
+    set width [expr {int(round($span / $period))}]
+    set unknowns [expr {$width + 2}]
+
+    # ---- rows of the fit
+    set rows {}
+    set offsets {}
+    foreach pair $skews {
+        lassign $pair time skew
+        if {$time < $first_time - $window} {
+            continue
+        }
+        set row [list 0 1.0 1 [expr {($time - $first_time) / $span}]]
+        foreach step_time $step_times step_size $step_sizes {
+            if {$time < $step_time} {
+                continue
+            }
+            set index [expr {int(floor(($time - $step_time) / $period))}]
+            if {$index < $width} {
+                lappend row [expr {$index + 2}] [expr {-$step_size / $scale}]
+                if {$step_time == $first_time} {
+                    lappend offsets [expr {$time - $step_time - $index * $period}]
+                }
+            }
+        }
+        lappend rows [list $row [expr {$skew / $scale}]]
+    }
+    if {[llength $rows] < $unknowns + 8} {
+        error "step: [llength $rows] reference edges for a response of $width periods"
+    }
+
+    # ---- normal equations
+    set normal [lrepeat $unknowns [lrepeat $unknowns 0.0]]
+    set right [lrepeat $unknowns 0.0]
+    foreach entry $rows {
+        lassign $entry row value
+        foreach {i a} $row {
+            lset right $i [expr {[lindex $right $i] + $a * $value}]
+            foreach {j b} $row {
+                lset normal $i $j [expr {[lindex $normal $i $j] + $a * $b}]
+            }
+        }
+    }
+    set solution [step::solve $normal $right]
+
+    # ---- fitted response and residual
+    set square 0.0
+    foreach entry $rows {
+        lassign $entry row value
+        set fitted 0.0
+        foreach {i a} $row {
+            set fitted [expr {$fitted + $a * [lindex $solution $i]}]
+        }
+        set square [expr {$square + ($value - $fitted) ** 2}]
+    }
+    set offset [expr {[tcl::mathop::+ {*}$offsets] / [llength $offsets]}]
+    set times {}
+    for {set j 0} {$j < $width} {incr j} {
+        lappend times [expr {$offset + $j * $period}]
+    }
+    return [dict create times $times errors [lrange $solution 2 end] \
+                baseline [expr {[lindex $solution 0] * $scale}] \
+                drift [expr {[lindex $solution 1] * $scale / $span}] \
+                residual [expr {sqrt($square / [llength $rows]) * $scale}]]
+}
+
+# Gaussian elimination with partial pivoting; a singular matrix fails.
+proc step::solve {matrix vector} {
+    set size [llength $vector]
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {abs([lindex $matrix $pivot $column]) < 1e-12} {
+            error "step: the steps do not separate the response (singular fit)"
+        }
+        if {$pivot != $column} {
+            set swap [lindex $matrix $pivot]
+            lset matrix $pivot [lindex $matrix $column]
+            lset matrix $column $swap
+            set swap [lindex $vector $pivot]
+            lset vector $pivot [lindex $vector $column]
+            lset vector $column $swap
+        }
+        set head [lindex $matrix $column]
+        set lead [lindex $head $column]
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            set factor [expr {[lindex $matrix $row $column] / $lead}]
+            if {$factor == 0} {
+                continue
+            }
+            set line [lindex $matrix $row]
+            for {set k $column} {$k < $size} {incr k} {
+                lset line $k [expr {[lindex $line $k] - $factor * [lindex $head $k]}]
+            }
+            lset matrix $row $line
+            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $column]}]
+        }
+    }
+    set result [lrepeat $size 0.0]
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $vector $row]
+        for {set k [expr {$row + 1}]} {$k < $size} {incr k} {
+            set sum [expr {$sum - [lindex $matrix $row $k] * [lindex $result $k]}]
+        }
+        lset result $row [expr {$sum / [lindex $matrix $row $row]}]
+    }
+    return $result
+}
+
+# Response to a train of steps, given as lists of times and sizes span
+# apart. Each step is checked alone over span from its own time, then the
+# single step's response is recovered over twice span and read. A fit
+# that leaves more than a tenth of the step unexplained fails. Returns
+# the reading with baseline, drift, residual, jitter (rms skew before the
+# first step), count, and the recovered times and errors.
 proc step::response {skews step_times step_sizes window span} {
     if {[llength $step_times] == 0 || [llength $step_times] != [llength $step_sizes]} {
         error "step: [llength $step_times] step times against [llength $step_sizes] sizes"
@@ -216,31 +403,13 @@ proc step::response {skews step_times step_sizes window span} {
     foreach step_time $step_times step_size $step_sizes {
         lappend records [step::normalised $skews $step_time $step_size $window $span]
     }
-
-    set count [tcl::mathfunc::min {*}[lmap record $records {llength [dict get $record times]}]]
-    set times {}
-    set errors {}
-    for {set i 0} {$i < $count} {incr i} {
-        set time_sum 0.0
-        set error_sum 0.0
-        foreach record $records {
-            set time_sum [expr {$time_sum + [lindex [dict get $record times] $i]}]
-            set error_sum [expr {$error_sum + [lindex [dict get $record errors] $i]}]
-        }
-        lappend times [expr {$time_sum / [llength $records]}]
-        lappend errors [expr {$error_sum / [llength $records]}]
+    set fit [step::deconvolve $skews $step_times $step_sizes $window [expr {2.0 * $span}]]
+    if {[dict get $fit residual] > 0.1 * abs([lindex $step_sizes 0])} {
+        error "step: the fit leaves [format %.3g [expr {[dict get $fit residual] * 1e9}]] ns rms, more than\
+               a tenth of the step"
     }
-
-    set result [step::reading $times $errors $window]
-    set overshoots {}
-    foreach record $records {
-        set single [step::reading [lrange [dict get $record times] 0 [expr {$count - 1}]] \
-                        [lrange [dict get $record errors] 0 [expr {$count - 1}]] $window]
-        lappend overshoots [dict get $single overshoot]
-    }
-    set first [lindex $records 0]
-    return [dict merge $result [dict create baseline [dict get $first baseline] \
-                jitter [dict get $first jitter] overshoots $overshoots count [llength $records]]]
+    set result [step::reading [dict get $fit times] [dict get $fit errors] $window]
+    return [dict merge $result $fit [dict create jitter [dict get [lindex $records 0] jitter] count [llength $records]]]
 }
 
 # Least-squares parabola through the points within half_width of centre.

@@ -6,9 +6,12 @@
 # mirror, vco, loop; the slave only loads vbp_flt) is held at this corner's
 # 2 MHz point and released in lock. Once the loop has finished pulling in
 # the held point's small frequency error, its reference is moved by 10 ns
-# five times, each step given time to settle. The phase errors, averaged
-# with their signs, give an overshoot and a margin through the
-# second-order loop of step.tcl, printed beside the model's.
+# five times, 30 us apart. The single step's phase error is recovered from
+# the train, and its overshoot is read as a margin through the
+# second-order loop of step.tcl. The linear model's own step response,
+# from the same pump current, VCO gain and filter impedance, is read the
+# same way, so the two margins differ only where the model and the loop
+# do. The model's own margin is printed as well.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here measure.tcl]
@@ -28,9 +31,6 @@ set fade      1e-6
 set settle    30e-6
 set spacing   30e-6
 set step_size 10e-9
-# Of the four steps that follow another, two follow one of the same sign
-# and two one of the other, so the tail of each step's predecessor cancels
-# from the average.
 set signs     {1 1 -1 -1 1}
 set window    5e-6
 set max_skew  10e-9
@@ -169,39 +169,47 @@ foreach pair $skews {
     }
 }
 
-# ---- averaged response, and each step alone
+# ---- single step recovered from the train
 if {[catch {step::response $skews $step_times $step_sizes $window $spacing} response]} {
     puts $response
     exit 1
 }
 set overshoot [dict get $response overshoot]
-if {[catch {step::damping $overshoot} damping]} {
-    puts $damping
+if {[catch {step::margin [step::damping $overshoot]} step_pm]} {
+    puts $step_pm
     exit 1
 }
-set step_pm [step::margin $damping]
-set expected [step::overshoot [step::damping_of_margin $pm]]
-set margins {}
-foreach single [dict get $response overshoots] step_time $step_times step_size $step_sizes {
-    if {[catch {step::margin [step::damping $single]} margin]} {
-        puts $margin
-        exit 1
-    }
-    lappend margins $margin
-    puts "step: [format %+.0f [expr {$step_size * 1e9}]] ns at [format %.2f [expr {$step_time * 1e6}]] us,\
-          [format %.2f [expr {$single * 100}]] % overshoot, [format %.2f $margin] deg"
+
+# ---- the linear model's own response, read the same way
+set filter [measure::read_table [file join $directory filter_z.dat]]
+set model [step::model_response [measure::column $filter frequency] [measure::column $filter z_re] \
+               [measure::column $filter z_im] [dict get $loop icp] [dict get $loop kvco] 2.0e6 \
+               [dict get $response times]]
+if {[catch {step::reading [dict get $response times] $model $window} model_reading]} {
+    puts $model_reading
+    exit 1
 }
-set spread [expr {[tcl::mathfunc::max {*}$margins] - [tcl::mathfunc::min {*}$margins]}]
+set model_overshoot [dict get $model_reading overshoot]
+if {[catch {step::margin [step::damping $model_overshoot]} model_pm]} {
+    puts $model_pm
+    exit 1
+}
+
+set second_order [step::overshoot [step::damping_of_margin $pm]]
 puts "step: baseline skew [format %.2f [expr {[dict get $response baseline] * 1e9}]] ns,\
-      rms [format %.3f [expr {[dict get $response jitter] * 1e9}]] ns before the first step"
-puts "step: deepest averaged error at [format %.2f [expr {[dict get $response peak_time] * 1e6}]] us,\
+      rms [format %.3f [expr {[dict get $response jitter] * 1e9}]] ns before the first step,\
+      fit residual [format %.3f [expr {[dict get $response residual] * 1e9}]] ns rms"
+puts "step: deepest error at [format %.2f [expr {[dict get $response peak_time] * 1e6}]] us,\
+      the model's at [format %.2f [expr {[dict get $model_reading peak_time] * 1e6}]] us;\
       [format %.3f [dict get $response final]] of the step left at the end"
-puts "step: damping [format %.3f $damping]; the model's [format %.2f $pm] deg implies\
-      [format %.2f [expr {$expected * 100}]] % overshoot"
+puts "step: a second-order loop with the model's [format %.2f $pm] deg would overshoot\
+      [format %.2f [expr {$second_order * 100}]] %"
 puts "step_overshoot_pct = [format %.2f [expr {$overshoot * 100}]]"
+puts "step_model_overshoot_pct = [format %.2f [expr {$model_overshoot * 100}]]"
 puts "step_pm_deg = [format %.2f $step_pm]"
-puts "step_pm_gap_deg = [format %.2f [expr {$step_pm - $pm}]]"
-puts "step_pm_spread_deg = [format %.2f $spread]"
+puts "step_model_pm_deg = [format %.2f $model_pm]"
+puts "step_pm_gap_deg = [format %.2f [expr {$step_pm - $model_pm}]]"
 puts "step_peak_us = [format %.3f [expr {[dict get $response peak_time] * 1e6}]]"
 puts "step_jitter_ns = [format %.4f [expr {[dict get $response jitter] * 1e9}]]"
+puts "step_residual_ns = [format %.4f [expr {[dict get $response residual] * 1e9}]]"
 puts "step: done in [expr {[clock seconds] - $started}] s"

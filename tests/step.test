@@ -96,25 +96,87 @@ test step-range "no overshoot, or a garbled one, has no damping" -body {
         [catch {step::overshoot 0}] [catch {step::damping_of_margin 95}]
 } -result {1 1 1 1 1}
 
+# ---- linear model's response
+# Z = R + 1 / (j w C) with Icp Kvco R = 2 zeta wn and Icp Kvco / C = wn^2
+# makes the model's loop exactly the second-order loop.
+proc second_order_filter {damping natural icp kvco} {
+    set pi 3.141592653589793
+    set wn [expr {2 * $pi * $natural}]
+    set resistance [expr {2 * $damping * $wn / ($icp * $kvco)}]
+    set capacitance [expr {$icp * $kvco / $wn ** 2}]
+    set frequencies {}
+    set real_parts {}
+    set imaginary_parts {}
+    for {set k 0} {$k <= 200} {incr k} {
+        set frequency [expr {1e3 * 10 ** ($k / 50.0)}]
+        lappend frequencies $frequency
+        lappend real_parts $resistance
+        lappend imaginary_parts [expr {-1.0 / (2 * $pi * $frequency * $capacitance)}]
+    }
+    return [list $frequencies $real_parts $imaginary_parts]
+}
+
+set grid {}
+for {set j 0} {$j < 120} {incr j} {
+    lappend grid [expr {100e-9 + $j * 500e-9}]
+}
+
+test step-model "the model of a second-order loop gives its e(t) and reads back 59.2 deg" -body {
+    set pi 3.141592653589793
+    lassign [second_order_filter 0.6 30e3 2.5e-6 2e6] frequencies real_parts imaginary_parts
+    set model [step::model_response $frequencies $real_parts $imaginary_parts 2.5e-6 2e6 1e18 $grid]
+    set worst 0.0
+    foreach time $grid value $model {
+        set worst [expr {max($worst, abs($value - [error_response 0.6 [expr {2 * $pi * 30e3 * $time}]]))}]
+    }
+    set reading [step::reading $grid $model 5e-6]
+    list [expr {$worst < 1e-3}] [near [step::margin [step::damping [dict get $reading overshoot]]] 59.19 0.5]
+} -result {1 1}
+
+test step-model-lag "the pump's sampling lag at 2 MHz deepens the undershoot" -body {
+    lassign [second_order_filter 0.6 30e3 2.5e-6 2e6] frequencies real_parts imaginary_parts
+    set plain [step::model_response $frequencies $real_parts $imaginary_parts 2.5e-6 2e6 1e18 $grid]
+    set lagged [step::model_response $frequencies $real_parts $imaginary_parts 2.5e-6 2e6 2e6 $grid]
+    set difference [expr {[dict get [step::reading $grid $lagged 5e-6] overshoot] -
+                          [dict get [step::reading $grid $plain 5e-6] overshoot]}]
+    expr {$difference > 0.01 && $difference < 0.1}
+} -result 1
+
+test step-model-garbled "unequal impedance lists or a time at zero fail" -body {
+    lassign [second_order_filter 0.6 30e3 2.5e-6 2e6] frequencies real_parts imaginary_parts
+    list [catch {step::model_response $frequencies [lrange $real_parts 1 end] $imaginary_parts 2.5e-6 2e6 2e6 $grid}] \
+        [catch {step::model_response $frequencies $real_parts $imaginary_parts 2.5e-6 2e6 2e6 {0 1e-6}}] \
+        [catch {step::model_response {} {} {} 2.5e-6 2e6 2e6 $grid}]
+} -result {1 1 1}
+
 # ---- measured response
 test step-delay "five 10 ns steps of a damping 0.6 loop read 24.9 % and 59.2 deg" -body {
     set response [measured 0.6 $train_sizes $train_sizes]
     set overshoot [dict get $response overshoot]
     set margin [step::margin [step::damping $overshoot]]
     list [near $overshoot 0.2488 0.003] [near $margin 59.19 0.5] [dict get $response count] \
-        [near [dict get $response baseline] 3e-9 1e-12] [near [dict get $response peak_time] 12.3e-6 0.5e-6]
+        [near [dict get $response baseline] 3e-9 0.01e-9] [near [dict get $response peak_time] 12.3e-6 0.5e-6]
 } -result {1 1 5 1 1}
 
-test step-each "each step alone reads within 2.5 points, its predecessor's tail left in" -body {
-    set response [measured 0.6 $train_sizes $train_sizes]
-    lmap single [dict get $response overshoots] {near $single 0.2488 0.025}
-} -result {1 1 1 1 1}
+test step-recovered "the recovered response follows e(t) at every edge within 0.002" -body {
+    set pi 3.141592653589793
+    lassign [record 0.6 30e3 $train_times $train_sizes 171e-6] ref feedback
+    set fit [step::deconvolve [step::skews $ref $feedback] $train_times $train_sizes 5e-6 60e-6]
+    set worst 0.0
+    set j 0
+    foreach error [dict get $fit errors] {
+        set expected [error_response 0.6 [expr {2 * $pi * 30e3 * (100e-9 + $j * 500e-9)}]]
+        set worst [expr {max($worst, abs($error - $expected))}]
+        incr j
+    }
+    list [expr {$worst < 0.002}] [llength [dict get $fit times]] [expr {[dict get $fit residual] < 0.01e-9}]
+} -result {1 120 1}
 
-test step-pattern "plain alternation leaves the tails in, the bench's pattern cancels them" -body {
+test step-pattern "plain alternation and the bench's pattern read the same" -body {
     set plain {10e-9 -10e-9 10e-9 -10e-9 10e-9}
     set alternating [dict get [measured 1.0 $plain $plain] overshoot]
     set patterned [dict get [measured 1.0 $train_sizes $train_sizes] overshoot]
-    list [expr {abs($alternating - 0.1353) > 0.01}] [near $patterned 0.1353 0.003]
+    list [near $alternating 0.1353 0.003] [near $patterned 0.1353 0.003]
 } -result {1 1}
 
 test step-advance "a train that starts with an advance reads the same overshoot" -body {
@@ -129,16 +191,26 @@ test step-damped "a damping 1.0 loop reads 13.5 % and 76.3 deg, not the 0.6 loop
     list [near $overshoot 0.1353 0.003] [near [step::margin [step::damping $overshoot]] 76.35 0.5]
 } -result {1 1}
 
-test step-jitter "0.5 ns rms of jitter moves the averaged margin by under 1 deg" -body {
+test step-jitter "0.5 ns rms of jitter moves the margin by under 1 deg" -body {
     set response [measured 0.6 $train_sizes $train_sizes 0.5e-9]
     set margin [step::margin [step::damping [dict get $response overshoot]]]
     list [near $margin 59.19 1.0] [near [dict get $response jitter] 0.5e-9 0.15e-9]
 } -result {1 1}
 
-test step-single "one step alone is still read" -body {
-    lassign [record 0.6 30e3 {20.4e-6} {10e-9} 62e-6] ref feedback
+test step-single "one step alone is read when its record runs twice the span" -body {
+    lassign [record 0.6 30e3 {20.4e-6} {10e-9} 82e-6] ref feedback
     set response [step::response [step::skews $ref $feedback] {20.4e-6} {10e-9} 5e-6 30e-6]
     list [near [dict get $response overshoot] 0.2488 0.003] [dict get $response count]
+} -result {1 1}
+
+test step-drift "a skew drifting 1 ns every 10 us is taken out" -body {
+    lassign [record 0.6 30e3 $train_times $train_sizes 171e-6] ref feedback
+    set drifting {}
+    foreach edge $feedback {
+        lappend drifting [expr {$edge + 1e-9 * $edge / 10e-6}]
+    }
+    set response [step::response [step::skews $ref $drifting] $train_times $train_sizes 5e-6 30e-6]
+    list [near [dict get $response overshoot] 0.2488 0.003] [near [dict get $response drift] 1e-4 1e-7]
 } -result {1 1}
 
 test step-size "a train taken as twice its size fails" -body {
@@ -157,25 +229,15 @@ test step-sizes "step times and sizes that do not pair fail" -body {
         [catch {step::response [step::skews $ref $feedback] {} {} 5e-6 30e-6}]
 } -result {1 1}
 
-test step-unsettled "a loop that never brings the error back fails" -body {
+test step-unsettled "a loop that never follows the steps fails" -body {
     lassign [record 0.6 30e3 $train_times $train_sizes 171e-6] ref feedback
     set stuck {}
-    foreach edge $feedback reference $ref {
-        lappend stuck [expr {$reference > 20.4e-6 && $reference < 50.4e-6 ? $reference - 10e-9 + 3e-9 : $edge}]
+    for {set i 0} {$i < [llength $ref]} {incr i} {
+        lappend stuck [expr {1e-6 + $i * 500e-9 + 3e-9}]
     }
-    catch {step::response [step::skews $ref $stuck] {20.4e-6} {10e-9} 5e-6 30e-6} message
+    catch {step::response [step::skews $ref $stuck] $train_times $train_sizes 5e-6 30e-6} message
     set message
-} -match glob -result {*not back at zero*}
-
-test step-pulling "a loop still pulling, its skew drifting 1 ns every 10 us, fails" -body {
-    lassign [record 0.6 30e3 $train_times $train_sizes 171e-6] ref feedback
-    set drifting {}
-    foreach edge $feedback {
-        lappend drifting [expr {$edge + 1e-9 * $edge / 10e-6}]
-    }
-    catch {step::response [step::skews $ref $drifting] {20.4e-6} {10e-9} 5e-6 30e-6} message
-    set message
-} -match glob -result {*not back at zero*}
+} -match regexp -result {not back at zero|more than a tenth of the step}
 
 test step-short "a record that ends soon after the last step fails" -body {
     lassign [record 0.6 30e3 $train_times $train_sizes 146e-6] ref feedback
