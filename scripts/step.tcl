@@ -14,11 +14,14 @@
 #   e(t) = exp(-zeta wn t) (cos(wd t) - zeta / sqrt(1 - zeta^2) sin(wd t)),
 # with wd = wn sqrt(1 - zeta^2), and whose margin is
 #   PM = atan(2 zeta sqrt(2 zeta^2 + sqrt(4 zeta^4 + 1))).
+# Read this way, the real loop's margin comes out about 5 deg above the
+# pll bench's figure, so a check reads the linear model's own step
+# response through the same formula and compares the two readings.
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval step {
-    variable pi 3.141592653589793
+    variable pi            3.141592653589793
     variable period        500e-9
     variable least_damping 0.05
     variable most_damping  5.0

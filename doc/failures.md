@@ -181,3 +181,8 @@ Fix: z is held beside vctl through 1 mohm and both are let go at 8.5 us, after t
 Symptom: sample 10 locked at 8.73 us, but its slave AC deck ran past the 15-minute limit. Gmin and source stepping failed, and the transient operating point failed ten times with "timestep too small".
 Cause: every ac command recomputes the operating point, and this sample's draw misses it despite the nodesets from the whole circuit's means. Not found further.
 Fix: none made in the bench. On the landed netlist, with the Schmitt capacitors and the 3 uA floor, sample 10 gives 2.0044 MHz after trim (run U), so the failure is not understood.
+
+## 37. Step bench: one step gave no repeatable margin
+Symptom: a single 10 ns reference step read 54.8 to 67.7 deg at tt in four forms of the bench, against the model's 61.4 deg, and at ss_hot the error did not settle back.
+Cause: the stand-in noise stayed on after the release and wandered the phase by a sizeable part of the step. The loop's zero also leaves a slow tail, still 7 % of the step 27 us after it at ss_hot, so the record's end and the next baseline were not settled. Read through the second-order formula, the loop's overshoot also gives about 5 deg more than the model's printed margin, because C2 and the pump's lag are left out of that formula.
+Fix: the noise is faded out over 1 us after the release (it is only needed to start the master), the first step comes 30 us later, and five steps 30 us apart are fitted together by least squares for the single step's response. The linear model's own step response is read through the same formula, and the bench prints the gap between the two readings (0.10 deg at tt and 0.24 deg at ss_hot).
