@@ -211,3 +211,8 @@ Fix: the hd3 bench stays on the whole circuit, which is the figure a user sees.
 Symptom: with each trim sample started from its slave's 2 MHz point, sample 1's whole-circuit run stopped with "timestep too small" at 5.8 us at the reference buffer's Schmitt node, and, with 50 and 20 fF of MIM on that buffer's Schmitt nets, at 18.8 us at vctl (run AA). From the master's searched point the same sample runs through (runs U and V).
 Cause: R-10's stop (item 25). Another held vctl gives another trajectory, and a flip that outruns a step sends the compiled model to NaN.
 Fix: the searched start point and the buffer without MIM were kept, the netlist that runs U and V signed off.
+
+## 43. Step bench: one step gave no repeatable margin
+Symptom: a single 10 ns reference step read 54.8 to 67.7 deg at tt in four forms of the bench, against the model's 61.4 deg, and at ss_hot the error did not settle back.
+Cause: the stand-in noise stayed on after the release and wandered the phase by a sizeable part of the step. The loop's zero also leaves a slow tail, still 7 % of the step 27 us after it at ss_hot, so the record's end and the next baseline were not settled. Read through the second-order formula, the loop's overshoot also gives about 5 deg more than the model's printed margin, because C2 and the pump's lag are left out of that formula.
+Fix: the noise is faded out over 1 us after the release (it is only needed to start the master), the first step comes 30 us later, and five steps 30 us apart are fitted together by least squares for the single step's response. The linear model's own step response is read through the same formula, and the bench prints the gap between the two readings (0.10 deg at tt and 0.24 deg at ss_hot).
