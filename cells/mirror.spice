@@ -8,16 +8,15 @@
 * --------------------------------------------------------------------------
 * A lightly degenerated NMOS: near square law, so the ratio between the
 * current at vctl = 2.2 V and at 0.8 V covers both tuning ends. The
-* input's size, its degeneration and the floor put the lock points at
-* 1.11 V (ff_cold) and 1.88 V (ss_hot), each 0.3 V inside the window. The
-* floor keeps the master above 100 mV at 0.8 V.
-XV   a    vctl sv   vss  sg13_hv_nmos w=1.3u  l=4u    $ gate-only input, narrow to set the lock points
-XRv  sv   vss  vss       rppd         w=0.5u  l=10u   $ 5 kohm, softens the square law
+* degeneration and the floor put the lock points at 1.05 V (ff_cold) and
+* 1.73 V (ss_hot). The floor keeps the master above 100 mV at 0.8 V.
+XV   a    vctl sv   vss  sg13_hv_nmos w=2.5u  l=4u    $ gate-only input, 9 to 18 uA at lock
+XRv  sv   vss  vss       rppd         w=0.5u  l=24u   $ 12 kohm, softens the square law
 XA   a    a    vdd  vdd  sg13_hv_pmos w=10u   l=2u    $ summing diode, 1/4 of an output
 * floor reference
 XRf  vdd  fr   vss       rppd         w=0.5u  l=460u  $ 240 kohm, 10 uA reference
 XFr  fr   fr   vss  vss  sg13_hv_nmos w=5u    l=2u    $ floor reference diode
-XFm  a    fr   vss  vss  sg13_hv_nmos w=3.5u  l=4u    $ 3.5 uA floor, the master above 100 mV at 0.8 V
+XFm  a    fr   vss  vss  sg13_hv_nmos w=3u    l=4u    $ 3 uA floor, the master above 100 mV at 0.8 V
 
 * --------------------------------------------------------------------------
 * Copies and cascode bias

@@ -217,7 +217,7 @@ Symptom: a single 10 ns reference step read 54.8 to 67.7 deg at tt in four forms
 Cause: the stand-in noise stayed on after the release and wandered the phase by a sizeable part of the step. The loop's zero also leaves a slow tail, still 7 % of the step 27 us after it at ss_hot, so the record's end and the next baseline were not settled. Read through the second-order formula, the loop's overshoot also gives about 5 deg more than the model's printed margin, because C2 and the pump's lag are left out of that formula.
 Fix: the noise is faded out over 1 us after the release (it is only needed to start the master), the first step comes 30 us later, and five steps 30 us apart are fitted together by least squares for the single step's response. The linear model's own step response is read through the same formula, and the bench prints the gap between the two readings (0.10 deg at tt and 0.24 deg at ss_hot).
 
-## 44. Mirror: ff_cold locked 0.25 V above the window's bottom
-Symptom: the pll bench put the lock points at 1.046 V at ff_cold and 1.727 V at ss_hot (run AF), against the goal of 0.3 V inside the 0.8 V to vdd - 0.8 V window at every corner. ss_hot had 0.47 V to spare.
-Cause: the 3 uA floor of item 34 sets the master's current at the window's bottom, and the degenerated input then reached ff_cold's locked current 0.25 V above it. A lower floor moves ff_cold up but leaves the master below 100 mV at 0.8 V (item 34), and a narrower input alone moves ss_hot up by twice as much as ff_cold, because the input carries most of ss_hot's current and little of ff_cold's.
-Fix: the input is narrower (1.3 um against 2.5 um) with half the degeneration (5 kohm), which keeps its slope at high current, and the floor is raised to 3.5 uA, so the master's current at 0.8 V stays as it was. The mirror bench's transfer predicted the new lock points within 3 mV of the pll bench, which gives 1.111 V at ff_cold and 1.877 V at ss_hot, 0.311 and 0.323 V inside the window (run AG). The master swings 117.1 mV at 0.8 V at ff_cold (116.4 mV before), Kvco there falls from 2.48 to 2.17 MHz/V, pll_pm is at least 58.7 deg and cover_high 2.396 MHz at ss_hot.
+## 44. Mirror: lock points moved inside the window, then ff_cold hunted
+Symptom: the pll bench put the lock points at 1.046 V at ff_cold and 1.727 V at ss_hot (run AF), against the goal of 0.3 V inside the 0.8 V to vdd - 0.8 V window at every corner. A mirror that moved them to 1.111 and 1.877 V (run AG) locked at ss_cold in 37.5 us and at ss_hot in 63.5 us, but the ff_cold lock run hunted for 147 us, vctl between 1.04 and 1.33 V with 150 to 240 ns of skew, and then stopped with "timestep too small" at vctl. The tt run stopped at 44.0 us at the bias's n1 (run AH).
+Cause: ff_cold's acquisition has little margin (item 30). At 40 to 50 us the skew stayed between -143 and +7 ns with vctl at 1.05 to 1.11 V, and the loop then slipped out again, although Kvco there was 12 % lower than before. Why it slips was not found. The tt stop is R-10's (item 25), on the new trajectory.
+Fix: none kept. The mirror was taken back to the 3 uA floor of item 34 (doc/attempts/lock_window.md).

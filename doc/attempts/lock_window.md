@@ -1,0 +1,20 @@
+# Lock window
+
+R-1 asks that each corner's lock point lie at least 0.3 V inside the window from 0.8 V to vdd - 0.8 V. On the signed-off mirror the pll bench puts it at 1.046 V at ff_cold (3.6 V, -20 C), 0.246 V above the bottom, and at 1.727 V at ss_hot (3.0 V, 85 C), 0.473 V below the top (run AF). The two ends leave 0.119 V between them, so the goal can be met at both only if the mirror's transfer moves by about 60 mV at ff_cold and by no more than 170 mV at ss_hot. The master's current at 0.8 V must not fall at ff_cold, where it swings 116.4 mV against the frequency search's 100 mV (doc/failures.md item 34). One attempt has been made.
+
+## 1. Narrower input, less degeneration, higher floor
+
+The mirror bench's transfer at the four corners, read at each corner's locked current, predicts the pll bench's lock points within 3 mV. A sweep of the input's width, its degeneration and the floor on that bench gave a mirror with a 1.3 um input, 5 kohm of degeneration and a 3.5 uA floor. The pll bench then gave lock points of 1.111 V at ff_cold and 1.877 V at ss_hot, 0.311 and 0.323 V inside the window, 117.1 mV at 0.8 V at ff_cold, Kvco 2.17 MHz/V there against 2.48, pll_pm at least 58.7 deg and cover_high 2.396 MHz (run AG).
+
+| corner | lock point, V | t_lock, us | vco_amp, mV | fc_mid, MHz |
+|---|---|---|---|---|
+| ss_cold | 1.534 | 37.5 | 187.8 | 2.0094 |
+| ss_hot | 1.877 | 63.5 | 263.3 | 2.0145 |
+| tt | stopped at 44.0 us at the bias's n1 | | | |
+| ff_cold | hunted for 147 us, then stopped at vctl | | | |
+
+The lock bench at the four corners (run AH) gave the table above. At ff_cold vctl swung between 1.04 and 1.33 V with 150 to 240 ns of skew for the whole run. At 40 to 50 us the skew stayed between -143 and +7 ns and the loop then slipped out again (doc/failures.md item 44). The tt stop is R-10's (doc/attempts/transient_range.md). The mirror was taken back.
+
+## Best figure
+
+The signed-off mirror: 0.246 V at ff_cold and 0.473 V at ss_hot (run AF). Moving ff_cold's lock point up makes its acquisition hunt, so the window's goal waits on a loop whose acquisition at ff_cold has a known margin (R-1).
