@@ -172,7 +172,9 @@ a read of every cell and bench, and short simulations of the search and the slav
      - lock bench at four corners (run L)
      - ff_cold locks at 58.0 us at 1.046 V, 0.25 V above the window's bottom, and ss_hot at
        1.727 V, 0.47 V below its top (run R). With a 1 uA floor ff_cold hunted over the whole
-       180 us (run L, doc/failures.md item 30), so its acquisition margin is not known
+       180 us (run L, doc/failures.md item 30), so its acquisition margin is not known. A
+       mirror that put every lock point 0.3 V inside the window made ff_cold hunt again
+       (runs AG and AH, doc/attempts/lock_window.md); open, lock_window
    * - R-2
      - Lock is slow, and the bench cannot see a lock after 130 us
      - high
@@ -245,5 +247,7 @@ a read of every cell and bench, and short simulations of the search and the slav
        retries from the last iterate (doc/failures.md item 25). With 2 ns steps and the
        Schmitt capacitors the lock run completes at the four corners (runs L and R), and on
        the netlist that CI signs off at ss with 3.6 V and 85 C, ff with 3.0 V and -20 C, and
-       tt at 85 C and at -20 C (run AC; doc/runs.md, section 5); open, since a moved start
-       point stopped a trim sample twice (run AA, doc/failures.md item 42)
+       tt at 85 C and at -20 C (run AC; doc/runs.md, section 5); open after three attempts
+       (doc/attempts/transient_range.md), since a moved start point stopped a trim sample
+       twice (run AA, doc/failures.md item 42) and a changed mirror stopped the tt lock run
+       (run AH)

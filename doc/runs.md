@@ -54,6 +54,17 @@ Run U was `bash .ci/run` on a fresh clone of main with a copy of shared beside i
 | AC | `signoff sim signoff/ometune.toml lock` at four more points of the range on the netlist that CI signs off (section 5) | 22:58 |
 | H | `make crossings` benches: every block bench at the four corners and the three crossings below | 09:45 and 12:48 |
 
+Runs AF to AK were made on 24 December, on the machine of runs X to AE.
+
+| run | what | started |
+|---|---|---|
+| AF | `signoff sim signoff/ometune.toml pll --corner tt,ss_cold,ss_hot,ff_cold` on the netlist that CI signs off: lock points 1.330, 1.449, 1.727 and 1.046 V, pll_pm 59.84 to 61.75 deg, the master 116.4 mV peak at 0.8 V at ff_cold | 00:17 |
+| AG | `signoff sim benches/blocks.toml mirror_dc` at the four corners for 30 sizes of the mirror's input, degeneration and floor, and `signoff sim signoff/ometune.toml pll` at the four corners on the chosen one (doc/attempts/lock_window.md) | 00:20 to 00:32 |
+| AH | `signoff sim signoff/ometune.toml lock --corner tt,ss_cold,ss_hot,ff_cold` on the mirror of run AG: ss_cold and ss_hot locked, ff_cold hunted and stopped at 147.2 us, tt stopped at 44.0 us (doc/failures.md item 44) | 00:33 |
+| AI | `signoff sim benches/blocks.toml step --corner tt,ss_cold,ss_hot,ff_cold -j 4` (make step) on the netlist that CI signs off, beside run AK | 01:03 |
+| AJ | `make crossings`: every block bench at the four corners and the three crossings, on the netlist that CI signs off except the mirror, whose benches were run again on the signed-off mirror (section 4) | 00:32 |
+| AK | `bash .ci/run` on a fresh clone of main with a copy of shared beside it (section 2) | 01:02 |
+
 ## 4. Crossings
 
 Each block's bench ran once at the four corners and at three crossings that the specification's ranges allow (run H): fast and hot at low supply (ff_hot_low: ff, 3.0 V, 85 C, bcs passives), and passives against transistors (ss_bcs: ss MOS with bcs rppd and MIM; ff_wcs: ff MOS with wcs rppd and MIM, both at 3.3 V and 27 C). Slow and cold is the ss_cold corner itself. The transconductor and negres run at each corner's locked tail current (0.98 x at ss_cold, 1.39 x at ss_hot, 0.68 x at ff_cold) and at the typical current at the crossings, where no lock run was made.
@@ -101,5 +112,9 @@ The whole-circuit lock run was made at the four corners on the netlist that CI s
 | ff, low supply | ff | 3.0 | -20 | 90 | 52.0 | 1.090 | 2.0102 | AC |
 | tt, hot | tt | 3.3 | 85 | 80 | 33.5 | 1.461 | 2.0129 | AC |
 | tt, cold | tt | 3.3 | -20 | 90 | 53.5 | 1.246 | 2.0097 | AC |
+| ss_cold, mirror of run AG | ss | 3.0 | -20 | 70 | 37.5 | 1.534 | 2.0094 | AH |
+| ss_hot, mirror of run AG | ss | 3.0 | 85 | 105 | 63.5 | 1.877 | 2.0145 | AH |
+| tt, mirror of run AG | tt | 3.3 | 27 | stopped at 44.0 | not measured | not measured | not measured | AH |
+| ff_cold, mirror of run AG | ff | 3.6 | -20 | stopped at 147.2 | no lock | 1.04 to 1.33 (hunting) | not measured | AH |
 
-Every run completed without a stop. Run AC is `signoff sim signoff/ometune.toml lock` on four copies of the tree at 22:58, with `--corner ss_hot --at vdd=3.6`, `--corner ff_cold --at vdd=3.0`, `--corner tt --at temp=85` and `--corner tt --at temp=-20`, on the netlist that CI signs off. Its four points met every lock row: vco_amp 153.9 to 263.5 mV, tone gain +0.364 to +0.426 dB and the master above 100 mV 6.0 to 7.1 us after power-up. A trim sample whose start point moved did stop twice (run AA, doc/failures.md item 42), so the range stays open in signoff/pending (transient_range). Before the Schmitt capacitors (doc/failures.md item 25), the same four corners with 2 ns steps stopped once, at ss_cold at 35.5 us.
+Every run on the signed-off netlist completed without a stop. The mirror of run AG, which moved the lock points 0.3 V inside the window, was taken back after run AH (doc/attempts/lock_window.md). Run AC is `signoff sim signoff/ometune.toml lock` on four copies of the tree at 22:58, with `--corner ss_hot --at vdd=3.6`, `--corner ff_cold --at vdd=3.0`, `--corner tt --at temp=85` and `--corner tt --at temp=-20`, on the netlist that CI signs off. Its four points met every lock row: vco_amp 153.9 to 263.5 mV, tone gain +0.364 to +0.426 dB and the master above 100 mV 6.0 to 7.1 us after power-up. A trim sample whose start point moved did stop twice (run AA, doc/failures.md item 42), so the range stays open in signoff/pending (transient_range). Before the Schmitt capacitors (doc/failures.md item 25), the same four corners with 2 ns steps stopped once, at ss_cold at 35.5 us.
