@@ -44,10 +44,12 @@ are named as in the README's results section.
      - high
      - pll bench includes the pump's lag exp(-sT/2) with Kvco at each corner's own 2 MHz point
      - pll bench; tests/loop.test; a 10 ns reference step in a locked transient
-     - 59.84 deg at ff_cold with the lag (run S); the step bench (make step, tests/step.test) reads
-       61.2 deg at ff_cold against the model's 60.8 and 62.4 against 62.1 at ss_cold, but
-       54.8 to 67.7 deg in four runs at tt against 61.4, and ss_hot gives no figure (run O;
-       open, pll_step)
+     - 59.84 deg at ff_cold with the lag (run S). The step bench (make step, tests/step.test)
+       fits five steps of the locked transistor loop together and reads the linear model's own
+       step the same way: the loop overshoots 20.34, 19.87, 20.99 and 20.78 % at tt, ss_cold,
+       ss_hot and ff_cold against the model's 20.41, 19.89, 21.15 and 20.96 %, at most 0.28
+       deg apart as margins (run AI). A second-order loop with the printed margin would
+       overshoot 23.1 to 24.4 %, so the printed margin does not over-read the loop
    * - DR-4
      - Lock judged by period passes a loop that never locks
      - high

@@ -52,7 +52,7 @@ The simulator runs with vntol = 50 uV, abstol = 10 pA and rshunt = 1e11 (10 pS f
 
 ## 3. Use
 
-The test command is `make test`. It runs the tcltest suites in tests/, draws the master's core (`make layout`), and then `signoff run` whole on each configuration in signoff/, prints signoff/pending, and fails on any verdict other than SIGNOFF PASS or SIGNOFF OPEN. Only SIGNOFF PASS is signed off: SIGNOFF OPEN means that every failing item stands on the pending list. `make sim` runs the whole circuit from power-up at the typical corner and prints its figures. `make runtime` times that run. `make layout-png` redraws doc/vcocore_layout.png from the GDS. `make crossings` runs every block bench at the four corners and three crossings. `bash .ci/run` installs what the project uses and runs `make test`.
+The test command is `make test`. It runs the tcltest suites in tests/, draws the master's core (`make layout`), and then `signoff run` whole on each configuration in signoff/, prints signoff/pending, and fails on any verdict other than SIGNOFF PASS or SIGNOFF OPEN. Only SIGNOFF PASS is signed off: SIGNOFF OPEN means that every failing item stands on the pending list. `make sim` runs the whole circuit from power-up at the typical corner and prints its figures. `make runtime` times that run. `make layout-png` redraws doc/vcocore_layout.png from the GDS. `make crossings` runs every block bench at the four corners and three crossings. `make step` steps the locked loop's reference at the four corners (DR-3). `bash .ci/run` installs what the project uses and runs `make test`.
 
 ## 4. Folders
 

@@ -215,7 +215,7 @@ Fix: the searched start point and the buffer without MIM were kept, the netlist 
 ## 43. Step bench: one step gave no repeatable margin
 Symptom: a single 10 ns reference step read 54.8 to 67.7 deg at tt in four forms of the bench, against the model's 61.4 deg, and at ss_hot the error did not settle back.
 Cause: the stand-in noise stayed on after the release and wandered the phase by a sizeable part of the step. The loop's zero also leaves a slow tail, still 7 % of the step 27 us after it at ss_hot, so the record's end and the next baseline were not settled. Read through the second-order formula, the loop's overshoot also gives about 5 deg more than the model's printed margin, because C2 and the pump's lag are left out of that formula.
-Fix: the noise is faded out over 1 us after the release (it is only needed to start the master), the first step comes 30 us later, and five steps 30 us apart are fitted together by least squares for the single step's response. The linear model's own step response is read through the same formula, and the bench prints the gap between the two readings (0.10 deg at tt and 0.24 deg at ss_hot).
+Fix: the noise is faded out over 1 us after the release (it is only needed to start the master), the first step comes 30 us later, and five steps 30 us apart are fitted together by least squares for the single step's response. The linear model's own step response is read through the same formula, and the bench prints the gap between the two readings: 0.10, 0.03, 0.24 and 0.28 deg at tt, ss_cold, ss_hot and ff_cold (run AI).
 
 ## 44. Mirror: lock points moved inside the window, then ff_cold hunted
 Symptom: the pll bench put the lock points at 1.046 V at ff_cold and 1.727 V at ss_hot (run AF), against the goal of 0.3 V inside the 0.8 V to vdd - 0.8 V window at every corner. A mirror that moved them to 1.111 and 1.877 V (run AG) locked at ss_cold in 37.5 us and at ss_hot in 63.5 us, but the ff_cold lock run hunted for 147 us, vctl between 1.04 and 1.33 V with 150 to 240 ns of skew, and then stopped with "timestep too small" at vctl. The tt run stopped at 44.0 us at the bias's n1 (run AH).
