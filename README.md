@@ -19,30 +19,33 @@ Ometune is a 2 MHz Gm-C channel-select bandpass filter for the low-IF receive pa
 
 ## 2. Results
 
-CI runs `make test`, which signs off signoff/ometune.toml and signoff/vco.toml; only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure stands on signoff/pending. Run V, `bash .ci/run` on a fresh clone at 19:45, passed in 2187 s on 8 cores, with signoff/ometune.toml SIGNOFF OPEN and signoff/vco.toml SIGNOFF PASS (doc/runs.md, section 2).
+CI runs `make test`, which signs off signoff/ometune.toml and signoff/vco.toml; only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure stands on signoff/pending. Run AK, `bash .ci/run` on a fresh clone at 01:02 on 24 December, passed in 2761 s on 8 cores, with signoff/ometune.toml SIGNOFF OPEN and signoff/vco.toml SIGNOFF PASS (doc/runs.md, section 2).
 
-The table below gives each row of the specification with its limit, the worst figure over the corners where it is judged, the corner that gave it, and its status. Every figure is from transistor-level schematics with the master's core drawn and extracted (capacitance only). Run R is `signoff sim signoff/ometune.toml lock --corner tt,ss_cold,ss_hot,ff_cold` at 18:52 on the netlist that CI signs off, and run S is `signoff sim signoff/ometune.toml pll --corner ff_cold,ss_hot,ss_cold` on the same netlist. Run U is `bash .ci/run` on a fresh clone at 19:09, whose sign-off of signoff/ometune.toml failed only because fc_trim and load_saturation, met on all ten samples, still stood on signoff/pending. Run T is the hd3 bench at tt at 19:10 on the netlist of run R, and run P the startup bench and the planted faults. doc/runs.md names every run.
+The table below gives each row of the specification with its limit, the worst figure over the corners where it is judged, the corner that gave it, and its status. Every figure is from transistor-level schematics with the master's core drawn and extracted (capacitance only), and every one was printed by run AK. The same benches gave the same figures on this netlist in runs R, S, U, V and W. doc/runs.md names every run.
 
 | row | limit | worst figure | corner | status | run |
 |---|---|---|---|---|---|
-| fc_mid, locked centre before trim | 1.90 to 2.10 MHz | 2.0143 MHz (tt 2.0106, ff_cold 2.0105, ss_cold 2.0098) | ss_hot | met | R |
-| fc_trim, centre after trim, 10 samples | 1.97 to 2.03 MHz | 1.9926 to 2.0103 MHz on all ten samples | tt | met | U |
-| bw, -3 dB bandwidth | 1.02 to 1.38 MHz | 1.2221 MHz | ss_cold | met | R |
-| att1m, attenuation at 1 MHz | at least 10 dB | 15.58 dB | ss_cold | met | R |
-| t_lock, start and lock from power-up | at most 150 us | 58.0 us (tt 35.0, ss_cold 41.0, ss_hot 45.0) | ff_cold | met | R |
-| vco_amp, differential peak, locked | 100 to 400 mV | 153.9 mV (ff_cold) to 263.3 mV (ss_hot) | all | met | R |
-| power, tt 3.3 V 27 C | at most 8 mW | 3.836 mW | tt | met | R |
-| main_tt, 2 MHz tone gain | -1 to +1 dB | +0.424 dB | tt | met | R |
-| main_all, 2 MHz tone gain | -2 to +2 dB | +0.425 dB (ss_hot +0.356) | ss_cold | met | R |
-| pll_pm, loop phase margin with the sampling lag | at least 45 deg | 59.84 deg (crossover 60.0 kHz) | ff_cold | met | S |
-| cmfb_pm, common-mode loop at the most shared node | at least 45 deg | 70.48 deg | ff_cold | met | U, V |
-| bias_start, bias established | at most 20 us | 0.775 us | ss_hot | met | P |
-| node_match, master node pair against each slave resonator (project row) | at most 1 % | 0.922 % (tt 0.350, ss_cold 0.889, ff_cold 0.372) | ss_hot | met | W |
-| cover_high, f at vdd - 0.8 V (project row) | at least 2.2 MHz | 2.5716 MHz | ss_hot | met | S |
-| cover_low, f at 0.8 V (project row) | at most 1.8 MHz | 1.4546 MHz | ff_cold | met | S |
+| fc_mid, locked centre before trim | 1.90 to 2.10 MHz | 2.0143 MHz (tt 2.0106, ff_cold 2.0105, ss_cold 2.0098) | ss_hot | met | AK |
+| fc_trim, centre after trim, 10 samples | 1.97 to 2.03 MHz | 1.9926 to 2.0103 MHz on all ten samples, codes 8 and 9 | tt | met | AK |
+| bw, -3 dB bandwidth | 1.02 to 1.38 MHz | 1.2221 MHz | ss_cold | met | AK |
+| att1m, attenuation at 1 MHz | at least 10 dB | 15.58 dB | ss_cold | met | AK |
+| t_lock, start and lock from power-up | at most 150 us | 58.0 us (tt 35.0, ss_cold 41.0, ss_hot 45.0) | ff_cold | met | AK |
+| vco_amp, differential peak, locked | 100 to 400 mV | 153.9 mV (ff_cold) to 263.3 mV (ss_hot); the drawn core alone 154.0 to 263.1 mV (signoff/vco.toml) | all | met | AK |
+| power, tt 3.3 V 27 C | at most 8 mW | 3.836 mW | tt | met | AK |
+| main_tt, 2 MHz tone gain | -1 to +1 dB | +0.424 dB | tt | met | AK |
+| main_all, 2 MHz tone gain | -2 to +2 dB | +0.425 dB (ss_hot +0.356) | ss_cold | met | AK |
+| pll_pm, loop phase margin with the sampling lag | at least 45 deg | 59.84 deg (crossover 60.0 kHz) | ff_cold | met | AK |
+| cmfb_pm, common-mode loop at the most shared node | at least 45 deg | 70.48 deg | ff_cold | met | AK |
+| bias_start, bias established | at most 20 us | 0.775 us | ss_hot | met | AK |
+| node_match, master node pair against each slave resonator (project row) | at most 1 % | 0.922 % (tt 0.350, ss_cold 0.889, ff_cold 0.372) | ss_hot | met | AK |
+| cover_high, f at vdd - 0.8 V (project row) | at least 2.2 MHz | 2.5716 MHz | ss_hot | met | AK |
+| cover_low, f at 0.8 V (project row) | at most 1.8 MHz | 1.4546 MHz | ff_cold | met | AK |
+| cpfollow_pm, the pump's dummy-node follower (project row) | at least 45 deg | 78.72 deg | ff_cold | met | AK |
+| load_saturation, least vds - vdsat of the slave's loads on each mismatch sample (project row) | at least 0 mV | 629.6 mV | tt, sample 6 | met | AK |
 | model_fc, model against transistors | at most 2 % | no model yet | | pending | |
 | logic_bench, logic_reset, flow_route, flow_setup, flow_hold | 0 failures, 0 unknown, 0 violations, slack at least 0 | no self-test logic yet | | pending | |
-| hd3 (stretch), 50 mV peak | below -40 dBc | -89.1 dBc | tt | met, printed only | T |
+| hd3 (stretch), 50 mV peak | below -40 dBc | -89.1 dBc | tt | met, printed only | AK |
+| noise (stretch), output noise from 1 to 3 MHz, an estimate from .noise | at most 200 uV | 134.7 uV | tt | met, printed only | AK |
 
 The master now runs 2 to 3 us after the bias reaches 90 %, because a replica presets the loop filter's C1 at power-up, and every corner locks within 58 us. The whole-circuit transient needs 2 ns steps and slower Schmitt nets in the limiter to run at all (doc/failures.md item 25). The list signoff/pending carries every open item with its reason.
 

@@ -2,26 +2,27 @@
 
 ## 1. Benches
 
-The sign-off run's cost is planned from the table below. Each row is one bench at the corners and samples that sign-off runs, with the simulated time of one run and its cost on one core, one ngspice thread a run. Costs are from the runs named in the last column on this project's machine (8 cores).
+The sign-off run's cost is planned from the table below. Each row is one bench at the corners and samples that sign-off runs, with the simulated time of one run and its cost on one core, one ngspice thread a run. Costs are the wall times of each run in run AK, the sign-off run on 24 December (8 cores, AMD EPYC). For its first 35 minutes the four runs of run AI shared the machine, so up to twelve runs had eight cores and the costs read high.
 
 | bench | corners | samples | one run | cost of one run | core-minutes in all | run |
 |---|---|---|---|---|---|---|
-| lock | 4 | 1 | the whole circuit from power-up in 2 ns steps until C1 settles (80 us at tt, 75 at ss_cold, 85 at ss_hot, 95 at ff_cold), then AC of the slave's path | 12 to 16 min (about 10 s per simulated us with the machine shared) | about 55 | L, R |
-| trim | tt | 10 | search on the leading decks (two bracket points and one secant step, 9 us each with the slave), whole-circuit lock held to 8.5 us and ended at 20 us once C1 settles, 16 AC points | 4.5 to 5.6 min (269 to 334 s, machine shared; one sample 370 s) | about 50 | K, U |
-| vco (signoff/vco.toml) | 4 | 1 | search on the extracted core, then the fixed-vctl runs of the schematic and extracted cores | about 7.8 min (466 s for four at once) | about 31 | F |
-| pll | 4 | 1 | 5 to 7 runs of 22 us of the master with its bias and limiter in 2 ns steps, AC of pump and filter | about 3 min (169 to 174 s at the slow corners) | about 12 | P |
-| faults (signoff/ometune.toml) | 4, 2 | 1 | bias_startup: the startup bench; mirror_gain: the pll bench's window runs | 2 s and 1.1 min | about 3 | P |
-| hd3 | tt | 1 | the pll search, then 40 us of the whole circuit with the loop released at 10 us | 5.7 min | 6 | A |
-| noise | tt | 1 | the pll search, then .noise of the slave's path | 1.8 min | 2 | A |
-| cmfb | 4 | 1 | 6 AC runs on the slave's and the master's paths | 0.3 min | 1 | A |
-| nodes | 4 | 1 | 6 AC points on the slave's and the master's paths | 0.3 min | 1 | G |
-| cpfollow | 4 | 1 | AC of the pump follower with its loop broken, 3 output levels | under 0.2 min | under 1 | G |
-| startup | 4 | 1 | 160 us of three bias copies | 4 s | under 1 | A |
-| drc, lvs, pex, layout fault (signoff/vco.toml) | | | Magic and KLayout on the drawn core | 17 s | under 1 | F |
+| lock | 4 | 1 | the whole circuit from power-up in 2 ns steps until C1 settles (80 us at tt, 75 at ss_cold, 85 at ss_hot, 95 at ff_cold), then AC of the slave's path | 21.4 to 29.2 min | 97 | AK |
+| trim | tt | 10 | search on the leading decks (two bracket points and one secant step, 9 us each with the slave), whole-circuit lock held to 8.5 us and ended at 20 us once C1 settles, 16 AC points | 11.1 to 12.2 min | 118 | AK |
+| pll | 4 | 1 | 5 to 7 runs of 22 us of the master with its bias and limiter in 2 ns steps, AC of pump and filter | 9.4 to 10.2 min | 39 | AK |
+| hd3 | tt | 1 | the pll search, then 40 us of the whole circuit with the loop released at 10 us | 14.6 min | 15 | AK |
+| vco (signoff/vco.toml) | 4 | 1 | search on the extracted core from two points, 20 us runs, then the fixed-vctl runs of the schematic and extracted cores | 2.2 to 3.0 min | 10 | AK |
+| faults (signoff/ometune.toml) | 2, 4 | 1 | mirror_gain: the pll bench's window runs at ss_cold and ss_hot; bias_startup: the startup bench | 2.3 min and seconds | 7 | AK |
+| nodes | 4 | 1 | the slave's AC secant to its 2 MHz point, then 6 AC points on the slave's and the master's paths | 0.5 to 1.6 min | 4 | AK |
+| cmfb | 4 | 1 | 6 AC runs on the slave's and the master's paths | 0.3 to 0.4 min | 2 | AK |
+| noise | tt | 1 | the slave's AC secant, then .noise of the slave's path | 0.4 min | under 1 | AK |
+| cpfollow, startup | 4 | 1 | AC of the pump follower with its loop broken; 160 us of three bias copies | seconds | under 1 | AK |
+| drc, lvs, pex, layout fault (signoff/vco.toml) | | | Magic and KLayout on the drawn core | 0.5 min | under 1 | AK |
 
-The sum is about 155 core-minutes, just under the 160 core-minutes that DR-10 and R-8 allow with little margin (signoff/pending, ci_time). The lock bench ends once C1 has settled, but every transient with the limiter's edges now takes 2 ns steps (doc/failures.md item 25). On a 2-core machine about 155 core-minutes take about 80 minutes of wall time.
+The sum is about 293 core-minutes, above the 160 core-minutes that DR-10 and R-8 allow (signoff/pending, ci_time, with three attempts in doc/attempts/ci_time.md). The lock and trim benches hold three quarters of it. On a 2-core machine it would take about two and a half hours, past the 120 minutes after which a run does not land.
 
 ## 2. Whole run
+
+Run AK is `bash .ci/run` on a fresh clone of main (commit b35e6e3) with a copy of shared beside it, started at 01:02 on 24 December on 8 cores, with the four step runs of run AI beside it for its first 35 minutes. It passed in 2761 s. Its sign-off of signoff/ometune.toml took 2417 s for the spec benches and 143 s for the two planted faults, both caught, and ended SIGNOFF OPEN, with only the six rows of the model and the self-test logic failing, all on signoff/pending. signoff/vco.toml ended SIGNOFF PASS. Every figure equals that of the same bench in runs R, U, V and W on this netlist. The commits after it change documents and remove the project's own row pll_step from signoff/pending. A whole run started at 00:08 the same day was stopped after three minutes to free the cores for run AG, and the whole run of the evening before was cut off with its machine and left no record.
 
 Run U was `bash .ci/run` on a fresh clone of main with a copy of shared beside it, started at 19:09 on 8 cores with the merged loop, the drawn core in every whole-circuit bench and the 2 ns steps. Its sign-off of signoff/ometune.toml took 1698 s for the spec benches and 124 s for the two planted faults, and ended SIGNOFF FAIL only because fc_trim and load_saturation, met on all ten samples, still stood on signoff/pending. Every other row was met or on the list, and both faults were caught. Its signoff/vco.toml run was stopped unfinished to start run V. Run V is the same command at 19:45 after the two rows left the list. It passed in 2187 s on 8 cores: signoff/ometune.toml ended SIGNOFF OPEN with every failure on signoff/pending (1597 s of spec benches, 123 s of faults), and signoff/vco.toml ended SIGNOFF PASS. That wall time is above the 30 minutes DR-10 plans (signoff/pending, ci_time). Earlier whole runs (D at 12:57, I at 13:38) were on the landed netlist before the merged loop.
 
