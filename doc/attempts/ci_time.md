@@ -1,6 +1,6 @@
 # CI time
 
-The sign-off run is bound by the whole-circuit transients: the lock bench at four corners and the trim bench's ten mismatch samples, with the hd3 bench, hold about three quarters of its cost. On the machine of runs X to AK (8 cores, AMD EPYC at 2.0 GHz) the tt lock run took 27.8 min of CPU for its 80 us (20.8 s per simulated microsecond, run X), against 12 to 16 min on the machine of runs L to V, and with all eight cores busy it slows to about 30 s per microsecond. A profile of 20 us of the same deck shows where the time goes. The step is held at 2 ns by R-10's limit for most of each reference period and falls below it at every reference edge, each point takes three Newton iterations, and 76 % of the time is the model evaluation of about 400 PSP MOS and 120 r3_cmc resistors. The lock runs alone cannot end before t_lock plus the 30 us hold of DR-4, about 300 us over the four corners, which is about 110 core-minutes on this machine. The 160 core-minutes of DR-10 and R-8 are therefore out of reach here with the present loop's lock times, whatever the other benches do. Three attempts were made at the cost.
+The sign-off run is bound by the whole-circuit transients: the lock bench at four corners and the trim bench's ten mismatch samples, with the hd3 bench, hold about three quarters of its cost. On the machine of runs X to AE (8 cores, AMD EPYC at 2.0 GHz) the tt lock run took 27.8 min of CPU for its 80 us (20.8 s per simulated microsecond, run X), against 12 to 16 min on the machine of runs L to V, and with all eight cores busy it slows to about 30 s per microsecond. A profile of 20 us of the same deck shows where the time goes. The step is held at 2 ns by R-10's limit for most of each reference period and falls below it at every reference edge, each point takes three Newton iterations, and 76 % of the time is the model evaluation of about 400 PSP MOS and 120 r3_cmc resistors. The lock runs alone cannot end before t_lock plus the 30 us hold of DR-4, about 300 us over the four corners, which is about 110 core-minutes on this machine. The 160 core-minutes of DR-10 and R-8 are therefore out of reach here with the present loop's lock times, whatever the other benches do. Three attempts were made at the cost.
 
 ## 1. Simulator settings
 
@@ -28,4 +28,6 @@ Each trim sample searched its master's 2 MHz point on a deck of bias, mirror, sl
 - The lock run was ended once the sampled skew had stayed under 10 ns for 33 us, in place of C1's 35 us settling window, which saves 5 to 15 us a corner. It changes the run's breakpoints, and with them the trajectory that R-10's stops depend on, so it was taken back with attempt 2 rather than signed off untried at four corners.
 - The hd3 bench on the slave's path alone read -106.8 dBc against -89.1 dBc for the whole circuit (doc/failures.md item 41). Taken back, since the whole circuit's figure is the one a user sees.
 
-The sum after these changes is given in doc/runs.md, section 1, from the sign-off run AK.
+## Best figure
+
+Run AK, the sign-off run after these changes, took 2761 s of wall time on 8 cores on 24 December, and the wall times of its runs add up to about 293 core-minutes, with the four step runs of run AI sharing the machine for its first 35 minutes (doc/runs.md, sections 1 and 2). The lock bench's four runs took 97 of them and the trim bench's ten samples 118.
