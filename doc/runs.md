@@ -65,6 +65,7 @@ Runs AF to AK were made on 24 December, on the machine of runs X to AE.
 | AI | `signoff sim benches/blocks.toml step --corner tt,ss_cold,ss_hot,ff_cold -j 4` (make step) on the netlist that CI signs off, beside run AK: the loop's step overshoots 19.87 to 20.99 %, within 0.28 deg of the linear model's own step as margins; 1959 to 2134 s a corner | 01:03 |
 | AJ | `make crossings`: every block bench at the four corners and the three crossings, on the netlist that CI signs off except the mirror, whose benches were run again on the signed-off mirror (section 4) | 00:32 |
 | AK | `bash .ci/run` on a fresh clone of main with a copy of shared beside it (section 2) | 01:02 |
+| AL | `signoff sim signoff/ometune.toml lock` at the four corners on two copies of the tree, with the mirror of run AG and the preset's replica matched to it: tt, ss_hot and ff_cold locked, ss_cold stopped at 53.5 us (doc/attempts/lock_window.md, attempt 2) | 01:41 |
 
 ## 4. Crossings
 

@@ -1,6 +1,6 @@
 # Lock window
 
-R-1 asks that each corner's lock point lie at least 0.3 V inside the window from 0.8 V to vdd - 0.8 V. On the signed-off mirror the pll bench puts it at 1.046 V at ff_cold (3.6 V, -20 C), 0.246 V above the bottom, and at 1.727 V at ss_hot (3.0 V, 85 C), 0.473 V below the top (run AF). The two ends leave 0.119 V between them, so the goal can be met at both only if the mirror's transfer moves by about 60 mV at ff_cold and by no more than 170 mV at ss_hot. The master's current at 0.8 V must not fall at ff_cold, where it swings 116.4 mV against the frequency search's 100 mV (doc/failures.md item 34). One attempt has been made.
+R-1 asks that each corner's lock point lie at least 0.3 V inside the window from 0.8 V to vdd - 0.8 V. On the signed-off mirror the pll bench puts it at 1.046 V at ff_cold (3.6 V, -20 C), 0.246 V above the bottom, and at 1.727 V at ss_hot (3.0 V, 85 C), 0.473 V below the top (run AF). The two ends leave 0.119 V between them, so the goal can be met at both only if the mirror's transfer moves by about 60 mV at ff_cold and by no more than 170 mV at ss_hot. The master's current at 0.8 V must not fall at ff_cold, where it swings 116.4 mV against the frequency search's 100 mV (doc/failures.md item 34). Two attempts have been made.
 
 ## 1. Narrower input, less degeneration, higher floor
 
@@ -14,6 +14,19 @@ The mirror bench's transfer at the four corners, read at each corner's locked cu
 | ff_cold | hunted for 147 us, then stopped at vctl | | | |
 
 The lock bench at the four corners (run AH) gave the table above. At ff_cold vctl swung between 1.04 and 1.33 V with 150 to 240 ns of skew for the whole run. At 40 to 50 us the skew stayed between -143 and +7 ns and the loop then slipped out again (doc/failures.md item 44). The tt stop is R-10's (doc/attempts/transient_range.md). The mirror was taken back.
+
+## 2. The preset's replica matched to the new input
+
+Attempt 1 left the loop filter's power-up preset as it was, a tenfold replica of the old input device and resistor, so it started C1 where the old mirror's input, not the new one's, carries 1.6 bias units. In attempt 2 the replica follows the new input (13 um, 500 ohm). The lock bench at the four corners (run AL) gave:
+
+| corner | lock point, V | t_lock, us | vco_amp, mV | fc_mid, MHz |
+|---|---|---|---|---|
+| tt | 1.435 | 34.5 | 196.7 | 2.0105 |
+| ss_cold | stopped at 53.5 us at ibp | | | |
+| ss_hot | 1.877 | 41.5 | 263.3 | 2.0145 |
+| ff_cold | 1.112 | 101.0 | 154.1 | 2.0103 |
+
+ff_cold now locks, but 101 us after power-up against 58 us before. Its preset starts vctl near 1.5 V, 0.4 V above the lock point, as before, and the loop slips cycles down to about 1.15 V by 40 us and hunts between 1.06 and 1.30 V until 90 us. The ss_cold stop is R-10's. The mirror was not kept.
 
 ## Best figure
 
