@@ -8,6 +8,17 @@
 
 namespace eval loop {}
 
+# G at one frequency from the filter's impedance; returns {real imaginary}.
+proc loop::gain {frequency z_real z_imaginary icp kvco fref} {
+    set pi 3.141592653589793
+    set scale [expr {$icp * $kvco / (2.0 * $pi * $frequency)}]
+    set gain_real [expr {$scale * $z_imaginary}]
+    set gain_imaginary [expr {-$scale * $z_real}]
+    set lag [expr {-$pi * $frequency / $fref}]
+    return [list [expr {$gain_real * cos($lag) - $gain_imaginary * sin($lag)}] \
+                 [expr {$gain_real * sin($lag) + $gain_imaginary * cos($lag)}]]
+}
+
 # frequencies in Hz with the loop filter's impedance as real and imaginary
 # parts in ohm; icp in A, kvco in Hz/V, fref in Hz. Returns {pm_deg fc_hz}.
 proc loop::margin {frequencies real_parts imaginary_parts icp kvco fref} {
@@ -23,13 +34,7 @@ proc loop::margin {frequencies real_parts imaginary_parts icp kvco fref} {
     set pi 3.141592653589793
     set previous ""
     foreach frequency $frequencies real $real_parts imaginary $imaginary_parts {
-        # (Icp Kvco / (j 2 pi f)) * Z * exp(-j pi f / fref)
-        set scale [expr {$icp * $kvco / (2.0 * $pi * $frequency)}]
-        set gain_real [expr {$scale * $imaginary}]
-        set gain_imaginary [expr {-$scale * $real}]
-        set lag [expr {-$pi * $frequency / $fref}]
-        set rotated_real [expr {$gain_real * cos($lag) - $gain_imaginary * sin($lag)}]
-        set rotated_imaginary [expr {$gain_real * sin($lag) + $gain_imaginary * cos($lag)}]
+        lassign [loop::gain $frequency $real $imaginary $icp $kvco $fref] rotated_real rotated_imaginary
         set magnitude [expr {hypot($rotated_real, $rotated_imaginary)}]
         set phase [expr {atan2($rotated_imaginary, $rotated_real) * 180.0 / $pi}]
         # keep the phase continuous below -180 deg

@@ -19,6 +19,7 @@
 # response through the same formula and compares the two readings.
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] loop_margin.tcl]
 
 namespace eval step {
     variable pi            3.141592653589793
@@ -133,13 +134,7 @@ proc step::model_response {frequencies real_parts imaginary_parts icp kvco fref 
             set z_real [expr {[lindex $real_parts $i] + $u * ([lindex $real_parts [expr {$i + 1}]] - [lindex $real_parts $i])}]
             set z_imaginary [expr {[lindex $imaginary_parts $i] +
                                    $u * ([lindex $imaginary_parts [expr {$i + 1}]] - [lindex $imaginary_parts $i])}]
-            # L = scale Z / j, rotated by the lag
-            set scale [expr {$icp * $kvco / (2.0 * $pi * $frequency)}]
-            set gain_real [expr {$scale * $z_imaginary}]
-            set gain_imaginary [expr {-$scale * $z_real}]
-            set lag [expr {-$pi * $frequency / $fref}]
-            set l_real [expr {$gain_real * cos($lag) - $gain_imaginary * sin($lag)}]
-            set l_imaginary [expr {$gain_real * sin($lag) + $gain_imaginary * cos($lag)}]
+            lassign [loop::gain $frequency $z_real $z_imaginary $icp $kvco $fref] l_real l_imaginary
             # Re[1 / (j w (1 + L))] = Im[1 / (1 + L)] / w
             set omega [expr {2.0 * $pi * $frequency}]
             set denominator [expr {(1.0 + $l_real) ** 2 + $l_imaginary ** 2}]
