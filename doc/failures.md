@@ -221,3 +221,8 @@ Fix: the noise is faded out over 1 us after the release (it is only needed to st
 Symptom: the pll bench put the lock points at 1.046 V at ff_cold and 1.727 V at ss_hot (run AF), against the goal of 0.3 V inside the 0.8 V to vdd - 0.8 V window at every corner. A mirror that moved them to 1.111 and 1.877 V (run AG) locked at ss_cold in 37.5 us and at ss_hot in 63.5 us, but the ff_cold lock run hunted for 147 us, vctl between 1.04 and 1.33 V with 150 to 240 ns of skew, and then stopped with "timestep too small" at vctl. The tt run stopped at 44.0 us at the bias's n1 (run AH).
 Cause: ff_cold's acquisition has little margin (item 30). At 40 to 50 us the skew stayed between -143 and +7 ns with vctl at 1.05 to 1.11 V, and the loop then slipped out again, although Kvco there was 12 % lower than before. Why it slips was not found. The tt stop is R-10's (item 25), on the new trajectory.
 Fix: none kept. The mirror was taken back to the 3 uA floor of item 34 (doc/attempts/lock_window.md).
+
+## 45. Lock bench: the slave's AC found no operating point after a tt lock
+Symptom: with attempt 3 of doc/attempts/lock_window.md, the tt lock run locked, but the slave's AC deck at the held point failed its operating point with "timestep too small" at the bias's s2, so the bench printed no figure (run AM).
+Cause: not found. The same deck converges from the signed-off netlist's held point at every corner and in every trim sample (run AK).
+Fix: none; the attempt was not kept.

@@ -63,13 +63,14 @@ Runs AF to AK were made on 24 December, on the machine of runs X to AE.
 | AG | `signoff sim benches/blocks.toml mirror_dc` at the four corners for 30 sizes of the mirror's input, degeneration and floor, and `signoff sim signoff/ometune.toml pll` at the four corners on the chosen one (doc/attempts/lock_window.md) | 00:20 to 00:32 |
 | AH | `signoff sim signoff/ometune.toml lock --corner tt,ss_cold,ss_hot,ff_cold` on the mirror of run AG: ss_cold and ss_hot locked, ff_cold hunted and stopped at 147.2 us, tt stopped at 44.0 us (doc/failures.md item 44) | 00:33 |
 | AI | `signoff sim benches/blocks.toml step --corner tt,ss_cold,ss_hot,ff_cold -j 4` (make step) on the netlist that CI signs off, beside run AK: the loop's step overshoots 19.87 to 20.99 %, within 0.28 deg of the linear model's own step as margins; 1959 to 2134 s a corner | 01:03 |
-| AJ | `make crossings`: every block bench at the four corners and the three crossings, on the netlist that CI signs off except the mirror, whose benches were run again on the signed-off mirror (section 4) | 00:32 |
+| AJ | `make crossings`: every block bench at the four corners and the three crossings (section 4). It ran on a copy with the mirror of run AG, so its mirror benches were run again at 02:38 on the signed-off mirror; the other blocks are the signed-off ones | 00:32 |
 | AK | `bash .ci/run` on a fresh clone of main with a copy of shared beside it (section 2) | 01:02 |
 | AL | `signoff sim signoff/ometune.toml lock` at the four corners on two copies of the tree, with the mirror of run AG and the preset's replica matched to it: tt, ss_hot and ff_cold locked, ss_cold stopped at 53.5 us (doc/attempts/lock_window.md, attempt 2) | 01:41 |
+| AM | The same with the preset's replica at 12 bias units, after a DC sweep of the replica at tt, ss_hot and ff_cold: ss_cold and ss_hot locked, ff_cold locked at 139.5 us, tt's slave AC found no operating point (doc/attempts/lock_window.md, attempt 3) | 02:06 |
 
 ## 4. Crossings
 
-Each block's bench ran once at the four corners and at three crossings that the specification's ranges allow (run H): fast and hot at low supply (ff_hot_low: ff, 3.0 V, 85 C, bcs passives), and passives against transistors (ss_bcs: ss MOS with bcs rppd and MIM; ff_wcs: ff MOS with wcs rppd and MIM, both at 3.3 V and 27 C). Slow and cold is the ss_cold corner itself. The transconductor and negres run at each corner's locked tail current (0.98 x at ss_cold, 1.39 x at ss_hot, 0.68 x at ff_cold) and at the typical current at the crossings, where no lock run was made.
+Each block's bench ran once at the four corners and at three crossings that the specification's ranges allow (run AJ, on the netlist that CI signs off): fast and hot at low supply (ff_hot_low: ff, 3.0 V, 85 C, bcs passives), and passives against transistors (ss_bcs: ss MOS with bcs rppd and MIM; ff_wcs: ff MOS with wcs rppd and MIM, both at 3.3 V and 27 C). Slow and cold is the ss_cold corner itself. The transconductor and negres run at each corner's locked tail current (0.98 x at ss_cold, 1.39 x at ss_hot, 0.68 x at ff_cold) and at the typical current at the crossings, where no lock run was made. The table below gives the main figure of each bench.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|---|
@@ -80,19 +81,19 @@ Each block's bench ran once at the four corners and at three crossings that the 
 | ota noise excess factor | 5.20 | 5.03 | 5.18 | 5.24 | 5.38 | 5.28 | 5.14 |
 | negres gm1, uA/V | 115.8 | 124.7 | 125.9 | 100.1 | 103.3 | 113.5 | 118.1 |
 | bias vcm, V | 1.200 | 1.232 | 1.231 | 1.167 | 1.158 | 1.289 | 1.113 |
-| bias start, us | 0 | 0.21 | 0.57 | 0 | 0.25 | 0 | 0 |
+| bias start, us | 0.00 | 0.21 | 0.57 | 0.00 | 0.25 | 0.00 | 0.00 |
 | captrim unit, fF | 71.4 | 78.5 | 78.5 | 64.3 | 64.3 | 64.3 | 78.5 |
 | loop filter R, kohm | 58.9 | 64.3 | 65.5 | 52.6 | 53.6 | 53.0 | 64.8 |
 | loop filter C1 + C2, pF | 160.8 | 176.8 | 176.9 | 144.7 | 144.8 | 144.8 | 176.9 |
-| mirror copy error, % | 0.013 | 0.014 | 0.012 | 0.013 | 0.010 | 0.011 | 0.015 |
-| mirror's 2 MHz point by DC, V | 1.363 | 1.449 | 1.489 | 1.246 | 1.305 | 1.405 | 1.319 |
-| vbp_flt ripple, mV p-p | 0.17 | 0.14 | 0.15 | 0.19 | 0.21 | 0.21 | 0.14 |
-| pump up current, uA | 5.25 | 5.19 | 5.17 | 5.34 | 5.22 | 5.22 | 5.27 |
-| pump up/down match, worst % | 0.87 | 0.60 | 1.02 | 0.73 | 1.09 | 0.82 | 0.92 |
-| limiter delay, rising, ns | 13.4 | 13.6 | 15.3 | 11.8 | 14.1 | 14.0 | 12.9 |
+| mirror copy error, % | 0.011 | 0.013 | 0.011 | 0.012 | 0.009 | 0.010 | 0.013 |
+| mirror's 2 MHz point by DC, V | 1.356 | 1.459 | 1.485 | 1.236 | 1.287 | 1.393 | 1.316 |
+| vbp_flt ripple, mV p-p | 0.16 | 0.13 | 0.14 | 0.18 | 0.19 | 0.19 | 0.13 |
+| pump up current, uA | 2.65 | 2.62 | 2.60 | 2.70 | 2.63 | 2.63 | 2.66 |
+| pump up/down match, worst % | 1.50 | 0.60 | 2.00 | 0.99 | 2.24 | 1.35 | 1.66 |
+| limiter delay, rising, ns | 17.9 | 18.4 | 21.1 | 15.4 | 18.4 | 18.2 | 17.5 |
 | reference buffer duty, % | 50.09 | 50.10 | 50.09 | 50.09 | 50.08 | 50.09 | 50.09 |
 
-Every block works at every crossing. The one figure outside its target is vcm with passives against transistors (+7.4 % and -7.3 % against +-3 %), which stands in signoff/pending (vcm_crossing). The loop filter and mirror rows were taken with their capacitors split into drawable plates of the same total, which the landed netlist does not yet carry (signoff/pending, mim_plates). The mirror's 2 MHz point by DC is the mirror bench's own estimate; the loop's own lock points come from the pll bench.
+Every block works at every crossing. Three figures miss their design targets: vcm with passives against transistors (+7.4 % and -7.3 % against +-3 %, signoff/pending, vcm_crossing), the transconductor's |dGm| at 350 mV at ff_cold's locked current (3.17 % against 0.7 %, ota_linearity) and its noise excess factor (5.0 to 5.4 against 2.7, ota_noise). The pump's current is 2.6 to 2.7 uA, half the 5 to 10 uA of the first plan, since R-1 halved it, and its up and down currents match within 2.24 %, inside 5 %. The mirror's 2 MHz point by DC is the mirror bench's own estimate; the loop's own lock points come from the pll bench. The earlier run H, on the netlist before the pump was halved, gave the same transconductor, negres, bias and captrim figures.
 
 ## 5. Transient range
 

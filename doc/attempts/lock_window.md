@@ -1,6 +1,6 @@
 # Lock window
 
-R-1 asks that each corner's lock point lie at least 0.3 V inside the window from 0.8 V to vdd - 0.8 V. On the signed-off mirror the pll bench puts it at 1.046 V at ff_cold (3.6 V, -20 C), 0.246 V above the bottom, and at 1.727 V at ss_hot (3.0 V, 85 C), 0.473 V below the top (run AF). The two ends leave 0.119 V between them, so the goal can be met at both only if the mirror's transfer moves by about 60 mV at ff_cold and by no more than 170 mV at ss_hot. The master's current at 0.8 V must not fall at ff_cold, where it swings 116.4 mV against the frequency search's 100 mV (doc/failures.md item 34). Two attempts have been made.
+R-1 asks that each corner's lock point lie at least 0.3 V inside the window from 0.8 V to vdd - 0.8 V. On the signed-off mirror the pll bench puts it at 1.046 V at ff_cold (3.6 V, -20 C), 0.246 V above the bottom, and at 1.727 V at ss_hot (3.0 V, 85 C), 0.473 V below the top (run AF). The two ends leave 0.119 V between them, so the goal can be met at both only if the mirror's transfer moves by about 60 mV at ff_cold and by no more than 170 mV at ss_hot. The master's current at 0.8 V must not fall at ff_cold, where it swings 116.4 mV against the frequency search's 100 mV (doc/failures.md item 34). Three attempts were made.
 
 ## 1. Narrower input, less degeneration, higher floor
 
@@ -28,6 +28,19 @@ Attempt 1 left the loop filter's power-up preset as it was, a tenfold replica of
 
 ff_cold now locks, but 101 us after power-up against 58 us before. Its preset starts vctl near 1.5 V, 0.4 V above the lock point, as before, and the loop slips cycles down to about 1.15 V by 40 us and hunts between 1.06 and 1.30 V until 90 us. The ss_cold stop is R-10's. The mirror was not kept.
 
+## 3. A lower preset
+
+In attempts 1 and 2 the preset put vctl about 0.4 V above ff_cold's lock point and the loop slipped cycles down from there. A DC sweep of the replica at each corner gave 1.561 V at ff_cold, 1.668 V at tt and 1.827 V at ss_hot with 16 bias units, and 1.428, 1.518 and 1.649 V with 12. No number of units tracks the lock points, because the master's current for 2 MHz, counted in bias units, differs by corner. Attempt 3 took attempt 2 with a 12-unit preset, 0.32 V above ff_cold's lock point and 0.23 V below ss_hot's (run AM):
+
+| corner | lock point, V | t_lock, us | vco_amp, mV | fc_mid, MHz |
+|---|---|---|---|---|
+| tt | locked; the slave's AC at the held point found no operating point (at the bias's s2) | | | |
+| ss_cold | 1.534 | 36.5 | 187.9 | 2.0095 |
+| ss_hot | 1.877 | 75.0 | 263.3 | 2.0143 |
+| ff_cold | 1.112 | 139.5 | 154.0 | 2.0102 |
+
+ff_cold locked later still, 139.5 us after power-up, beyond the goal of 112 us and near the 150 us limit, and ss_hot, now starting below its lock point, took 75 us. The mirror and preset were not kept.
+
 ## Best figure
 
-The signed-off mirror: 0.246 V at ff_cold and 0.473 V at ss_hot (run AF). Moving ff_cold's lock point up makes its acquisition hunt, so the window's goal waits on a loop whose acquisition at ff_cold has a known margin (R-1).
+The signed-off mirror: 0.246 V at ff_cold and 0.473 V at ss_hot (run AF), with t_lock 58.0 us at ff_cold (run AK). Each attempt put the lock points 0.3 V inside the window, but with ff_cold's lock point 65 mV higher its acquisition hunted for 40 to 140 us, whatever the preset's start, and each new trajectory met one of R-10's stops at another corner. The window's goal therefore waits on an acquisition at ff_cold with a known margin (R-1), which the loop does not have.
