@@ -176,8 +176,9 @@ a read of every cell and bench, and short simulations of the search and the slav
      - ff_cold locks at 58.0 us at 1.046 V, 0.25 V above the window's bottom, and ss_hot at
        1.727 V, 0.47 V below its top (run R). With a 1 uA floor ff_cold hunted over the whole
        180 us (run L, doc/failures.md item 30), so its acquisition margin is not known. A
-       mirror that put every lock point 0.3 V inside the window made ff_cold hunt again
-       (runs AG and AH, doc/attempts/lock_window.md); open, lock_window
+       mirror that put every lock point 0.3 V inside the window made ff_cold hunt again, and
+       three attempts with it locked ff_cold at best at 101 us while another corner stopped
+       (runs AG, AH, AL and AM, doc/attempts/lock_window.md); open, lock_window
    * - R-2
      - Lock is slow, and the bench cannot see a lock after 130 us
      - high
