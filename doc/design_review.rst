@@ -106,7 +106,7 @@ are named as in the README's results section.
      - high
      - Run table with each bench's cost; only the lock bench starts from power-up
      - doc/runs.md; CI prints its wall time and core count
-     - run AK took 2761 s on 8 cores, about 293 core-minutes (doc/runs.md, sections 1 and 2);
+     - run AO took 1869 s on 8 cores, about 176 core-minutes (doc/runs.md, sections 1 and 2);
        open after three attempts (doc/attempts/ci_time.md, ci_time)
    * - DR-11
      - Output noise misses the stretch row with plain loads and tails
@@ -232,9 +232,9 @@ a read of every cell and bench, and short simulations of the search and the slav
      - high
      - At most 160 core-minutes
      - doc/runs.md; CI prints wall time and core count
-     - about 293 core-minutes in run AK, of which the lock and trim benches take three
-       quarters (doc/runs.md, section 1); open after three attempts (doc/attempts/ci_time.md,
-       ci_time)
+     - about 176 core-minutes in run AO, of which the lock and trim benches take two thirds,
+       about 90 minutes on 2 cores (doc/runs.md, section 1); open after three attempts
+       (doc/attempts/ci_time.md, ci_time)
    * - R-9
      - The review table is not where the specification keeps it
      - low

@@ -2,27 +2,29 @@
 
 ## 1. Benches
 
-The sign-off run's cost is planned from the table below. Each row is one bench at the corners and samples that sign-off runs, with the simulated time of one run and its cost on one core, one ngspice thread a run. Costs are the wall times of each run in run AK, the sign-off run on 24 December (8 cores, AMD EPYC). For its first 35 minutes the four runs of run AI shared the machine, so up to twelve runs had eight cores and the costs read high.
+The sign-off run's cost is planned from the table below. Each row is one bench at the corners and samples that sign-off runs, with the simulated time of one run and its cost on one core, one ngspice thread a run. Costs are the wall times of each run in run AO, the sign-off run of 24 December at 03:29 (8 cores, AMD EPYC), which had the machine to itself and ran eight runs at a time.
 
 | bench | corners | samples | one run | cost of one run | core-minutes in all | run |
 |---|---|---|---|---|---|---|
-| lock | 4 | 1 | the whole circuit from power-up in 2 ns steps until C1 settles (80 us at tt, 75 at ss_cold, 85 at ss_hot, 95 at ff_cold), then AC of the slave's path | 21.4 to 29.2 min | 97 | AK |
-| trim | tt | 10 | search on the leading decks (two bracket points and one secant step, 9 us each with the slave), whole-circuit lock held to 8.5 us and ended at 20 us once C1 settles, 16 AC points | 11.1 to 12.2 min | 118 | AK |
-| pll | 4 | 1 | 5 to 7 runs of 22 us of the master with its bias and limiter in 2 ns steps, AC of pump and filter | 9.4 to 10.2 min | 39 | AK |
-| hd3 | tt | 1 | the pll search, then 40 us of the whole circuit with the loop released at 10 us | 14.6 min | 15 | AK |
-| vco (signoff/vco.toml) | 4 | 1 | search on the extracted core from two points, 20 us runs, then the fixed-vctl runs of the schematic and extracted cores | 2.2 to 3.0 min | 10 | AK |
-| faults (signoff/ometune.toml) | 2, 4 | 1 | mirror_gain: the pll bench's window runs at ss_cold and ss_hot; bias_startup: the startup bench | 2.3 min and seconds | 7 | AK |
-| nodes | 4 | 1 | the slave's AC secant to its 2 MHz point, then 6 AC points on the slave's and the master's paths | 0.5 to 1.6 min | 4 | AK |
-| cmfb | 4 | 1 | 6 AC runs on the slave's and the master's paths | 0.3 to 0.4 min | 2 | AK |
-| noise | tt | 1 | the slave's AC secant, then .noise of the slave's path | 0.4 min | under 1 | AK |
-| cpfollow, startup | 4 | 1 | AC of the pump follower with its loop broken; 160 us of three bias copies | seconds | under 1 | AK |
-| drc, lvs, pex, layout fault (signoff/vco.toml) | | | Magic and KLayout on the drawn core | 0.5 min | under 1 | AK |
+| lock | 4 | 1 | the whole circuit from power-up in 2 ns steps until C1 settles (80 us at tt, 75 at ss_cold, 85 at ss_hot, 95 at ff_cold), then AC of the slave's path | 13.0 to 16.3 min | 56 | AO |
+| trim | tt | 10 | search on the leading decks (two bracket points and one secant step, 9 us each with the slave), whole-circuit lock held to 8.5 us and ended at 20 us once C1 settles, 16 AC points | 6.0 to 7.0 min | 66 | AO |
+| pll | 4 | 1 | 5 to 7 runs of 22 us of the master with its bias and limiter in 2 ns steps, AC of pump and filter | 4.9 to 6.1 min | 21 | AO |
+| hd3 | tt | 1 | the pll search, then 40 us of the whole circuit with the loop released at 10 us | 10.6 min | 11 | AO |
+| vco (signoff/vco.toml) | 4 | 1 | search on the extracted core from two points, 20 us runs, then the fixed-vctl runs of the schematic and extracted cores | 2.3 to 3.1 min | 11 | AO |
+| faults (signoff/ometune.toml) | 2, 4 | 1 | mirror_gain: the pll bench's window runs at ss_cold and ss_hot; bias_startup: the startup bench | 2.2 to 2.5 min and seconds | 7 | AO |
+| nodes | 4 | 1 | the slave's AC secant to its 2 MHz point, then 6 AC points on the slave's and the master's paths | 0.4 to 0.9 min | 2 | AO |
+| cmfb | 4 | 1 | 6 AC runs on the slave's and the master's paths | 0.2 to 0.3 min | 1 | AO |
+| noise | tt | 1 | the slave's AC secant, then .noise of the slave's path | 0.2 min | under 1 | AO |
+| cpfollow, startup | 4 | 1 | AC of the pump follower with its loop broken; 160 us of three bias copies | seconds | under 1 | AO |
+| drc, lvs, pex, layout fault (signoff/vco.toml) | | | Magic and KLayout on the drawn core | 0.5 min | under 1 | AO |
 
-The sum is about 293 core-minutes, above the 160 core-minutes that DR-10 and R-8 allow (signoff/pending, ci_time, with three attempts in doc/attempts/ci_time.md). The lock and trim benches hold three quarters of it. On a 2-core machine it would take about two and a half hours, past the 120 minutes after which a run does not land.
+The sum is about 176 core-minutes, above the 160 core-minutes that DR-10 and R-8 allow (signoff/pending, ci_time, with three attempts in doc/attempts/ci_time.md). The lock and trim benches hold two thirds of it. On a 2-core machine it would take about 90 minutes of wall time. Run AK, with the four step runs of run AI beside it, read about 293 core-minutes in the same way, so a shared machine costs CI far more than its own benches do.
 
 ## 2. Whole run
 
-Run AK is `bash .ci/run` on a fresh clone of main (commit b35e6e3) with a copy of shared beside it, started at 01:02 on 24 December on 8 cores, with the four step runs of run AI beside it for its first 35 minutes. It passed in 2761 s. Its sign-off of signoff/ometune.toml took 2417 s for the spec benches and 143 s for the two planted faults, both caught, and ended SIGNOFF OPEN, with only the six rows of the model and the self-test logic failing, all on signoff/pending. signoff/vco.toml ended SIGNOFF PASS. Every figure equals that of the same bench in runs R, U, V and W on this netlist. The commits after it change documents and remove the project's own row pll_step from signoff/pending. A whole run started at 00:08 the same day was stopped after three minutes to free the cores for run AG, and the whole run of the evening before was cut off with its machine and left no record.
+Run AO is `bash .ci/run` on a fresh clone of main (commit 70a875d) with a copy of shared beside it, started at 03:29 on 24 December on 8 cores, with nothing else running. It passed in 1869 s. Its sign-off of signoff/ometune.toml took 1515 s for the spec benches and 148 s for the two planted faults, both caught, and ended SIGNOFF OPEN, with only the six rows of the model and the self-test logic failing, all on signoff/pending. signoff/vco.toml ended SIGNOFF PASS. Every figure equals run AK's. The commits after it change documents and the reason text of the project's own pending row ci_time.
+
+Run AK is `bash .ci/run` on a fresh clone of main (commit b35e6e3) with a copy of shared beside it, started at 01:02 on 24 December on 8 cores, with the four step runs of run AI beside it for its first 35 minutes. It passed in 2761 s. Its sign-off of signoff/ometune.toml took 2417 s for the spec benches and 143 s for the two planted faults, both caught, and ended SIGNOFF OPEN, with only the six rows of the model and the self-test logic failing, all on signoff/pending. signoff/vco.toml ended SIGNOFF PASS. Every figure equals that of the same bench in runs R, U, V and W on this netlist. Between it and run AO the commits change documents, the project's own pending rows, and the Tcl that computes the lagged loop gain, moved into one procedure with the same arithmetic. Run AN, the same command at 02:42 on commit 70a875d, is not counted. A whole run started seconds before it had been stopped by its shell alone, and that run's sign-off process went on in the same folder, so two sign-offs ran each bench at once. The tt lock run's figures were overwritten, that run ended SIGNOFF FAIL on them, and run AO was started on a fresh clone once no process of either was left. A whole run started at 00:08 the same day was stopped after three minutes to free the cores for run AG, and the whole run of the evening before was cut off with its machine and left no record.
 
 Run U was `bash .ci/run` on a fresh clone of main with a copy of shared beside it, started at 19:09 on 8 cores with the merged loop, the drawn core in every whole-circuit bench and the 2 ns steps. Its sign-off of signoff/ometune.toml took 1698 s for the spec benches and 124 s for the two planted faults, and ended SIGNOFF FAIL only because fc_trim and load_saturation, met on all ten samples, still stood on signoff/pending. Every other row was met or on the list, and both faults were caught. Its signoff/vco.toml run was stopped unfinished to start run V. Run V is the same command at 19:45 after the two rows left the list. It passed in 2187 s on 8 cores: signoff/ometune.toml ended SIGNOFF OPEN with every failure on signoff/pending (1597 s of spec benches, 123 s of faults), and signoff/vco.toml ended SIGNOFF PASS. That wall time is above the 30 minutes DR-10 plans (signoff/pending, ci_time). Earlier whole runs (D at 12:57, I at 13:38) were on the landed netlist before the merged loop.
 
@@ -67,6 +69,8 @@ Runs AF to AK were made on 24 December, on the machine of runs X to AE.
 | AK | `bash .ci/run` on a fresh clone of main with a copy of shared beside it (section 2) | 01:02 |
 | AL | `signoff sim signoff/ometune.toml lock` at the four corners on two copies of the tree, with the mirror of run AG and the preset's replica matched to it: tt, ss_hot and ff_cold locked, ss_cold stopped at 53.5 us (doc/attempts/lock_window.md, attempt 2) | 01:41 |
 | AM | The same with the preset's replica at 12 bias units, after a DC sweep of the replica at tt, ss_hot and ff_cold: ss_cold and ss_hot locked, ff_cold locked at 139.5 us, tt's slave AC found no operating point (doc/attempts/lock_window.md, attempt 3) | 02:06 |
+| AN | `bash .ci/run`, not counted (section 2) | 02:42 |
+| AO | `bash .ci/run` on a fresh clone of main (section 2) | 03:29 |
 
 ## 4. Crossings
 

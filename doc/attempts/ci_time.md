@@ -30,4 +30,4 @@ Each trim sample searched its master's 2 MHz point on a deck of bias, mirror, sl
 
 ## Best figure
 
-Run AK, the sign-off run after these changes, took 2761 s of wall time on 8 cores on 24 December, and the wall times of its runs add up to about 293 core-minutes, with the four step runs of run AI sharing the machine for its first 35 minutes (doc/runs.md, sections 1 and 2). The lock bench's four runs took 97 of them and the trim bench's ten samples 118.
+Run AO, the sign-off run after these changes, took 1869 s of wall time on 8 cores on 24 December with the machine to itself, and the wall times of its runs add up to about 176 core-minutes (doc/runs.md, sections 1 and 2). The lock bench's four runs took 56 of them and the trim bench's ten samples 66. Run AK, on the same commit's netlist with four other runs sharing the machine, read about 293.
