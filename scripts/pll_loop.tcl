@@ -63,7 +63,10 @@ wrdata filter_z.dat z_re z_im
     }
 
     set table [measure::read_table [file join [spice::environment SIGNOFF_DIR] filter_z.dat]]
-    lassign [loop::margin [measure::column $table frequency] [measure::column $table z_re] \
-                 [measure::column $table z_im] $icp $kvco 2.0e6] margin crossover
-    return [dict create kvco $kvco i_up $i_up i_dn $i_dn icp $icp margin $margin crossover $crossover]
+    set frequencies [measure::column $table frequency]
+    set z_re [measure::column $table z_re]
+    set z_im [measure::column $table z_im]
+    lassign [loop::margin $frequencies $z_re $z_im $icp $kvco 2.0e6] margin crossover
+    return [dict create kvco $kvco i_up $i_up i_dn $i_dn icp $icp margin $margin crossover $crossover \
+                frequencies $frequencies z_re $z_re z_im $z_im]
 }

@@ -181,10 +181,8 @@ if {[catch {step::margin [step::damping $overshoot]} step_pm]} {
 }
 
 # ---- the linear model's own response, read the same way
-set filter [measure::read_table [file join $directory filter_z.dat]]
-set model [step::model_response [measure::column $filter frequency] [measure::column $filter z_re] \
-               [measure::column $filter z_im] [dict get $loop icp] [dict get $loop kvco] 2.0e6 \
-               [dict get $response times]]
+set model [step::model_response [dict get $loop frequencies] [dict get $loop z_re] [dict get $loop z_im] \
+               [dict get $loop icp] [dict get $loop kvco] 2.0e6 [dict get $response times]]
 if {[catch {step::reading [dict get $response times] $model $window} model_reading]} {
     puts $model_reading
     exit 1
