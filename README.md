@@ -19,9 +19,9 @@ Ometune is a 2 MHz Gm-C channel-select bandpass filter for the low-IF receive pa
 
 ## 2. Results
 
-CI runs `make test`, which signs off signoff/ometune.toml and signoff/vco.toml; only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure stands on signoff/pending. Run AO, `bash .ci/run` on a fresh clone at 03:29 on 24 December, passed in 1869 s on 8 cores, with signoff/ometune.toml SIGNOFF OPEN and signoff/vco.toml SIGNOFF PASS (doc/runs.md, section 2).
+CI runs `make test`, which signs off signoff/ometune.toml and signoff/vco.toml; only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure stands on signoff/pending. Run AP, `bash .ci/run` on a fresh clone at 04:08 on 24 December, passed in 2056 s on 8 cores, with signoff/ometune.toml SIGNOFF OPEN and signoff/vco.toml SIGNOFF PASS (doc/runs.md, section 2).
 
-The table below gives each row of the specification with its limit, the worst figure over the corners where it is judged, the corner that gave it, and its status. Every figure is from transistor-level schematics with the master's core drawn and extracted (capacitance only), and every one was printed by run AK, the sign-off run at 01:02. Run AO printed the same figures, as did the same benches on this netlist in runs R, S, U, V and W. doc/runs.md names every run.
+The table below gives each row of the specification with its limit, the worst figure over the corners where it is judged, the corner that gave it, and its status. Every figure is from transistor-level schematics with the master's core drawn and extracted (capacitance only), and every one was printed by run AK, the sign-off run at 01:02. Runs AO and AP printed the same figures, as did the same benches on this netlist in runs R, S, U, V and W. doc/runs.md names every run.
 
 | row | limit | worst figure | corner | status | run |
 |---|---|---|---|---|---|

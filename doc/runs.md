@@ -22,7 +22,9 @@ The sum is about 176 core-minutes, above the 160 core-minutes that DR-10 and R-8
 
 ## 2. Whole run
 
-Run AO is `bash .ci/run` on a fresh clone of main (commit 70a875d) with a copy of shared beside it, started at 03:29 on 24 December on 8 cores, with nothing else running. It passed in 1869 s. Its sign-off of signoff/ometune.toml took 1515 s for the spec benches and 148 s for the two planted faults, both caught, and ended SIGNOFF OPEN, with only the six rows of the model and the self-test logic failing, all on signoff/pending. signoff/vco.toml ended SIGNOFF PASS. Every figure equals run AK's. The commits after it change documents and the reason text of the project's own pending row ci_time.
+Run AP is the same command on commit d222264, started at 04:08 with nothing else running. It passed in 2056 s with the same verdicts and figures as run AO (1706 s of spec benches, 146 s of faults). Between the two commits the step bench takes the loop filter's impedance from the pll bench's margin instead of reading its file again. A replay of run AI's saved tt step record through the Tcl of both commits gave the same overshoots, and the pll bench at tt printed the same figures. The commits after run AP change documents only.
+
+Run AO is `bash .ci/run` on a fresh clone of main (commit 70a875d) with a copy of shared beside it, started at 03:29 on 24 December on 8 cores, with nothing else running. It passed in 1869 s. Its sign-off of signoff/ometune.toml took 1515 s for the spec benches and 148 s for the two planted faults, both caught, and ended SIGNOFF OPEN, with only the six rows of the model and the self-test logic failing, all on signoff/pending. signoff/vco.toml ended SIGNOFF PASS. Every figure equals run AK's. The commits between it and run AP change documents, the reason text of the project's own pending row ci_time, and the step bench's source of the filter's impedance.
 
 Run AK is `bash .ci/run` on a fresh clone of main (commit b35e6e3) with a copy of shared beside it, started at 01:02 on 24 December on 8 cores, with the four step runs of run AI beside it for its first 35 minutes. It passed in 2761 s. Its sign-off of signoff/ometune.toml took 2417 s for the spec benches and 143 s for the two planted faults, both caught, and ended SIGNOFF OPEN, with only the six rows of the model and the self-test logic failing, all on signoff/pending. signoff/vco.toml ended SIGNOFF PASS. Every figure equals that of the same bench in runs R, U, V and W on this netlist. Between it and run AO the commits change documents, the project's own pending rows, and the Tcl that computes the lagged loop gain, moved into one procedure with the same arithmetic. Run AN, the same command at 02:42 on commit 70a875d, is not counted. A whole run started seconds before it had been stopped by its shell alone, and that run's sign-off process went on in the same folder, so two sign-offs ran each bench at once. The tt lock run's figures were overwritten, that run ended SIGNOFF FAIL on them, and run AO was started on a fresh clone once no process of either was left. A whole run started at 00:08 the same day was stopped after three minutes to free the cores for run AG, and the whole run of the evening before was cut off with its machine and left no record.
 
@@ -71,6 +73,7 @@ Runs AF to AK were made on 24 December, on the machine of runs X to AE.
 | AM | The same with the preset's replica at 12 bias units, after a DC sweep of the replica at tt, ss_hot and ff_cold: ss_cold and ss_hot locked, ff_cold locked at 139.5 us, tt's slave AC found no operating point (doc/attempts/lock_window.md, attempt 3) | 02:06 |
 | AN | `bash .ci/run`, not counted (section 2) | 02:42 |
 | AO | `bash .ci/run` on a fresh clone of main (section 2) | 03:29 |
+| AP | `bash .ci/run` on a fresh clone of main (section 2) | 04:08 |
 
 ## 4. Crossings
 
