@@ -5,8 +5,10 @@
 .subckt loop ref vcop vcon vctl ibp ibn vdd vss
 
 * ---- edges
-xrefbuf    ref  refb  vdd vss                     refbuf    $ squares the bench reference
+* The limiter leads, so that the search's decks (bias, mirror, bpf, vco,
+* limiter) draw the same mismatch values as the whole circuit.
 xlimiter   vcop vcon  fb ibn vdd vss              limiter   $ VCO sine to rail-to-rail edges
+xrefbuf    ref  refb  vdd vss                     refbuf    $ squares the bench reference
 
 * ---- detector and pump
 xpfd       refb fb  up upb dn dnb  vdd vss        pfd
