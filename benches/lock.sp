@@ -17,6 +17,7 @@ ometune lock: whole circuit from power-up, tone through the slave
 .include cells/ometune.spice
 
 .param inoise = 8.9n
+.csparam vsupply = {vdd}
 
 * ---- device under test
 xdut       vdd 0 ref inp inn outp outn vcm t0 t1 t2 t3  ometune
@@ -67,15 +68,20 @@ set wr_vecnames
 option numdgt=9
 
 * Run to 180 us at most, so that a lock at 150 us still shows its 30 us
-* hold. From 60 us on, the run stops every 5 us and ends once C1 (node z,
-* free of the pump's ripple on vctl) has moved by less than 1.5 mV over the
-* last 35 us; lock_post.tcl then judges the lock by its own edge rule.
+* hold. From 60 us on, the run stops every 5 us and ends only once C1
+* (node z, free of the pump's ripple on vctl) has moved by less than 1.5 mV
+* over the last 35 us and the edge rule's hold is in: every reference edge
+* of the last 31 us has a feedback edge within 10 ns, and vctl stayed
+* inside 0.8 V to vdd - 0.8 V. lock_post.tcl judges the lock again on the
+* whole record. An edge search that finds no edge keeps its old value, so
+* each is preset to -1 and read as no edge.
 let check = 60u
 while check < 180u
   stop when time = $&check
   let check = check + 5u
 end
 tran 5n 180u 0 2n
+let level = vsupply / 2
 let check = 60u
 while check < 180u
   let since = check - 35u
@@ -83,7 +89,45 @@ while check < 180u
   meas tran lock_z_low  min v(xdut.xloop.xlf.z) from = $&since to = $&check
   let swing = lock_z_high - lock_z_low
   echo "lock: C1 moved $&swing V from $&since to $&check s"
+  let held = 0
   if swing < 1.5m
+    let held = 1
+    let since = check - 31u
+    meas tran hold_vctl_high max v(xdut.vctl) from = $&since to = $&check
+    meas tran hold_vctl_low  min v(xdut.vctl) from = $&since to = $&check
+    if hold_vctl_low < 0.8
+      let held = 0
+    end
+    if hold_vctl_high > vsupply - 0.8
+      let held = 0
+    end
+
+    * reference edges up to 20 ns before the stop, each with its feedback edge
+    let last_edge = check - 20n
+    let edge = since
+    while held > 0.5
+      let hold_ref_edge = -1
+      meas tran hold_ref_edge when v(xdut.xloop.refb) = $&level rise = 1 td = $&edge
+      if hold_ref_edge < 0
+        break
+      end
+      if hold_ref_edge > last_edge
+        break
+      end
+      let edge = hold_ref_edge - 250n
+      let hold_fb_edge = -1
+      meas tran hold_fb_edge when v(xdut.xloop.fb) = $&level rise = 1 td = $&edge
+      if hold_fb_edge < 0
+        let held = 0
+      end
+      if abs(hold_fb_edge - hold_ref_edge) >= 10n
+        let held = 0
+      end
+      let edge = hold_ref_edge + 1n
+    end
+    echo "lock: edge rule held from $&since to $&check s: $&held"
+  end
+  if held > 0.5
     break
   end
   let check = check + 5u

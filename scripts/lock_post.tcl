@@ -31,6 +31,29 @@ proc lock::locked_window {locked stop} {
     return [list $start $stop]
 }
 
+# Phase lock by the edge rule on the record: prints vctl_v and t_lock_us and
+# returns the lock time, or prints why there is none and returns "". A run
+# without a lock prints no t_lock_us, so its row fails as not measured
+# whatever the run's length.
+proc lock::lock_time {table vdd} {
+    set times [measure::column $table time]
+    set stop [lindex $times end]
+    set level [expr {$vdd / 2.0}]
+    set ref_edges [measure::crossings $times [measure::column $table v(xdut.xloop.refb)] $level rise]
+    set feedback_edges [measure::crossings $times [measure::column $table v(xdut.xloop.fb)] $level rise]
+    set vctl [measure::column $table v(xdut.vctl)]
+    puts "vctl_v = [format %.4f [measure::mean $times $vctl [expr {$stop - 20e-6}] $stop]]"
+
+    if {[catch {measure::lock_time $ref_edges $feedback_edges $times $vctl \
+                    10e-9 0.8 [expr {$vdd - 0.8}] 30e-6} locked]} {
+        puts "lock: $locked"
+        puts "lock: no phase lock within the [format %.1f [expr {$stop * 1e6}]] us run, so no t_lock_us"
+        return ""
+    }
+    puts "t_lock_us = [format %.3f [expr {$locked * 1e6}]]"
+    return $locked
+}
+
 # --------------------------------------------------------------------------
 # Main
 # --------------------------------------------------------------------------
@@ -64,22 +87,11 @@ proc lock::main {} {
     }
 
     # ---- phase lock
-    set level [expr {$vdd / 2.0}]
-    set ref_edges [measure::crossings $times [measure::column $table v(xdut.xloop.refb)] $level rise]
-    set feedback_edges [measure::crossings $times [measure::column $table v(xdut.xloop.fb)] $level rise]
-    set vctl [measure::column $table v(xdut.vctl)]
-    puts "vctl_v = [format %.4f [measure::mean $times $vctl [expr {$stop - 20e-6}] $stop]]"
-
-    # A run without a lock prints its own length as t_lock_us, a lower
-    # bound that fails the row, and none of the figures that need a lock.
-    if {[catch {measure::lock_time $ref_edges $feedback_edges $times $vctl \
-                    10e-9 0.8 [expr {$vdd - 0.8}] 30e-6} locked]} {
-        puts "lock: $locked"
-        puts "lock: no phase lock within the [format %.0f [expr {$stop * 1e6}]] us run"
-        puts "t_lock_us = [format %.3f [expr {$stop * 1e6}]]"
+    set locked [lock::lock_time $table $vdd]
+    if {$locked eq ""} {
         exit 0
     }
-    puts "t_lock_us = [format %.3f [expr {$locked * 1e6}]]"
+    set vctl [measure::column $table v(xdut.vctl)]
 
     # ---- figures over the last 20 us, inside the lock
     lassign [lock::locked_window $locked $stop] start stop
