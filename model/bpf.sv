@@ -36,7 +36,7 @@ module bpf (
   real gm, cap, g1, g2, g3, g4;
 
   function automatic real gain_db(input real f);
-    real w, y2_re, y2_im, y4_re, y4_im, m, y1_re, y1_im, y3_re, y3_im;
+    real w, m, y1_re, y1_im, y3_re, y3_im;
     real d_re, d_im, coupling;
     w = 2.0 * pi * f;
 
@@ -77,7 +77,7 @@ module bpf (
   initial done = 1'b0;
 
   always @(posedge evaluate) begin
-    real f_low, f_high, a, b, u, v, level;
+    real f_low, f_high, a, b, u, v, level, top, gain;
     int  best;
 
     // cells and nodes at this bias and code
@@ -90,8 +90,14 @@ module bpf (
 
     // peak on the grid, then golden section between its neighbours
     best = 0;
-    for (int k = 1; k < points; k++)
-      if (gain_db(grid(k)) > gain_db(grid(best))) best = k;
+    top  = gain_db(grid(0));
+    for (int k = 1; k < points; k++) begin
+      gain = gain_db(grid(k));
+      if (gain > top) begin
+        best = k;
+        top  = gain;
+      end
+    end
     if (best == 0 || best == points - 1)
       $fatal(1, "bpf: no peak between %g and %g Hz", f_start, f_stop);
     a = grid(best - 1);

@@ -4,7 +4,7 @@
 `timescale 1ns/1ps
 
 module mirror #(
-  parameter real step = 2.0              // ns
+  parameter real step = 10.0             // ns
 ) (
   input  logic tick,
   input  real  vctl,

@@ -9,7 +9,7 @@ module ometune;
   // ------------------------------------------------------------------------
   // Settings
   // ------------------------------------------------------------------------
-  localparam real step        = 10.0;     // ns, analog state update
+  localparam real step        = 10.0;    // ns, analog state update
   localparam real sample      = 50.0;    // ns, record interval
   localparam real ref_period  = 500.0;   // ns
   localparam real ref_edge    = 2.5;     // ns, 5 ns edges to mid-swing

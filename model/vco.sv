@@ -4,7 +4,7 @@
 `timescale 1ns/1ps
 
 module vco #(
-  parameter real step = 2.0              // ns
+  parameter real step = 10.0             // ns
 ) (
   input  logic tick,
   input  logic bias_up,
@@ -16,8 +16,8 @@ module vco #(
   import model_params::*;
 
   // Two unit integrators on nodes of c_master make the resonator, so it
-  // runs at Gm/(2 pi C). On node a, Gm2 (a unit cell as a conductance) and
-  // the outputs of three cells load it, and negres cancels them. Averaged
+  // runs at Gm/(2 pi C). Gm2 (a unit cell as a conductance) and negres sit
+  // on node a, and the outputs of three cells load the two nodes. Averaged
   // over the two nodes the envelope grows at (gm_neg(A) - losses)/(2 C).
   real phase;                            // turns, 0 at node b's rising zero
   real envelope, rate, gm, losses, growth, to_crossing;
