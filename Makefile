@@ -92,3 +92,65 @@ layout-png: doc/vcocore_layout.png
 
 doc/vcocore_layout.png: build/gds/vcocore.gds layout/plot.py
 	klayout -zz -rd gds=build/gds/vcocore.gds -rd png=$@ -r layout/plot.py
+
+# ---- long records on the real-number model, outside CI
+# The model bench leaves each corner's parameters in its run folder, and
+# every record reads them from there. The trim record also reads the
+# transistors' mismatch run: TRIM_RUN=FOLDER takes an existing one.
+MODEL_RUNS    ?= build/model_records
+MODEL_CORNERS := tt ss_cold ss_hot ff_cold
+MODEL_RECORDS := model-powerup model-reference model-codes model-trim model-acquisition
+TRIM_RUN      ?= $(MODEL_RUNS)/trim_tt
+model_params   = $(MODEL_RUNS)/bench_$(1)/spec/model/$(1)/model_params.txt
+MODEL_SOURCES := $(wildcard cells/*.spice) scripts/model_bench.tcl scripts/model.tcl $(wildcard model/*.sv)
+
+.PHONY: model-records model-params $(MODEL_RECORDS)
+
+model-records:
+	@status=0; \
+	$(MAKE) -k model-params || status=1; \
+	$(MAKE) -k $(MODEL_RECORDS) || status=1; \
+	exit $$status
+
+model-params: $(foreach corner,$(MODEL_CORNERS) ff_cold_wcs,$(call model_params,$(corner)))
+
+# One bench run a corner, in turn: each runs ngspice on one thread.
+define model_bench
+$(call model_params,$(1)): $(MODEL_SOURCES) $(2)
+	@mkdir -p $(MODEL_RUNS)
+	-$(SIGNOFF) sim $(2) model --corner $(1) --out $(MODEL_RUNS)/bench_$(1) > $(MODEL_RUNS)/bench_$(1).log 2>&1
+	@cat $(MODEL_RUNS)/bench_$(1).log
+	@test -s $$@ || { echo "model-params: no parameters at $(1)"; exit 1; }
+endef
+$(foreach corner,$(MODEL_CORNERS),$(eval $(call model_bench,$(corner),signoff/ometune.toml)))
+$(eval $(call model_bench,ff_cold_wcs,benches/blocks.toml))
+
+# record, corners
+define model_record
+	@status=0; \
+	for corner in $(2); do \
+	    $(TCLSH) scripts/model_records.tcl $(1) $(MODEL_RUNS)/bench_$$corner/spec/model/$$corner/model_params.txt \
+	        $(MODEL_RUNS)/$(1)_$$corner $(3) > $(MODEL_RUNS)/$(1)_$$corner.log 2>&1 || status=1; \
+	    cat $(MODEL_RUNS)/$(1)_$$corner.log; \
+	done; \
+	exit $$status
+endef
+
+model-powerup: $(foreach corner,$(MODEL_CORNERS),$(call model_params,$(corner)))
+	$(call model_record,powerup,$(MODEL_CORNERS))
+
+model-reference: $(foreach corner,$(MODEL_CORNERS),$(call model_params,$(corner)))
+	$(call model_record,reference,$(MODEL_CORNERS))
+
+model-codes: $(call model_params,tt)
+	$(call model_record,codes,tt)
+
+model-trim: $(call model_params,tt) $(TRIM_RUN)/spec/trim
+	$(call model_record,trim,tt,$(TRIM_RUN))
+
+model-acquisition: $(call model_params,ff_cold_wcs) $(call model_params,ff_cold)
+	$(call model_record,acquisition,ff_cold_wcs ff_cold)
+
+# the transistors' ten mismatch samples at typical, two at a time
+$(MODEL_RUNS)/trim_tt/spec/trim:
+	$(SIGNOFF) sim signoff/ometune.toml trim --corner tt --samples 10 -j 2 --out $(MODEL_RUNS)/trim_tt
