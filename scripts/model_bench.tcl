@@ -157,8 +157,8 @@ proc blocks::predicted_frequency {params vctl} {
     return [expr {$gm / (2.0 * 3.141592653589793 * [dict get $params c_master])}]
 }
 
-# Returns {vctl slope}: the table's control voltage nearest 2 MHz by the
-# prediction, refined by interpolation, and the predicted slope there.
+# Returns {vctl slope}: where the prediction crosses 2 MHz between two
+# table points from 0.5 V to vdd - 0.5 V, and its slope there.
 proc blocks::predicted_point {params} {
     variable target
     set voltages {}
@@ -207,7 +207,7 @@ proc blocks::next_vctl {points slope} {
         }
     }
     if {[llength $measured] == 0} {
-        # every point dead so far: more current
+        # dead so far: more current
         set highest [lindex [lsort -real -index 0 $points] end 0]
         return [list [expr {$highest + 0.2}] 0]
     }
@@ -322,6 +322,8 @@ wrdata power_up.dat iunit v(vcm) v(xlf.z) v(xlf.xpreset.hold)
 }
 
 # ---- tail current of one unit transconductor from each mirror output
+# The four tail devices' own drain currents, in this deck and in the
+# transconductor's, so that both tables count the same current.
 proc blocks::tails {instance} {
     set names {}
     foreach device {xtp1 xtp2 xtn1 xtn2} {
