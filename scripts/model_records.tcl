@@ -458,32 +458,44 @@ proc records::trim {params directory trim_folder} {
         set scale [expr {1.0 / (1.0 + $error)}]
         set readings {}
         set fcs {}
+        set centres [dict create]
         for {set code 0} {$code < 16} {incr code} {
             set slave [model::slave $params $vctl $code $scale [file join $directory slave]]
             lappend readings [list $code [dict get $slave gain_low_db] [dict get $slave gain_high_db]]
             lappend fcs [dict get $slave fc_mhz]
+            dict set centres $code [expr {[dict get $slave fc_mhz] * 1e6}]
             if {$code == 8} {
                 set reference [dict get $slave peak_db]
             }
         }
+        set nearest [trim::nearest_code $centres]
         if {[catch {trim::pick $readings $reference} code]} {
             lappend failures [list $index $error $code]
-            lappend rows [list $index $error [lindex $fcs 8] none ""]
+            lappend rows [list $index $error [lindex $fcs 8] none "" $nearest]
             continue
         }
-        lappend rows [list $index $error [lindex $fcs 8] $code [lindex $fcs $code]]
+        lappend rows [list $index $error [lindex $fcs 8] $code [lindex $fcs $code] $nearest]
     }
 
+    # a draw without a pick counts as outside
     set after {}
+    set off_nearest 0
     foreach row $rows {
         if {[lindex $row 3] ne "none"} {
             lappend after [lindex $row 4]
+            if {[lindex $row 3] != [lindex $row 5]} {
+                incr off_nearest
+            }
         }
     }
-    set within [expr {[llength $after] == 0 ? 0.0 :
-                      [records::share_within $after $low_mhz $high_mhz] * [llength $after] / double([llength $rows])}]
+    set within 0.0
+    if {[llength $after] > 0} {
+        set inside [expr {round([records::share_within $after $low_mhz $high_mhz] * [llength $after])}]
+        set within [expr {double($inside) / [llength $rows]}]
+    }
     puts "trim_draws = [llength $rows]"
     puts "trim_no_pick = [llength $failures]"
+    puts "trim_pick_not_nearest = $off_nearest"
     puts "trim_within_pct = [format %.1f [expr {$within * 100}]]"
     if {[llength $after] > 0} {
         set sorted [lsort -real $after]
@@ -494,8 +506,8 @@ proc records::trim {params directory trim_folder} {
         puts "model: draw [lindex $failure 0] ([format %+.3f [expr {[lindex $failure 1] * 100}]] %) has no pick: [lindex $failure 2]"
     }
 
-    puts [records::row {draw "error, %" "fc before, MHz" code "fc after, MHz"}]
-    puts [records::row {--- --- --- --- ---}]
+    puts [records::row {draw "error, %" "fc before, MHz" code "fc after, MHz" "nearest code"}]
+    puts [records::row {--- --- --- --- --- ---}]
     set picked {}
     foreach row $rows {
         if {[lindex $row 3] ne "none"} {
@@ -504,9 +516,9 @@ proc records::trim {params directory trim_folder} {
     }
     if {[llength $picked] > 0} {
         foreach row [records::worst_rows $picked 4 $target_mhz $worst_count] {
-            lassign $row draw error before code fc
+            lassign $row draw error before code fc nearest
             puts [records::row [list $draw [format %+.3f [expr {$error * 100}]] [format %.5f $before] \
-                $code [format %.5f $fc]]]
+                $code [format %.5f $fc] $nearest]]
         }
     }
     return [expr {[llength $failures] > 0}]
@@ -521,7 +533,8 @@ proc records::acquisition {params directory} {
                     lf_c2 [dict get $params lf_c2] mirror_tau_vco [dict get $params mirror_tau_vco]]
     puts "model: design icp [format %.3f [expr {[dict get $params icp_up] * 1e6}]] uA (dn [format %.3f [expr {[dict get $params icp_dn] * 1e6}]] uA),\
           lf_r [format %.1f [expr {[dict get $params lf_r] / 1e3}]] kohm, lf_c2 [format %.2f [expr {[dict get $params lf_c2] * 1e12}]] pF,\
-          mirror_tau_vco [format %.1f [expr {[dict get $params mirror_tau_vco] * 1e9}]] ns"
+          mirror_tau_vco [format %.1f [expr {[dict get $params mirror_tau_vco] * 1e9}]] ns,\
+          preset_v [format %.4f [dict get $params preset_v]] V"
     puts [records::row {parameter factor value "t_lock, us" slips "last slip, us" "vctl, V" "fc, MHz"}]
     puts [records::row {--- --- --- --- --- --- --- ---}]
     set failed 0
