@@ -226,3 +226,18 @@ Fix: none kept. The mirror was taken back to the 3 uA floor of item 34 (doc/atte
 Symptom: with attempt 3 of doc/attempts/lock_window.md, the tt lock run locked, but the slave's AC deck at the held point failed its operating point with "timestep too small" at the bias's s2, so the bench printed no figure (run AM).
 Cause: not found. The same deck converges from the signed-off netlist's held point at every corner and in every trim sample (run AK).
 Fix: none; the attempt was not kept.
+
+## 46. Lock bench: a run with no lock met t_lock
+Symptom: a pump that delivers no current leaves node z still, so the lock run ended at 60 us once C1 had settled, and lock_post.tcl printed the run's own length, 60.000 us, as t_lock_us, under the 150 us limit (R-11).
+Cause: the run's early end judged C1 alone, and the post script gave a lower bound in place of a missing lock.
+Fix: the deck ends the run only once C1 has settled and every reference edge of the last 31 us has a feedback edge within 10 ns with vctl inside the window. The post script prints t_lock_us only from a lock (tests/lock.test).
+
+## 47. Model: a package variable bound as a 1-bit net
+Symptom: Icarus warned that a port expects 32 bits and was given 1 where the top connected the trim code from the model's parameter package.
+Cause: a name imported by wildcard from a package was taken as an implicit 1-bit net in the port connection instead of the package variable.
+Fix: the top copies the package's values into its own variables and connects those.
+
+## 48. Model: a 2 ns step was too slow for the long records
+Symptom: the model took 7.7 s of CPU for 94 us of simulated time (run MA6), far too slow for records of hundreds of runs.
+Cause: every block was stepped at 2 ns, the transistor benches' step, although only the pump's edges need fine timing.
+Fix: the mirror, master and loop filter move on a 10 ns step, edges are placed to 1 ps, and the loop filter is solved exactly over each interval of constant pump current. Every printed figure stayed the same to the last digit.
