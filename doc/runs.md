@@ -128,3 +128,152 @@ The whole-circuit lock run was made at the four corners on the netlist that CI s
 | ff_cold, mirror of run AG | ff | 3.6 | -20 | stopped at 147.2 | no lock | 1.04 to 1.33 (hunting) | not measured | AH |
 
 Every run on the signed-off netlist completed without a stop. The mirror of run AG, which moved the lock points 0.3 V inside the window, was taken back after run AH (doc/attempts/lock_window.md). Run AC is `signoff sim signoff/ometune.toml lock` on four copies of the tree at 22:58, with `--corner ss_hot --at vdd=3.6`, `--corner ff_cold --at vdd=3.0`, `--corner tt --at temp=85` and `--corner tt --at temp=-20`, on the netlist that CI signs off. Its four points met every lock row: vco_amp 153.9 to 263.5 mV, tone gain +0.364 to +0.426 dB and the master above 100 mV 6.0 to 7.1 us after power-up. A trim sample whose start point moved did stop twice (run AA, doc/failures.md item 42), so the range stays open in signoff/pending (transient_range). Before the Schmitt capacitors (doc/failures.md item 25), the same four corners with 2 ns steps stopped once, at ss_cold at 35.5 us.
+
+## 6. Long records on the model
+
+The records below run the real-number model (doc/model.md) for times and sweeps that CI cannot afford. Every figure in this section comes from the model, never from transistors, except where a row names a transistor run. `make model-records` first runs the model bench at tt, ss_cold, ss_hot and ff_cold (`signoff sim signoff/ometune.toml model`) and at ff_cold_wcs (`signoff sim benches/blocks.toml model`), and then runs each record of scripts/model_records.tcl on the model_params.txt that the bench left in its run folder. No record reads a hand-set parameter. The acquisition record replaces one parameter at a time, on purpose, for its sweeps.
+
+Run MR3 is `make model-records MODEL_RUNS=/work/runs/C-MR3 TRIM_RUN=/work/runs/L-trim/out` on commit 0b4c370, with the model bench of commit 94ca967. Its benches started at 08:24 on 24 December and took 243 s of CPU for the five corners. Its records started at 08:44, took 213 s of user and 40 s of system CPU (of which the trim record 131 s and 38 s), and the make ended with exit status 0. Runs MR1 (08:20, tt and ff_cold_wcs) and MR2 (08:21, ss_cold, ff_cold and ss_hot) were the same bench runs one corner at a time, with 49 to 66 s of CPU a corner, and printed the same figures. The parameter files and the bench's own figures are listed below.
+
+| corner | configuration | parameter file, under /work/runs/C-MR3 | master at 2 MHz, transistors, V | model locked vctl, V | model fc, MHz | fc_err, % |
+|---|---|---|---|---|---|---|
+| tt | signoff/ometune.toml | bench_tt/spec/model/tt/model_params.txt | 1.3304 | 1.3246 | 1.9983 | 0.637 |
+| ss_cold | signoff/ometune.toml | bench_ss_cold/spec/model/ss_cold/model_params.txt | 1.4489 | 1.4397 | 1.9862 | 1.194 |
+| ss_hot | signoff/ometune.toml | bench_ss_hot/spec/model/ss_hot/model_params.txt | 1.7270 | 1.7101 | 1.9869 | 1.386 |
+| ff_cold | signoff/ometune.toml | bench_ff_cold/spec/model/ff_cold/model_params.txt | 1.0462 | 1.0463 | 2.0135 | 0.132 |
+| ff_cold_wcs | benches/blocks.toml | bench_ff_cold_wcs/spec/model/ff_cold_wcs/model_params.txt | 1.2365 | 1.2290 | 1.9328 | 1.095 |
+
+The ff_cold_wcs corner (ff MOS, 3.6 V, -20 C, wcs rppd, MIM and HBT) is R-14's point. benches/blocks.toml has no layout key, so its bench reads the master's core as a schematic. Its transistors therefore lock the slave 2.3 % low (1.9542 MHz), the shift of R-12, while the other four corners read the extracted core.
+
+### 6.1 Lock from power-up
+
+Each corner was started from supply ramps of 5 us and 100 us, with the reference from 5 us. The lock time is counted from the start of the ramp, by the lock bench's edge rule. A slip is a step in the count of reference edges less feedback edges, read halfway between reference edges from the master's first edge on.
+
+| corner | ramp, us | t_lock, us | vctl, V | fc, MHz | bw, MHz | vco_amp, mV | slips | last slip, us |
+|---|---|---|---|---|---|---|---|---|
+| tt | 5 | 34.0 | 1.3246 | 1.99826 | 1.21662 | 197.0 | 2 | 20.3 |
+| tt | 100 | 119.5 | 1.3246 | 1.99826 | 1.21662 | 197.0 | 2 | 105.8 |
+| ss_cold | 5 | 37.0 | 1.4397 | 1.98620 | 1.21590 | 187.3 | 1 | 7.8 |
+| ss_cold | 100 | 122.5 | 1.4397 | 1.98621 | 1.21590 | 187.3 | 1 | 93.3 |
+| ss_hot | 5 | 35.0 | 1.7101 | 1.98693 | 1.20506 | 260.9 | 1 | 17.3 |
+| ss_hot | 100 | 120.5 | 1.7101 | 1.98693 | 1.20506 | 260.9 | 1 | 102.8 |
+| ff_cold | 5 | 50.0 | 1.0463 | 2.01350 | 1.23008 | 156.3 | 15 | 38.3 |
+| ff_cold | 100 | 132.5 | 1.0463 | 2.01350 | 1.23008 | 156.3 | 14 | 121.8 |
+
+Every corner locks within 150 us with both ramps. The 100 us ramp moves the bias, and with it the whole acquisition, by 0.9 of the extra 95 us, so the lock comes 82.5 to 85.5 us later and holds 17.5 us of margin at ff_cold.
+
+### 6.2 Reference late and lost
+
+The late reference starts at 55 us, 50 us after its usual start. The lost reference is held low for 20 us from the first reference cycle after the lock's 30 us hold, so from 64.5 us at tt. Relock is judged by the same edge rule on the edges after the gap alone.
+
+| corner | late: vctl when the reference arrives, V | late: t_lock, us | late: after the reference, us | lost: vctl before, V | lost: lowest vctl in the gap, V | lost: master's furthest, MHz | lost: relock after the gap, us | slips after the gap |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.595 | 120.0 | 65.0 | 1.3246 | 0.856 | 1.119 | 41.5 | 7 |
+| ss_cold | 0.798 | 142.5 | 87.5 | 1.4397 | 1.089 | 1.293 | 45.0 | 5 |
+| ss_hot | 0.735 | 150.5 | 95.5 | 1.7100 | 1.265 | 1.369 | 46.5 | 5 |
+| ff_cold | 0.371 | 107.5 | 52.5 | 1.0463 | 0.522 | 1.176 | 41.0 | 11 |
+
+The loop relocks every time, at the same vctl and fc as before. While the reference is missing, every master edge sets the detector's down output and nothing resets it, so the pump pulls vctl down for the whole gap: 0.35 to 0.52 V in 20 us, and the master falls to 1.1 to 1.4 MHz. At ff_cold vctl leaves the window (0.522 V against 0.8 V). A late reference finds vctl already pulled down by the master alone, to 0.37 to 0.80 V, and the lock then takes 52.5 to 95.5 us after the reference arrives, so at ss_hot it ends 150.5 us after power-up.
+
+### 6.3 Trim codes
+
+The slave was evaluated at every trim code at tt, at the vctl of the model's own lock from power-up (1.3246 V, lock at 34.0 us). The gains at the edge-balance tones are those that the trim picker reads.
+
+| code | fc, MHz | step, % | bw, MHz | att1m, dB | 1.488 MHz, dB | 2.688 MHz, dB |
+|---|---|---|---|---|---|---|
+| 0 | 2.21813 | | 1.35049 | 18.18 | -5.705 | -0.262 |
+| 1 | 2.18804 | -1.357 | 1.33217 | 17.82 | -5.245 | -0.452 |
+| 2 | 2.15876 | -1.339 | 1.31434 | 17.47 | -4.796 | -0.669 |
+| 3 | 2.13024 | -1.321 | 1.29698 | 17.12 | -4.360 | -0.913 |
+| 4 | 2.10247 | -1.304 | 1.28006 | 16.77 | -3.936 | -1.181 |
+| 5 | 2.07541 | -1.287 | 1.26359 | 16.42 | -3.528 | -1.471 |
+| 6 | 2.04904 | -1.271 | 1.24754 | 16.07 | -3.136 | -1.782 |
+| 7 | 2.02334 | -1.254 | 1.23189 | 15.73 | -2.763 | -2.111 |
+| 8 | 1.99826 | -1.240 | 1.21662 | 15.38 | -2.410 | -2.455 |
+| 9 | 1.97381 | -1.224 | 1.20173 | 15.04 | -2.078 | -2.811 |
+| 10 | 1.94994 | -1.209 | 1.18720 | 14.69 | -1.769 | -3.178 |
+| 11 | 1.92665 | -1.194 | 1.17302 | 14.35 | -1.484 | -3.551 |
+| 12 | 1.90390 | -1.181 | 1.15917 | 14.00 | -1.222 | -3.930 |
+| 13 | 1.88169 | -1.167 | 1.14565 | 13.66 | -0.984 | -4.312 |
+| 14 | 1.85998 | -1.153 | 1.13243 | 13.31 | -0.771 | -4.696 |
+| 15 | 1.83878 | -1.140 | 1.11952 | 12.97 | -0.581 | -5.080 |
+
+The code range spans 1.8388 to 2.2181 MHz, -8.0 to +11.0 % of code 8, in steps of 1.14 to 1.36 %. The edge-balance picker chooses code 8, which is also the code nearest 2 MHz.
+
+### 6.4 Trim over mismatch draws
+
+The spread of the draws is that of fc_mid on the ten tt samples of the transistors' trim run L-trim (`signoff sim signoff/ometune.toml trim --corner tt --samples 10 -j 3`, started at 08:00), 1.99523 to 2.03521 MHz, with a sample spread of 0.644 % of their mean. Each of 200 draws (seed 1) scales the slave's node capacitance against the master's, so its centre before trim moves by the drawn error. The transistors' mean offset (+0.7 %) is not drawn, since the model's own slave sits at 1.99826 MHz at code 8. The code of each draw is chosen by trim::pick on the model's gains at 1.488 and 2.688 MHz at all 16 codes, with the slave's peak at code 8 as the level reference, at the locked vctl of section 6.3.
+
+Every one of the 200 draws had a pick, and every pick was also the code nearest 2 MHz. After trim, all 200 centres lie within the specification's 1.5 % (1.97 to 2.03 MHz), from 1.98754 to 2.01226 MHz. The five draws furthest from 2 MHz are listed below.
+
+| draw | drawn error, % | fc before trim, MHz | code | fc after trim, MHz |
+|---|---|---|---|---|
+| 11 | -0.536 | 1.98754 | 8 | 1.98754 |
+| 135 | -0.547 | 1.98732 | 7 | 2.01226 |
+| 69 | -0.520 | 1.98786 | 8 | 1.98786 |
+| 176 | -0.519 | 1.98788 | 8 | 1.98788 |
+| 43 | -0.516 | 1.98795 | 8 | 1.98795 |
+
+The worst draws sit near the decision point between codes 7 and 8, half a step (0.62 %) from 2 MHz, so the worst error after trim is the quantisation alone. A run with the first six samples only (spread 0.770 %) gave 1.98774 to 2.01237 MHz, also 100 % within.
+
+### 6.5 Acquisition at R-14's point
+
+R-14 reports that the transistors at ff_cold_wcs slip cycles for 100 us and lock at 138 us. The model, on the ff_cold_wcs parameters, does not: it slips 3 cycles, the last at 20.3 us, and locks at 41.0 us. The table below sweeps the pump current (up and down together), the zero resistor, C2 and the master's mirror lag one at a time about the bench's values (2.163 uA, 64.3 kohm, 5.54 pF, 19.8 ns).
+
+| parameter | factor | value | t_lock, us | slips | last slip, us |
+|---|---|---|---|---|---|
+| design | 1 | as read | 41.0 | 3 | 20.3 |
+| pump | 0.5 | 1.081 uA | 78.5 | 5 | 39.8 |
+| pump | 0.75 | 1.622 uA | 40.0 | 3 | 24.8 |
+| pump | 1.5 | 3.244 uA | 41.5 | 3 | 14.3 |
+| pump | 2 | 4.326 uA | 40.0 | 1 | 6.3 |
+| zero resistor | 0.5 | 32.1 kohm | 69.5 | 3 | 26.3 |
+| zero resistor | 0.75 | 48.2 kohm | 49.0 | 3 | 21.8 |
+| zero resistor | 1.5 | 96.4 kohm | 60.0 | 2 | 15.3 |
+| zero resistor | 2 | 128.6 kohm | 75.0 | 2 | 11.3 |
+| C2 | 0.5 | 2.77 pF | 40.5 | 2 | 19.8 |
+| C2 | 0.75 | 4.15 pF | 40.5 | 3 | 20.3 |
+| C2 | 1.5 | 8.31 pF | 39.0 | 2 | 19.3 |
+| C2 | 2 | 11.08 pF | 39.5 | 2 | 20.3 |
+| mirror lag | 0.5 | 9.9 ns (16.1 MHz) | 41.0 | 3 | 20.3 |
+| mirror lag | 2 | 39.5 ns (4.03 MHz) | 41.0 | 3 | 20.3 |
+| mirror lag | 5 | 98.8 ns (1.61 MHz) | 41.0 | 3 | 20.8 |
+| mirror lag | 10 | 197.7 ns (0.81 MHz) | 41.0 | 3 | 20.8 |
+
+Every run locks at vctl 1.2290 V with fc 1.9327 to 1.9329 MHz. The same sweep on the ff_cold parameters, the judged corner, is given below for comparison. There the model slips 15 cycles and locks at 50.0 us, against 58.0 us on transistors (run R).
+
+| parameter | factor | value | t_lock, us | slips | last slip, us |
+|---|---|---|---|---|---|
+| design | 1 | as read | 50.0 | 15 | 38.3 |
+| pump | 0.5 | 1.414 uA | 102.0 | 32 | 73.3 |
+| pump | 0.75 | 2.121 uA | 70.5 | 19 | 47.8 |
+| pump | 1.5 | 4.241 uA | 39.5 | 8 | 23.8 |
+| pump | 2 | 5.655 uA | 36.0 | 5 | 17.8 |
+| zero resistor | 0.5 | 26.3 kohm | 75.5 | 18 | 42.8 |
+| zero resistor | 0.75 | 39.5 kohm | 57.0 | 14 | 36.8 |
+| zero resistor | 1.5 | 78.9 kohm | 61.5 | 10 | 32.8 |
+| zero resistor | 2 | 105.2 kohm | 73.0 | 9 | 30.3 |
+| C2 | 0.5 | 2.27 pF | 46.5 | 13 | 35.8 |
+| C2 | 0.75 | 3.40 pF | 46.5 | 13 | 35.8 |
+| C2 | 1.5 | 6.80 pF | 47.0 | 13 | 36.3 |
+| C2 | 2 | 9.07 pF | 47.0 | 14 | 36.8 |
+| mirror lag | 0.5 | 11.7 ns (13.6 MHz) | 46.5 | 13 | 35.8 |
+| mirror lag | 2 | 46.8 ns (3.40 MHz) | 50.0 | 15 | 38.3 |
+| mirror lag | 5 | 117.0 ns (1.36 MHz) | 47.0 | 14 | 36.3 |
+| mirror lag | 10 | 234.1 ns (0.68 MHz) | 46.5 | 13 | 36.3 |
+
+In the model the acquisition is a pull-in from the preset. The master starts above 2 MHz and the loop slips until vctl has come down from the preset to the lock point. A larger pump shortens it, the zero resistor has its best value near the design, and C2 and the mirror's lag up to ten times the design's hardly move it. The model's pump at ff_cold_wcs (2.163 uA) is 24 % below its pump at ff_cold (2.827 uA), so its Icp R Kvco is 0.305 MHz against 0.377 MHz at ff_cold (Kvco 2.194 and 2.537 MHz/V from the bench's block figures), and ff_cold_wcs is not the model's worst point. Its preset leaves z at 1.366 V, 137 mV above its lock point, while R-14 gives 15 mV on transistors.
+
+The model therefore cannot choose R-14's repair. The slip mechanism that R-14 describes is missing from it, or the point that the review measured differs from the present netlist. The ff_cold_wcs bench also reads a schematic core. The transistors' lock at this point has not been run on the present netlist. That run, with the extracted core, is the next check before a repair is chosen.
+
+### 6.6 Not run, and what failed
+
+| item | status |
+|---|---|
+| model bench at five corners (MR1, MR2, MR3) | ran, every run printed its figures and wrote its parameters |
+| records at every corner, both ramps, late and lost reference | ran, every corner locked and relocked |
+| trim codes and trim over 200 draws at tt | ran, 100 % within 1.97 to 2.03 MHz |
+| acquisition at ff_cold_wcs | ran, the model does not slip as the transistors did in R-14 (section 6.5) |
+| ff_cold_wcs with the extracted core | not run: benches/blocks.toml holds no layout key |
+| transistors' lock at ff_cold_wcs on the present netlist | not run |
+| the records at the crossings and at the other corners' trim | not run: the trim draws are sized from the tt mismatch run alone |
