@@ -133,7 +133,7 @@ Every run on the signed-off netlist completed without a stop. The mirror of run 
 
 The records below run the real-number model (doc/model.md) for times and sweeps that CI cannot afford. Every figure in this section comes from the model, never from transistors, except where a row names a transistor run. `make model-records` first runs the model bench at tt, ss_cold, ss_hot and ff_cold (`signoff sim signoff/ometune.toml model`) and at ff_cold_wcs (`signoff sim benches/blocks.toml model`), and then runs each record of scripts/model_records.tcl on the model_params.txt that the bench left in its run folder. No record reads a hand-set parameter. The acquisition record replaces one parameter at a time, on purpose, for its sweeps.
 
-Run MR3 is `make model-records MODEL_RUNS=/work/runs/C-MR3 TRIM_RUN=/work/runs/L-trim/out` on commit 0b4c370, with the model bench of commit 94ca967. Its benches started at 08:24 on 24 December and took 243 s of CPU for the five corners. Its records started at 08:44, took 213 s of user and 40 s of system CPU (of which the trim record 131 s and 38 s), and the make ended with exit status 0. Runs MR1 (08:20, tt and ff_cold_wcs) and MR2 (08:21, ss_cold, ff_cold and ss_hot) were the same bench runs one corner at a time, with 49 to 66 s of CPU a corner, and printed the same figures. The parameter files and the bench's own figures are listed below.
+Run MR3 is `make model-records MODEL_RUNS=/work/runs/C-MR3 TRIM_RUN=/work/runs/L-trim/out` on commit f4859b4, whose model bench is that of commit 94ca967. Its benches started at 08:24 on 24 December and took 243 s of CPU for the five corners. Its records started at 08:44, took 213 s of user and 40 s of system CPU (of which the trim record 131 s and 38 s), and the make ended with exit status 0. Runs MR1 (08:20, tt and ff_cold_wcs) and MR2 (08:21, ss_cold, ff_cold and ss_hot) were the same bench runs one corner at a time, with 49 to 66 s of CPU a corner, and printed the same figures. The parameter files and the bench's own figures are listed below.
 
 | corner | configuration | parameter file, under /work/runs/C-MR3 | master at 2 MHz, transistors, V | model locked vctl, V | model fc, MHz | fc_err, % |
 |---|---|---|---|---|---|---|
@@ -214,7 +214,7 @@ Every one of the 200 draws had a pick, and every pick was also the code nearest 
 | 176 | -0.519 | 1.98788 | 8 | 1.98788 |
 | 43 | -0.516 | 1.98795 | 8 | 1.98795 |
 
-The worst draws sit near the decision point between codes 7 and 8, half a step (0.62 %) from 2 MHz, so the worst error after trim is the quantisation alone. A run with the first six samples only (spread 0.770 %) gave 1.98774 to 2.01237 MHz, also 100 % within.
+The worst draws sit near the decision point between codes 7 and 8, half a step (0.62 %) from 2 MHz, so the worst error after trim is the quantisation alone.
 
 ### 6.5 Acquisition at R-14's point
 
