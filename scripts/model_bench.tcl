@@ -7,6 +7,7 @@ source [file join $here measure.tcl]
 source [file join $here spice.tcl]
 source [file join $here slave.tcl]
 source [file join $here model.tcl]
+source [file join $here pll_loop.tcl]
 
 namespace eval blocks {
     variable target       2.0e6
@@ -517,28 +518,7 @@ wrdata reset.dat v(up) v(dn)
 # The bias runs the preset's timer to its end at DC, so the preset is off.
 proc blocks::pump_filter {vdd} {
     set middle [format %.4f [expr {$vdd / 2.0}]]
-    set body [string map [list @MID@ $middle @VDD@ $vdd] {
-xbias      ibp ibn vcm vdd 0  bias
-xcp        up upb dn dnb out  ibp ibn vdd 0  cp
-vvdd       vdd 0 {vdd}
-vup        up  0 {vdd}
-vupb       upb 0 0
-vdn        dn  0 0
-vdnb       dnb 0 {vdd}
-vout       out 0 @MID@
-xlf        vctl ibp vdd 0  lf
-iprobe     0 vctl dc 0 ac 1
-.control
-op
-let i_up = i(vout)
-echo "i_up = $&i_up"
-alter vup dc = 0
-alter vupb dc = @VDD@
-alter vdn dc = @VDD@
-alter vdnb dc = 0
-op
-let i_dn = -i(vout)
-echo "i_dn = $&i_dn"
+    set body [pll::pump_filter_deck $vdd $middle "\n" {
 ac dec 20 100 100meg
 let z = v(vctl)
 meas ac zlow find vm(vctl) at = 100
@@ -552,7 +532,6 @@ let c1 = ctotal - c2
 echo "lf_r = $&r"
 echo "lf_c1 = $&c1"
 echo "lf_c2 = $&c2"
-.endc
 }]
     set figures [spice::run pump_filter "model: pump currents and loop filter" $body {}]
     set result [dict create]

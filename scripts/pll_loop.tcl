@@ -8,6 +8,38 @@ source [file join [file dirname [file normalize [info script]]] loop_margin.tcl]
 
 namespace eval pll {}
 
+# Deck of the pump with its output held at vout and the loop filter on an
+# AC probe: prints i_up and i_dn from two operating points, then runs the
+# caller's analysis. setup goes ahead of the operating points.
+proc pll::pump_filter_deck {vdd vout setup analysis} {
+    set body [string map [list @VOUT@ $vout @VDD@ $vdd] {
+xbias      ibp ibn vcm vdd 0  bias
+xcp        up upb dn dnb out  ibp ibn vdd 0  cp
+vvdd       vdd 0 {vdd}
+vup        up  0 {vdd}
+vupb       upb 0 0
+vdn        dn  0 0
+vdnb       dnb 0 {vdd}
+vout       out 0 @VOUT@
+xlf        vctl ibp vdd 0  lf
+iprobe     0 vctl dc 0 ac 1
+.control}]
+    append body $setup
+    append body [string map [list @VDD@ $vdd] {op
+let i_up = i(vout)
+echo "i_up = $&i_up"
+alter vup dc = 0
+alter vupb dc = @VDD@
+alter vdn dc = @VDD@
+alter vdnb dc = 0
+op
+let i_dn = -i(vout)
+echo "i_dn = $&i_dn"}]
+    append body $analysis
+    append body ".endc\n"
+    return $body
+}
+
 # Returns a dict: kvco (Hz/V), i_up, i_dn, icp (A), margin (deg),
 # crossover (Hz). A search, pump or filter failure raises an error.
 proc pll::margin_at {vdd lock} {
@@ -23,36 +55,15 @@ proc pll::margin_at {vdd lock} {
     }
 
     # ---- pump current and filter impedance
-    set body [string map [list @VCTL@ $lock @VDD@ $vdd] {
-xbias      ibp ibn vcm vdd 0  bias
-xcp        up upb dn dnb out  ibp ibn vdd 0  cp
-vvdd       vdd 0 {vdd}
-vup        up  0 {vdd}
-vupb       upb 0 0
-vdn        dn  0 0
-vdnb       dnb 0 {vdd}
-vout       out 0 @VCTL@
-xlf        vctl ibp vdd 0  lf
-iprobe     0 vctl dc 0 ac 1
-.control
+    set body [pll::pump_filter_deck $vdd $lock {
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-op
-let i_up = i(vout)
-echo "i_up = $&i_up"
-alter vup dc = 0
-alter vupb dc = @VDD@
-alter vdn dc = @VDD@
-alter vdnb dc = 0
-op
-let i_dn = -i(vout)
-echo "i_dn = $&i_dn"
+} {
 ac dec 50 1k 20meg
 let z_re = real(v(vctl))
 let z_im = imag(v(vctl))
 wrdata filter_z.dat z_re z_im
-.endc
 }]
     set figures [spice::run pump_filter "pll: pump current and loop filter" $body {}]
     set i_up [spice::figure $figures i_up]
