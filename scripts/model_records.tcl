@@ -391,11 +391,21 @@ proc records::reference {params directory} {
     return $failed
 }
 
-# ---- centre and width at every trim code, at the held lock
-proc records::codes {params directory} {
+# The model's lock from power-up at the design values, or "" with the
+# reason printed
+proc records::locked {params directory} {
     set result [model::run $params {} [file join $directory lock]]
     if {![dict exists $result t_lock_us]} {
         puts "model: no lock: [dict get $result no_lock]"
+        return ""
+    }
+    return $result
+}
+
+# ---- centre and width at every trim code, at the held lock
+proc records::codes {params directory} {
+    set result [records::locked $params $directory]
+    if {$result eq ""} {
         return 1
     }
     set vctl [dict get $result vctl_v]
@@ -440,9 +450,8 @@ proc records::trim {params directory trim_folder} {
     puts "model: [llength $centres] transistor samples, fc_mid [format %.5f [lindex [lsort -real $centres] 0]] to [format %.5f [lindex [lsort -real $centres] end]] MHz"
     puts "trim_sigma_pct = [format %.4f [expr {$relative * 100}]]"
 
-    set result [model::run $params {} [file join $directory lock]]
-    if {![dict exists $result t_lock_us]} {
-        puts "model: no lock: [dict get $result no_lock]"
+    set result [records::locked $params $directory]
+    if {$result eq ""} {
         return 1
     }
     set vctl [dict get $result vctl_v]
