@@ -28,8 +28,11 @@ are named as in the README's results section.
      - Tones at the nominal -3 dB edges (1.488 and 2.688 MHz); the code that balances them
        is picked
      - tests/trim.test (picker on cases 2.4 codes off both ways, tilt, ripple, missing tone,
-       garbled reading); trim bench prints code and code_ac per sample
-     - tests pass; trim bench results in section 3, R-3
+       garbled reading); trim bench prints code and code_ac per sample; the model's trim over
+       200 mismatch draws (make model-records)
+     - tests pass; trim bench results in section 3, R-3. On the model every one of 200 draws
+       picks the code nearest 2 MHz and ends within 1.5 %, at worst 1.98754 MHz (run MR3,
+       doc/runs.md section 6.4)
    * - DR-2
      - Several CMFBs share each node; one cell alone is the wrong loop
      - high
@@ -185,7 +188,9 @@ a read of every cell and bench, and short simulations of the search and the slav
      - A preset of C1 at power-up so the master starts within 10 us of the bias
      - lock bench at four corners
      - t_lock 35.0 us at tt, 41.0 us at ss_cold, 45.0 us at ss_hot and 58.0 us at ff_cold;
-       the run ends once C1 has settled, at 180 us at most (run R)
+       the run ends once C1 has settled, at 180 us at most (run R). With the limiter ahead of
+       the reference buffer (R-15) ff_cold hunts until 76 us and locks at 90.0 us (run AS,
+       doc/failures.md item 49)
    * - R-3
      - fc_trim has no figure
      - high
@@ -257,3 +262,139 @@ a read of every cell and bench, and short simulations of the search and the slav
        (doc/attempts/transient_range.md), since a moved start point stopped a trim sample
        twice (run AA, doc/failures.md item 42) and a changed mirror stopped the tt lock run
        (run AH)
+
+4. Review of the corners, the mismatch run and the drawn core
+=============================================================
+
+The landing that closed the corners and drew the master's core was reviewed by a clean-clone CI
+run, the lock waveforms of all four corners, a read of every cell, bench and the layout script,
+the lock bench at eight more points of the range and the trim bench on six mismatch samples of
+another seed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 6 25 20 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   * - R-11
+     - A run with no lock meets t_lock, since the run ended once C1 settled and the post
+       script printed the run's length
+     - high
+     - The deck ends the run only once C1 has settled and the edge rule's hold is in (every
+       reference edge of the last 31 us with a feedback edge within 10 ns, vctl inside the
+       window); lock_post.tcl prints t_lock_us only from a lock
+     - tests/lock.test (a record that ends at 60 us with no lock, a hold under 30 us, a
+       leading feedback edge and vctl below the window print no t_lock_us; a lock at 20 us
+       held to 60 us prints 20.000); lock bench at tt (run AQ)
+     - tests pass; the tt run ends at 80 us as before, at the first check whose 31 us hold
+       is in, and prints the same figures as run AK (t_lock 35.006 us, fc 2.0106 MHz)
+   * - R-12
+     - The layout's frequency shift is printed but shown nowhere, and not through the loop
+     - medium
+     - The shift at four corners, the wiring capacitance and the plate cut in the README and
+       the datasheet; lock point and fc_mid with the schematic core beside the extracted one
+     - vco bench at four corners; lock or pll with the schematic core
+     - open (signoff/pending, layout_shift)
+   * - R-13
+     - The whole-circuit transient still stops at two ordinary points
+     - high
+     - Find and mend why Newton's iterates run away at the bias nodes
+     - the two points, and points of the project's own choice (doc/runs.md, section 5)
+     - open with R-10 (signoff/pending, transient_range)
+   * - R-14
+     - Acquisition has 8 % margin where Icp R Kvco is largest (ff MOS, 3.6 V, -20 C, wcs
+       passives: cycle slips for 100 us, lock at 138 us)
+     - high
+     - Find the slip's mechanism, choose the repair on the model, check it on transistors
+     - model record at that point with sweeps of the pump current, the zero resistor, C2 and
+       the mirror's time constant (doc/runs.md, section 6)
+     - the model does not reproduce the slip: on the parameters of that point (schematic master
+       core) it slips 3 cycles and locks at 41.0 us, and no sweep of the pump, the zero
+       resistor, C2 or the mirror's lag brings a long slip (run MR3, doc/runs.md section 6.5);
+       no transistor lock run at that point has been made on the present netlist; open
+       (signoff/pending, acquisition_margin)
+   * - R-15
+     - The search's limiter did not lead in the whole circuit's order
+     - medium
+     - The limiter is placed ahead of the reference buffer in cells/loop.spice, so the
+       search's decks (bias, mirror, bpf, vco, limiter) lead the whole netlist
+     - a read; trim bench on its ten samples (run AR)
+     - done; the ten samples give the same codes and figures as run AK (1.9926 to 2.0103 MHz
+       after trim, codes 8 and 9, load margin at least 629.6 mV)
+   * - R-16
+     - The capacitor array is not common-centroid by area
+     - medium
+     - Equal plates within each node, point-symmetric about the centre; narrower dummies
+     - the layout script's plan and a read of the drawn array
+     - open (signoff/pending, array_centroid)
+   * - R-17
+     - Claims that the runs do not bear out
+     - low
+     - Correct each text, or make the run match it
+     - a read
+     - open (signoff/pending, review_texts)
+   * - R-18
+     - CI's cost grows with the last parts
+     - high
+     - The new benches together at most 20 core-minutes, the model's half at most 10; the model
+       takes the transistors' locked fc from short decks
+     - doc/runs.md, section 1; CI prints its wall time and core count
+     - the model bench takes 39 to 66 s of CPU a corner and its fault one more tt run, 4.7
+       core-minutes in all against the 10 allowed (run MB4); CI prints its wall time and core
+       count. CI's whole cost stays above 160 core-minutes (doc/runs.md, section 1; open,
+       signoff/pending, ci_time)
+
+5. Review of the self-test plan
+===============================
+
+The self-test logic's plan was reviewed by reading it against the landed limiter, reference
+buffer, loop and lock bench. Each fix needs a case in the logic bench, which is not built yet,
+so every row is open (signoff/pending, selftest).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 6 25 20 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   * - R-19
+     - A stopped master leaves the flag set and the count stale
+     - high
+     - A clk_ref watchdog clears the flag when no count arrives within two windows;
+       reference-lost is a level synchronised into the capture
+     - logic bench: each clock stopped after lock clears the flag at the next read
+     - open
+   * - R-20
+     - A handshake into scan_clk delivers each count one read late
+     - medium
+     - scan_en low, synchronised into clk_ref, freezes that domain's copy; multicycle path
+     - logic bench: the first read after a window change shows that window's count
+     - open
+   * - R-21
+     - A synchronous reset release in the scan domain swallows the first read
+     - medium
+     - The scan register's reset is released asynchronously
+     - logic bench: the first read after reset on a locked model
+     - open
+   * - R-22
+     - Every read rewrites the window bit while it shifts
+     - medium
+     - A separate window flop, applied at a window boundary
+     - logic bench: two reads in a row at W = 1024 keep the flag
+     - open
+   * - R-23
+     - The 16-cycle flag sets on a loop that slips cycles
+     - high
+     - Exactly W counts in four consecutive windows, the gate sampled on the opposite edge
+     - logic bench: a model slipping one cycle every 25 us, and one 5 % off frequency, never
+       set the flag
+     - open

@@ -19,35 +19,47 @@ Ometune is a 2 MHz Gm-C channel-select bandpass filter for the low-IF receive pa
 
 ## 2. Results
 
-CI runs `make test`, which signs off signoff/ometune.toml and signoff/vco.toml; only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure stands on signoff/pending. Run AP, `bash .ci/run` on a fresh clone at 04:08 on 24 December, passed in 2056 s on 8 cores, with signoff/ometune.toml SIGNOFF OPEN and signoff/vco.toml SIGNOFF PASS (doc/runs.md, section 2).
+CI runs `make test`, which signs off signoff/ometune.toml and signoff/vco.toml. Only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure stands on signoff/pending. Run AS, `bash .ci/run` on a fresh clone at 08:48 on 24 December, passed in 4013 s on 8 cores shared with design runs, with signoff/ometune.toml SIGNOFF OPEN (only the five rows of the self-test logic failing, all pending) and signoff/vco.toml SIGNOFF PASS (doc/runs.md, section 2).
 
-The table below gives each row of the specification with its limit, the worst figure over the corners where it is judged, the corner that gave it, and its status. Every figure is from transistor-level schematics with the master's core drawn and extracted (capacitance only), and every one was printed by run AK, the sign-off run at 01:02. Runs AO and AP printed the same figures, as did the same benches on this netlist in runs R, S, U, V and W. doc/runs.md names every run.
+The table below gives each row of the specification with its limit, the worst figure over the corners where it is judged, the corner that gave it, its source and its status. Transistor figures come from the schematics with the master's core drawn and extracted (capacitance only), called extracted core below. The model's figures come from the real-number model (doc/model.md), whose parameters the model bench measures on those transistors at the same corner. Every figure was printed by run AS.
 
-| row | limit | worst figure | corner | status | run |
-|---|---|---|---|---|---|
-| fc_mid, locked centre before trim | 1.90 to 2.10 MHz | 2.0143 MHz (tt 2.0106, ff_cold 2.0105, ss_cold 2.0098) | ss_hot | met | AK |
-| fc_trim, centre after trim, 10 samples | 1.97 to 2.03 MHz | 1.9926 to 2.0103 MHz on all ten samples, codes 8 and 9 | tt | met | AK |
-| bw, -3 dB bandwidth | 1.02 to 1.38 MHz | 1.2221 MHz | ss_cold | met | AK |
-| att1m, attenuation at 1 MHz | at least 10 dB | 15.58 dB | ss_cold | met | AK |
-| t_lock, start and lock from power-up | at most 150 us | 58.0 us (tt 35.0, ss_cold 41.0, ss_hot 45.0) | ff_cold | met | AK |
-| vco_amp, differential peak, locked | 100 to 400 mV | 153.9 mV (ff_cold) to 263.3 mV (ss_hot); the drawn core alone 154.0 to 263.1 mV (signoff/vco.toml) | all | met | AK |
-| power, tt 3.3 V 27 C | at most 8 mW | 3.836 mW | tt | met | AK |
-| main_tt, 2 MHz tone gain | -1 to +1 dB | +0.424 dB | tt | met | AK |
-| main_all, 2 MHz tone gain | -2 to +2 dB | +0.425 dB (ss_hot +0.356) | ss_cold | met | AK |
-| pll_pm, loop phase margin with the sampling lag | at least 45 deg | 59.84 deg (crossover 60.0 kHz) | ff_cold | met | AK |
-| cmfb_pm, common-mode loop at the most shared node | at least 45 deg | 70.48 deg | ff_cold | met | AK |
-| bias_start, bias established | at most 20 us | 0.775 us | ss_hot | met | AK |
-| node_match, master node pair against each slave resonator (project row) | at most 1 % | 0.922 % (tt 0.350, ss_cold 0.889, ff_cold 0.372) | ss_hot | met | AK |
-| cover_high, f at vdd - 0.8 V (project row) | at least 2.2 MHz | 2.5716 MHz | ss_hot | met | AK |
-| cover_low, f at 0.8 V (project row) | at most 1.8 MHz | 1.4546 MHz | ff_cold | met | AK |
-| cpfollow_pm, the pump's dummy-node follower (project row) | at least 45 deg | 78.72 deg | ff_cold | met | AK |
-| load_saturation, least vds - vdsat of the slave's loads on each mismatch sample (project row) | at least 0 mV | 629.6 mV | tt, sample 6 | met | AK |
-| model_fc, model against transistors | at most 2 % | no model yet | | pending | |
-| logic_bench, logic_reset, flow_route, flow_setup, flow_hold | 0 failures, 0 unknown, 0 violations, slack at least 0 | no self-test logic yet | | pending | |
-| hd3 (stretch), 50 mV peak | below -40 dBc | -89.1 dBc | tt | met, printed only | AK |
-| noise (stretch), output noise from 1 to 3 MHz, an estimate from .noise | at most 200 uV | 134.7 uV | tt | met, printed only | AK |
+| row | limit | worst figure | corner | source | status | run |
+|---|---|---|---|---|---|---|
+| fc_mid, locked centre before trim | 1.90 to 2.10 MHz | 2.0143 MHz (tt 2.0106, ff_cold 2.0105, ss_cold 2.0098) | ss_hot | extracted core | met | AS |
+| fc_trim, centre after trim, 10 samples | 1.97 to 2.03 MHz | 1.9926 to 2.0103 MHz on all ten samples, codes 8 and 9 | tt | extracted core | met | AS |
+| bw, -3 dB bandwidth | 1.02 to 1.38 MHz | 1.2221 MHz | ss_cold | extracted core | met | AS |
+| att1m, attenuation at 1 MHz | at least 10 dB | 15.58 dB | ss_cold | extracted core | met | AS |
+| t_lock, start and lock from power-up | at most 150 us | 90.0 us (tt 35.0, ss_cold 41.0, ss_hot 45.0) | ff_cold | extracted core | met | AS |
+| vco_amp, differential peak, locked | 100 to 400 mV | 154.0 mV (ff_cold) to 263.3 mV (ss_hot); the drawn core alone 154.0 to 263.1 mV (signoff/vco.toml) | all | extracted core | met | AS |
+| power, tt 3.3 V 27 C | at most 8 mW | 3.836 mW | tt | extracted core | met | AS |
+| main_tt, 2 MHz tone gain | -1 to +1 dB | +0.424 dB | tt | extracted core | met | AS |
+| main_all, 2 MHz tone gain | -2 to +2 dB | +0.425 dB (ss_hot +0.356) | ss_cold | extracted core | met | AS |
+| pll_pm, loop phase margin with the sampling lag | at least 45 deg | 59.84 deg | ff_cold | extracted core | met | AS |
+| cmfb_pm, common-mode loop at the most shared node | at least 45 deg | 70.48 deg | ff_cold | extracted core | met | AS |
+| bias_start, bias established | at most 20 us | 0.775 us | ss_hot | schematic | met | AS |
+| model_fc, model against transistors, locked centre | at most 2 % | 1.386 % (tt 0.637, ss_cold 1.194, ff_cold 0.132) | ss_hot | model and extracted core | met | AS |
+| node_match, master node pair against each slave resonator (project row) | at most 1 % | 0.922 % (tt 0.350, ss_cold 0.889, ff_cold 0.372) | ss_hot | extracted core | met | AS |
+| cover_high, f at vdd - 0.8 V (project row) | at least 2.2 MHz | 2.5716 MHz | ss_hot | extracted core | met | AS |
+| cover_low, f at 0.8 V (project row) | at most 1.8 MHz | 1.4546 MHz | ff_cold | extracted core | met | AS |
+| cpfollow_pm, the pump's dummy-node follower (project row) | at least 45 deg | 78.72 deg | ff_cold | schematic | met | AS |
+| load_saturation, least vds - vdsat of the slave's loads on each mismatch sample (project row) | at least 0 mV | 629.6 mV | tt, sample 6 | extracted core | met | AS |
+| trim_step, the model's worst step between adjacent trim codes against the mean step (project row) | at most 0.5 LSB | 0.190 LSB | tt | model | met | AS |
+| logic_bench, logic_reset, flow_route, flow_setup, flow_hold | 0 failures, 0 unknown, 0 violations, slack at least 0 | no self-test logic yet | | | pending | |
+| hd3 (stretch), 50 mV peak | below -40 dBc | -89.2 dBc | tt | extracted core | met, printed only | AS |
+| noise (stretch), output noise from 1 to 3 MHz, an estimate from .noise | at most 200 uV | 134.7 uV | tt | extracted core | met, printed only | AS |
 
-The master now runs 2 to 3 us after the bias reaches 90 %, because a replica presets the loop filter's C1 at power-up, and every corner locks within 58 us. The whole-circuit transient needs 2 ns steps and slower Schmitt nets in the limiter to run at all (doc/failures.md item 25). The list signoff/pending carries every open item with its reason.
+The next table sets the model's centre, bandwidth and lock time beside the transistors' at each corner. The transistor lock figures come from the lock bench (the whole circuit from power-up, extracted core). The transistors' centre that model_fc compares comes from the model bench's own short decks (the control voltage at which the extracted master runs at 2 MHz, then the slave's AC there), and it lies within 0.02 % of the lock bench's.
+
+| corner | fc, lock bench, MHz | fc, model bench's short decks, MHz | fc, model, MHz | bw, lock bench, MHz | bw, model, MHz | t_lock, lock bench, us | t_lock, model, us | vctl, lock bench, V | vctl, model, V |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.0106 | 2.0111 | 1.9983 | 1.2129 | 1.2166 | 35.0 | 34.0 | 1.3301 | 1.3246 |
+| ss_cold | 2.0098 | 2.0102 | 1.9862 | 1.2221 | 1.2159 | 41.0 | 37.0 | 1.4487 | 1.4397 |
+| ss_hot | 2.0143 | 2.0149 | 1.9869 | 1.2136 | 1.2051 | 45.0 | 35.0 | 1.7266 | 1.7101 |
+| ff_cold | 2.0105 | 2.0109 | 2.0135 | 1.2133 | 1.2301 | 90.0 | 50.0 | 1.0461 | 1.0463 |
+
+The model's centre lies 1.4 % below to 0.1 % above the transistors'. The model's slave leaves out the cells' excess phase, which is one candidate cause, but the difference was not traced. Its lock time follows the transistors' within 10 us at three corners. At ff_cold the transistors hunt until 76 us and lock at 90.0 us, and the model slips 15 cycles and locks at 50.0 us. That corner's acquisition has little margin (doc/failures.md item 49). The long records on the model (supply ramps, a late and a lost reference, the trim codes, 200 trim draws and R-14's acquisition point) are in doc/runs.md, section 6.
+
+The master runs 2 to 3 us after the bias reaches 90 %, because a replica presets the loop filter's C1 at power-up. The whole-circuit transient needs 2 ns steps and slower Schmitt nets in the limiter to run at all (doc/failures.md item 25). The list signoff/pending carries every open item with its reason.
 
 A few figures of the blocks, from their first-cut block benches at tt (design runs outside the sign-off configuration): the unit transconductor gives 74.5 uA/V with 0.14 % compression at 200 mV and 0.42 % at 350 mV peak, 44.7 dB of DC gain and a noise excess factor of 5.2 (ota_gm, ota_ac, ota_noise); the pump gives 5.25 uA up and 5.21 uA down (pfdcp_match); the loop filter is 59 kohm, 155 pF and 5 pF (lf_ac).
 
@@ -55,20 +67,21 @@ The simulator runs with vntol = 50 uV, abstol = 10 pA and rshunt = 1e11 (10 pS f
 
 ## 3. Use
 
-The test command is `make test`. It runs the tcltest suites in tests/, draws the master's core (`make layout`), and then `signoff run` whole on each configuration in signoff/, prints signoff/pending, and fails on any verdict other than SIGNOFF PASS or SIGNOFF OPEN. Only SIGNOFF PASS is signed off: SIGNOFF OPEN means that every failing item stands on the pending list. `make sim` runs the whole circuit from power-up at the typical corner and prints its figures. `make runtime` times that run. `make layout-png` redraws doc/vcocore_layout.png from the GDS. `make crossings` runs every block bench at the four corners and three crossings. `make step` steps the locked loop's reference at the four corners (DR-3). `bash .ci/run` installs what the project uses and runs `make test`.
+The test command is `make test`. It runs the tcltest suites in tests/, draws the master's core (`make layout`), and then `signoff run` whole on each configuration in signoff/, prints signoff/pending, and fails on any verdict other than SIGNOFF PASS or SIGNOFF OPEN. Only SIGNOFF PASS is signed off: SIGNOFF OPEN means that every failing item stands on the pending list. `make sim` runs the whole circuit from power-up at the typical corner and prints its figures. `make runtime` times that run. `make layout-png` redraws doc/vcocore_layout.png from the GDS. `make crossings` runs every block bench at the four corners and three crossings. `make step` steps the locked loop's reference at the four corners (DR-3). `make model-records` runs the model bench at the four corners and at R-14's point, then the long records on the model (doc/runs.md, section 6). `bash .ci/run` installs what the project uses and runs `make test`.
 
 ## 4. Folders
 
 | folder | contents |
 |---|---|
 | cells/ | one subcircuit a file: ota, negres, vcocore, captrim, limiter, refbuf, pfd, cp, lf, mirror, bias, and the levels vco, bpf, loop, ometune |
+| model/ | the real-number SystemVerilog model, one module a block, run in Icarus by scripts/model.tcl (doc/model.md) |
 | layout/ | the Magic Tcl script that draws vcocore from the kit's generators, and the layout plot's generator |
 | benches/ | ngspice decks of the sign-off benches and the block benches, and benches/blocks.toml, the block benches' configuration at the corners and crossings (`make crossings`) |
-| scripts/ | Tcl measurements, the trim picker and the command benches |
+| scripts/ | Tcl measurements, the trim picker, the command benches, the model's runner and its long records |
 | tests/ | tcltest suites; tests/cases/ holds the inputs they use |
 | signoff/ | the sign-off configurations (ometune.toml, kind models; vco.toml, kind analog, the drawn core), the locked limits and the pending list |
-| doc/ | review table (design_review.rst), design failures, run table, the layout plot |
+| doc/ | review table (design_review.rst), design failures, run table, the model's description, the layout plot |
 
 ## 5. Tools
 
-The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under $PDK_ROOT, Magic and KLayout for the drawn core, Tcl 8.6 with tcltest, GNU make, and `signoff`, the project's sign-off command, whose last line is its verdict.
+The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under $PDK_ROOT, Magic and KLayout for the drawn core, Icarus Verilog (Debian's iverilog) for the model, Tcl 8.6 with tcltest, GNU make, and `signoff`, the project's sign-off command, whose last line is its verdict.

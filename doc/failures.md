@@ -241,3 +241,8 @@ Fix: the top copies the package's values into its own variables and connects tho
 Symptom: the model took 7.7 s of CPU for 94 us of simulated time (run MA6), far too slow for records of hundreds of runs.
 Cause: every block was stepped at 2 ns, the transistor benches' step, although only the pump's edges need fine timing.
 Fix: the mirror, master and loop filter move on a 10 ns step, edges are placed to 1 ps, and the loop filter is solved exactly over each interval of constant pump current. Every printed figure stayed the same to the last digit.
+
+## 49. Lock at ff_cold: the same corner locked 32 us later after a netlist reorder
+Symptom: with the limiter placed ahead of the reference buffer in the loop (R-15), the ff_cold lock run hunted with skews of up to 250 ns until 76 us, then pulled in and locked at 90.0 us, where the same circuit in the earlier order locked at 58.0 us (run AS against run AK). tt, ss_cold and ss_hot gave the same figures to the last digit.
+Cause: without mismatch the order changes only the solver's arithmetic, so the two runs are one circuit on two trajectories. ff_cold's acquisition has little margin (items 30 and 44, R-1 and R-14), and a small numerical difference decides how many cycles it slips before the loop settles. The model slips the most cycles at this corner too (15, against 1 to 2 elsewhere, run MR3).
+Fix: none in the circuit yet. The order is kept, since the search's decks must lead the whole netlist, and the lock row is met at 90.0 us against 150. The acquisition margin stays open in signoff/pending (lock_window, acquisition_margin).

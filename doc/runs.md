@@ -22,6 +22,8 @@ The sum is about 176 core-minutes, above the 160 core-minutes that DR-10 and R-8
 
 ## 2. Whole run
 
+Run AS is `bash .ci/run` on a fresh clone of main (commit f4859b4) with a copy of shared beside it, started at 08:48 on 24 December on 8 cores, which it shared with design runs for its first 30 minutes (the model's records, and the model and pll benches at tt). It passed in 4013 s. Its sign-off of signoff/ometune.toml took 3499 s for the spec benches and 211 s for the three planted faults, all caught, and ended SIGNOFF OPEN, with only the five rows of the self-test logic failing, all on signoff/pending. signoff/vco.toml ended SIGNOFF PASS. Its new bench, model, printed model_fc 0.132 to 1.386 % and trim_step 0.190 LSB. The ff_cold lock run ran to 125 us and locked at 90.0 us, where run AK's ended at 95 us with a lock at 58.0 us (doc/failures.md item 49), and it held the whole run's critical path at 45 minutes on the shared machine. At ff_cold the amplitude read 154.0 mV against 153.9 mV and fc_mid 2.0105 MHz as before. The figures of the other corners and benches equal run AK's. The commits after it build the pump's deck in one place for the pll and model benches (the pll bench at tt and the model bench at tt then printed the same figures) and change documents.
+
 Run AP is the same command on commit d222264, started at 04:08 with nothing else running. It passed in 2056 s with the same verdicts and figures as run AO (1706 s of spec benches, 146 s of faults). Between the two commits the step bench takes the loop filter's impedance from the pll bench's margin instead of reading its file again. A replay of run AI's saved tt step record through the Tcl of both commits gave the same overshoots, and the pll bench at tt printed the same figures. The commits after run AP change documents only.
 
 Run AO is `bash .ci/run` on a fresh clone of main (commit 70a875d) with a copy of shared beside it, started at 03:29 on 24 December on 8 cores, with nothing else running. It passed in 1869 s. Its sign-off of signoff/ometune.toml took 1515 s for the spec benches and 148 s for the two planted faults, both caught, and ended SIGNOFF OPEN, with only the six rows of the model and the self-test logic failing, all on signoff/pending. signoff/vco.toml ended SIGNOFF PASS. Every figure equals run AK's. The commits between it and run AP change documents, the reason text of the project's own pending row ci_time, and the step bench's source of the filter's impedance.
@@ -59,7 +61,7 @@ Run U was `bash .ci/run` on a fresh clone of main with a copy of shared beside i
 | AC | `signoff sim signoff/ometune.toml lock` at four more points of the range on the netlist that CI signs off (section 5) | 22:58 |
 | H | `make crossings` benches: every block bench at the four corners and the three crossings below | 09:45 and 12:48 |
 
-Runs AF to AK were made on 24 December, on the machine of runs X to AE.
+Runs AF to AS and the model's runs were made on 24 December, on the machine of runs X to AE.
 
 | run | what | started |
 |---|---|---|
@@ -74,6 +76,12 @@ Runs AF to AK were made on 24 December, on the machine of runs X to AE.
 | AN | `bash .ci/run`, not counted (section 2) | 02:42 |
 | AO | `bash .ci/run` on a fresh clone of main (section 2) | 03:29 |
 | AP | `bash .ci/run` on a fresh clone of main (section 2) | 04:08 |
+| AQ | `signoff sim signoff/ometune.toml lock --corner tt` with the lock run's new end (R-11): the run ends at 80 us, at the first check whose 31 us hold is in, with the figures of run AK (t_lock 35.006 us, fc 2.0106 MHz) | 08:03 |
+| AR | `signoff sim signoff/ometune.toml trim --corner tt --samples 10 -j 3` with the limiter ahead of the reference buffer (R-15): the same codes and figures as run AK on all ten samples (1.9926 to 2.0103 MHz after trim, load margin at least 629.6 mV) | 08:01 |
+| AS | `bash .ci/run` on a fresh clone of main (section 2) | 08:48 |
+| MA1 to MA11 | the model's first runs on its hand-written typical parameters (tests/cases/model_tt.txt) and the block benches that set them (doc/model.md) | 08:00 to 08:20 |
+| MB1 to MB6 | `signoff sim signoff/ometune.toml model` at the four corners while the model bench was built; MB4, on the bench as CI runs it, printed the figures of run AS at every corner with 39 to 66 s of CPU a corner; MB5 is the captrim_unit fault on a patched copy at tt (trim_step 1.227 LSB against 0.190), MB6 the bench with negres taken out of the master (no transistor figure, so model_fc fails as not measured) | 08:01 to 08:25 |
+| MR1 to MR3 | the model bench at five corners and the long records on the model (section 6) | 08:20 to 08:47 |
 
 ## 4. Crossings
 
@@ -112,6 +120,7 @@ The whole-circuit lock run was made at the four corners on the netlist that CI s
 | ss_cold | ss | 3.0 | -20 | 75 | 41.0 | 1.449 | 2.0098 | R |
 | ss_hot | ss | 3.0 | 85 | 85 | 45.0 | 1.727 | 2.0143 | R |
 | ff_cold | ff | 3.6 | -20 | 95 | 58.0 | 1.046 | 2.0105 | R |
+| ff_cold, limiter ahead of the reference buffer | ff | 3.6 | -20 | 125 | 90.0 | 1.046 | 2.0105 | AS |
 | tt, 1 uA floor | tt | 3.3 | 27 | 70 | 34.0 | 1.423 | 2.0106 | L |
 | ss_cold, 1 uA floor | ss | 3.0 | -20 | 75 | 26.0 | 1.519 | 2.0096 | L |
 | ss_hot, 1 uA floor | ss | 3.0 | 85 | 95 | 44.0 | 1.801 | 2.0144 | L |
