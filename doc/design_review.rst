@@ -346,8 +346,9 @@ another seed.
      - doc/runs.md, section 1; CI prints its wall time and core count
      - the model bench takes 39 to 66 s of CPU a corner and its fault one more tt run, 4.7
        core-minutes in all against the 10 allowed (run MB4); CI prints its wall time and core
-       count. CI's whole cost stays above 160 core-minutes (doc/runs.md, section 1; open,
-       signoff/pending, ci_time)
+       count (run AT: 4150 s on 8 cores, on a machine about twice as slow as run AO's). CI's
+       whole cost stays above 160 core-minutes, about 186 on the machine of run AO
+       (doc/runs.md, section 1; open, signoff/pending, ci_time)
 
 5. Review of the self-test plan
 ===============================

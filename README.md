@@ -19,9 +19,9 @@ Ometune is a 2 MHz Gm-C channel-select bandpass filter for the low-IF receive pa
 
 ## 2. Results
 
-CI runs `make test`, which signs off signoff/ometune.toml and signoff/vco.toml. Only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure stands on signoff/pending. Run AS, `bash .ci/run` on a fresh clone at 08:48 on 24 December, passed in 4013 s on 8 cores shared with design runs, with signoff/ometune.toml SIGNOFF OPEN (only the five rows of the self-test logic failing, all pending) and signoff/vco.toml SIGNOFF PASS (doc/runs.md, section 2).
+CI runs `make test`, which signs off signoff/ometune.toml and signoff/vco.toml. Only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure stands on signoff/pending. Run AT, `bash .ci/run` on a fresh clone at 10:27 on 24 December, passed in 4150 s on 8 cores, with signoff/ometune.toml SIGNOFF OPEN (only the five rows of the self-test logic failing, all pending) and signoff/vco.toml SIGNOFF PASS. Run AS, the same command at 08:48 on a machine shared with design runs, passed with the same figures (doc/runs.md, section 2).
 
-The table below gives each row of the specification with its limit, the worst figure over the corners where it is judged, the corner that gave it, its source and its status. Transistor figures come from the schematics with the master's core drawn and extracted (capacitance only), called extracted core below. The model's figures come from the real-number model (doc/model.md), whose parameters the model bench measures on those transistors at the same corner. Every figure was printed by run AS.
+The table below gives each row of the specification with its limit, the worst figure over the corners where it is judged, the corner that gave it, its source and its status. Transistor figures come from the schematics with the master's core drawn and extracted (capacitance only), called extracted core below. The model's figures come from the real-number model (doc/model.md), whose parameters the model bench measures on those transistors at the same corner. Every figure was printed by run AS, and run AT printed the same.
 
 | row | limit | worst figure | corner | source | status | run |
 |---|---|---|---|---|---|---|

@@ -16,11 +16,15 @@ The sign-off run's cost is planned from the table below. Each row is one bench a
 | cmfb | 4 | 1 | 6 AC runs on the slave's and the master's paths | 0.2 to 0.3 min | 1 | AO |
 | noise | tt | 1 | the slave's AC secant, then .noise of the slave's path | 0.2 min | under 1 | AO |
 | cpfollow, startup | 4 | 1 | AC of the pump follower with its loop broken; 160 us of three bias copies | seconds | under 1 | AO |
+| model | 4 | 1 | block decks (DC, AC and short transients), one or two 4 us runs of the master in 2 ns steps, the slave's AC, the model from power-up in Icarus | 0.7 to 1.1 min (0.8 to 1.5 min in run AT) | 4 (5 in run AT) | MB4, AT |
+| fault captrim_unit (signoff/ometune.toml) | tt | 1 | the model bench at tt on the patched trim bank | 1.1 min | 1 | MB4 |
 | drc, lvs, pex, layout fault (signoff/vco.toml) | | | Magic and KLayout on the drawn core | 0.5 min | under 1 | AO |
 
-The sum is about 176 core-minutes, above the 160 core-minutes that DR-10 and R-8 allow (signoff/pending, ci_time, with three attempts in doc/attempts/ci_time.md). The lock and trim benches hold two thirds of it. On a 2-core machine it would take about 90 minutes of wall time. Run AK, with the four step runs of run AI beside it, read about 293 core-minutes in the same way, so a shared machine costs CI far more than its own benches do.
+The rows measured in run AO sum to about 176 core-minutes. The model bench and its fault add about 5, and the ff_cold lock run, which now runs to 125 us (doc/failures.md item 49), about 5 more, so CI is near 186 core-minutes on the machine of run AO, above the 160 core-minutes that DR-10 and R-8 allow (signoff/pending, ci_time, with three attempts in doc/attempts/ci_time.md). The lock and trim benches hold two thirds of it. On a 2-core machine it would take about 90 minutes of wall time. Run AK, with the four step runs of run AI beside it, read about 293 core-minutes in the same way, so a shared machine costs CI far more than its own benches do.
 
 ## 2. Whole run
+
+Run AT is `bash .ci/run` on a fresh clone of main (commit f7b4205) with a copy of shared beside it, started at 10:27 on 24 December on 8 cores with nothing else running. It passed in 4150 s. Its sign-off of signoff/ometune.toml took 3614 s for the spec benches and 214 s for the three planted faults, all caught, and ended SIGNOFF OPEN, with only the five rows of the self-test logic failing, all on signoff/pending. signoff/vco.toml ended SIGNOFF PASS. Every figure equals run AS's (the two values.csv files are equal). This session's machine ran the same decks about twice as slowly as run AO's: the tt lock run took 29.5 min and the trim samples 14.6 to 17.5 min, against 13.0 and 6.0 to 7.0 min. The runs' wall times add up to 382 core-minutes, of which the model bench takes 5.1 at four corners. The commits after run AT change documents only.
 
 Run AS is `bash .ci/run` on a fresh clone of main (commit f4859b4) with a copy of shared beside it, started at 08:48 on 24 December on 8 cores, which it shared with design runs for its first 30 minutes (the model's records, and the model and pll benches at tt). It passed in 4013 s. Its sign-off of signoff/ometune.toml took 3499 s for the spec benches and 211 s for the three planted faults, all caught, and ended SIGNOFF OPEN, with only the five rows of the self-test logic failing, all on signoff/pending. signoff/vco.toml ended SIGNOFF PASS. Its new bench, model, printed model_fc 0.132 to 1.386 % and trim_step 0.190 LSB. The ff_cold lock run ran to 125 us and locked at 90.0 us, where run AK's ended at 95 us with a lock at 58.0 us (doc/failures.md item 49), and it held the whole run's critical path at 45 minutes on the shared machine. At ff_cold the amplitude read 154.0 mV against 153.9 mV and fc_mid 2.0105 MHz as before. The figures of the other corners and benches equal run AK's. The commits after it build the pump's deck in one place for the pll and model benches (the pll bench at tt and the model bench at tt then printed the same figures) and change documents.
 
@@ -79,6 +83,7 @@ Runs AF to AS and the model's runs were made on 24 December, on the machine of r
 | AQ | `signoff sim signoff/ometune.toml lock --corner tt` with the lock run's new end (R-11): the run ends at 80 us, at the first check whose 31 us hold is in, with the figures of run AK (t_lock 35.006 us, fc 2.0106 MHz) | 08:03 |
 | AR | `signoff sim signoff/ometune.toml trim --corner tt --samples 10 -j 3` with the limiter ahead of the reference buffer (R-15): the same codes and figures as run AK on all ten samples (1.9926 to 2.0103 MHz after trim, load margin at least 629.6 mV) | 08:01 |
 | AS | `bash .ci/run` on a fresh clone of main (section 2) | 08:48 |
+| AT | `bash .ci/run` on a fresh clone of main (section 2) | 10:27 |
 | MA1 to MA11 | the model's first runs on its hand-written typical parameters (tests/cases/model_tt.txt) and the block benches that set them (doc/model.md) | 08:00 to 08:20 |
 | MB1 to MB6 | `signoff sim signoff/ometune.toml model` at the four corners while the model bench was built; MB4, on the bench as CI runs it, printed the figures of run AS at every corner with 39 to 66 s of CPU a corner; MB5 is the captrim_unit fault on a patched copy at tt (trim_step 1.227 LSB against 0.190), MB6 the bench with negres taken out of the master (no transistor figure, so model_fc fails as not measured) | 08:01 to 08:25 |
 | MR1 to MR3 | the model bench at five corners and the long records on the model (section 6) | 08:20 to 08:47 |
