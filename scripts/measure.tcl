@@ -362,6 +362,18 @@ proc measure::number {value} {
     expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
 }
 
+# Errors unless values is a non-empty list of finite numbers; what names it
+proc measure::numbers {values what} {
+    if {[llength $values] == 0} {
+        error "measure: no $what"
+    }
+    foreach value $values {
+        if {![measure::number $value]} {
+            error "measure: $what holds '$value', not a number"
+        }
+    }
+}
+
 # Run folder and supply of a post script, from sign-off's environment
 proc measure::post_environment {script} {
     global env

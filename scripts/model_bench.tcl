@@ -24,22 +24,11 @@ namespace eval blocks {
 # Measurements
 # ==========================================================================
 
-proc blocks::numbers {values what} {
-    if {[llength $values] == 0} {
-        error "blocks: no $what"
-    }
-    foreach value $values {
-        if {![measure::number $value]} {
-            error "blocks: $what holds '$value', not a number"
-        }
-    }
-}
-
 # Linear interpolation in a table whose xs ascend; outside it is an error.
 proc blocks::interpolate {xs ys x} {
-    blocks::numbers $xs "table abscissae"
-    blocks::numbers $ys "table values"
-    blocks::numbers [list $x] "abscissa"
+    measure::numbers $xs "table abscissae"
+    measure::numbers $ys "table values"
+    measure::numbers [list $x] "abscissa"
     if {[llength $xs] != [llength $ys] || [llength $xs] < 2} {
         error "blocks: a table needs two or more points of x and y"
     }
@@ -67,8 +56,8 @@ proc blocks::interpolate {xs ys x} {
 # Time from step_time until values cover 63.2 % of their change, the
 # change taken from the last sample before the step to the last sample.
 proc blocks::time_constant {times values step_time} {
-    blocks::numbers $times "step record times"
-    blocks::numbers $values "step record values"
+    measure::numbers $times "step record times"
+    measure::numbers $values "step record values"
     if {[llength $times] != [llength $values]} {
         error "blocks: step record's times and values differ in length"
     }
@@ -98,8 +87,8 @@ proc blocks::time_constant {times values step_time} {
 # Mean delay from each edge of the second list back to the latest edge of
 # the first list before it; later edges with no earlier cause are an error.
 proc blocks::edge_delay {causes edges} {
-    blocks::numbers $causes "cause edges"
-    blocks::numbers $edges "delayed edges"
+    measure::numbers $causes "cause edges"
+    measure::numbers $edges "delayed edges"
     set causes [lsort -real $causes]
     set total 0.0
     foreach edge $edges {
@@ -142,7 +131,7 @@ proc blocks::pulse_widths {times values level start stop} {
 }
 
 proc blocks::mean_of {values} {
-    blocks::numbers $values "values to average"
+    measure::numbers $values "values to average"
     set total 0.0
     foreach value $values {
         set total [expr {$total + $value}]
@@ -191,7 +180,7 @@ proc blocks::next_vctl {points slope} {
     variable target
     variable close_enough
     variable retune
-    blocks::numbers [list $slope] "slope"
+    measure::numbers [list $slope] "slope"
     if {$slope <= 0} {
         error "blocks: the predicted slope $slope is not positive"
     }
@@ -201,9 +190,9 @@ proc blocks::next_vctl {points slope} {
             error "blocks: '$point' is not a control voltage and a frequency"
         }
         lassign $point voltage frequency
-        blocks::numbers [list $voltage] "control voltage"
+        measure::numbers [list $voltage] "control voltage"
         if {$frequency ne ""} {
-            blocks::numbers [list $frequency] "frequency"
+            measure::numbers [list $frequency] "frequency"
             lappend measured [list $voltage $frequency [expr {abs($frequency - $target)}]]
         }
     }
@@ -228,7 +217,7 @@ proc blocks::next_vctl {points slope} {
 
 # Model against transistors, absolute, in per cent of the transistors'
 proc blocks::fc_error {model transistors} {
-    blocks::numbers [list $model $transistors] "centre frequencies"
+    measure::numbers [list $model $transistors] "centre frequencies"
     if {$transistors <= 0} {
         error "blocks: the transistors' centre $transistors is not positive"
     }
@@ -239,7 +228,7 @@ proc blocks::fc_error {model transistors} {
 # steps of the mean: codes run 0 to 15 and the centre falls as the code
 # rises, so a step that does not fall counts as a whole step or more.
 proc blocks::trim_dnl {centres} {
-    blocks::numbers $centres "trim centres"
+    measure::numbers $centres "trim centres"
     if {[llength $centres] != 16} {
         error "blocks: [llength $centres] trim centres, not 16"
     }

@@ -32,26 +32,15 @@ namespace eval records {
 # Measurements
 # ==========================================================================
 
-proc records::numbers {values what} {
-    if {[llength $values] == 0} {
-        error "records: no $what"
-    }
-    foreach value $values {
-        if {![measure::number $value]} {
-            error "records: $what holds '$value', not a number"
-        }
-    }
-}
-
 # Cycle slips between start and stop. Halfway between two reference edges
 # the count of reference edges less the count of feedback edges is read; a
 # locked loop keeps it, and each step of one is a slip, positive when the
 # master falls a cycle behind. Returns a dict: count (every step), net,
 # times (of each step, one entry a cycle).
 proc records::cycle_slips {ref_edges feedback_edges start stop} {
-    records::numbers $ref_edges "reference edges"
-    records::numbers $feedback_edges "feedback edges"
-    records::numbers [list $start $stop] "window"
+    measure::numbers $ref_edges "reference edges"
+    measure::numbers $feedback_edges "feedback edges"
+    measure::numbers [list $start $stop] "window"
     if {$stop <= $start} {
         error "records: no window from $start to $stop s"
     }
@@ -95,8 +84,8 @@ proc records::cycle_slips {ref_edges feedback_edges start stop} {
 
 # Share of values inside [low, high]
 proc records::share_within {values low high} {
-    records::numbers $values "values"
-    records::numbers [list $low $high] "limits"
+    measure::numbers $values "values"
+    measure::numbers [list $low $high] "limits"
     if {$low >= $high} {
         error "records: limits $low to $high are empty"
     }
@@ -115,7 +104,7 @@ proc records::worst_rows {rows column target count} {
     if {[llength $rows] == 0} {
         error "records: no rows to choose from"
     }
-    records::numbers [list $target] "target"
+    measure::numbers [list $target] "target"
     if {![string is integer -strict $count] || $count < 1} {
         error "records: '$count' rows asked for"
     }
@@ -125,7 +114,7 @@ proc records::worst_rows {rows column target count} {
             error "records: row '$row' has no column $column"
         }
         set value [lindex $row $column]
-        records::numbers [list $value] "row '$row'"
+        measure::numbers [list $value] "row '$row'"
         lappend keyed [list [expr {abs($value - $target)}] $row]
     }
     set sorted [lsort -real -decreasing -index 0 $keyed]
@@ -145,7 +134,7 @@ proc records::draws {seed count sigma} {
     if {![string is integer -strict $count] || $count < 1} {
         error "records: '$count' draws asked for"
     }
-    records::numbers [list $sigma] "spread"
+    measure::numbers [list $sigma] "spread"
     if {$sigma < 0} {
         error "records: spread $sigma is negative"
     }
@@ -166,7 +155,7 @@ proc records::draws {seed count sigma} {
 
 # Mean and sample spread of a list
 proc records::spread {values} {
-    records::numbers $values "values"
+    measure::numbers $values "values"
     if {[llength $values] < 2} {
         error "records: a spread needs two or more values"
     }
