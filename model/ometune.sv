@@ -9,7 +9,7 @@ module ometune;
   // ------------------------------------------------------------------------
   // Settings
   // ------------------------------------------------------------------------
-  localparam real step        = 10.0;    // ns, analog state update
+  parameter  real step        = 10.0;    // ns, analog state update
   localparam real sample      = 50.0;    // ns, record interval
   localparam real ref_period  = 500.0;   // ns
   localparam real ref_edge    = 2.5;     // ns, 5 ns edges to mid-swing
@@ -131,6 +131,11 @@ module ometune;
   // sample, and the gap is over.
   real last_ref = -1.0e12, last_fb = -1.0e12, last_outside = -1.0, candidate = -1.0;
   bit  matched = 1'b0;
+  bit  early_end = 1'b1;
+
+  // A testbench that needs the locked loop for longer runs the whole
+  // length with +full_length.
+  initial if ($test$plusargs("full_length")) early_end = 1'b0;
 
   always @(posedge refb) begin
     if (last_ref > 0.0) begin
@@ -139,7 +144,7 @@ module ometune;
     end
     last_ref = $realtime;
     matched  = ($realtime - last_fb) < lock_skew;
-    if (candidate >= 0.0 && $realtime - candidate >= lock_hold
+    if (early_end && candidate >= 0.0 && $realtime - candidate >= lock_hold
         && (ref_gap_length <= 0.0 || candidate > t_gap_end * 1e9))
       #(ref_period / 2.0) finish_run();
   end

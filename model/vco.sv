@@ -25,6 +25,10 @@ module vco #(
   int  seed = 1;
   bit  running = 0;
 
+  // A testbench stops the master by setting halt: the envelope is lost,
+  // and the limiter's hysteresis then holds its output.
+  bit  halt = 1'b0;
+
   // negres at this tail current: the cell runs near weak inversion, so its
   // conductance scales with its tail and its describing function keeps
   // its shape in amplitude
@@ -56,7 +60,7 @@ module vco #(
       rate     = gm / (2.0 * pi * c_master);
       losses   = gm + 3.0 * unit_gout(i_tail);
       growth   = (negres_conductance(envelope, i_tail) - losses) / (2.0 * c_master);
-      envelope = envelope * $exp(growth * step * 1e-9);
+      envelope = halt ? 0.0 : envelope * $exp(growth * step * 1e-9);
 
       // zero crossings inside the step, placed to the picosecond
       if (rate > 0.0) begin
