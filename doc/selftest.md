@@ -143,5 +143,6 @@ The runs are listed below. CPU times are user time on this machine.
 | LB2 | `signoff sim signoff/ometune.toml logic --out /work/runs/B-LB2` | 14:56 | failures 0, x_outputs 0, rows logic_bench and logic_reset met | 21.4 s |
 | LB3 | LB2's command in a copy of the tree with the patch applied, `--out /work/runs/B-LB3` | 14:57 | failures 2 (slip, offset), row logic_bench missed | 30.4 s |
 | LB4 | `tclsh scripts/logic_bench.tcl` in five copies of the tree, each with one change of section 8.3 | 14:53 to 14:55 | section 8.3 | 20 to 22 s each |
+| LB5 | `tclsh scripts/logic_bench.tcl` with Debian's Icarus 12 first on the path | 15:02 | as LB2 | 22.1 s |
 
 The locked scenario takes about 18 s of the bench's CPU time and the reset test under 0.1 s.
