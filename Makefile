@@ -6,10 +6,10 @@ SIGNOFF  ?= signoff
 TCLSH    ?= tclsh
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff sim runtime lock-check cases crossings step layout layout-png
+.PHONY: test unit rtl signoff sim runtime lock-check cases crossings step layout layout-png
 
 # ---- what CI runs
-test: unit layout signoff
+test: unit layout rtl signoff
 
 unit:
 	$(TCLSH) tests/all.tcl
@@ -33,8 +33,18 @@ signoff:
 	echo "==== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
+# ---- self-test counter for ngspice's d_cosim
+IVERILOG ?= iverilog
+RTL      := rtl/sync_bit.sv rtl/reset_sync.sv rtl/selftest.sv
+
+rtl: build/selftest.vvp
+
+build/selftest.vvp: benches/selftest_cosim.sv $(RTL)
+	@mkdir -p build
+	$(IVERILOG) -g2012 -o $@ $^
+
 # ---- the main job: the whole circuit locking at typical
-sim:
+sim: rtl
 	$(SIGNOFF) sim signoff/ometune.toml lock --corner tt
 
 # ---- seconds of CPU per simulated microsecond of the typical lock run

@@ -14,16 +14,21 @@ ometune lock: whole circuit from power-up, tone through the slave
 .include cells/vco.spice
 .include cells/bpf.spice
 .include cells/loop.spice
+.include cells/selftest.spice
 .include cells/ometune.spice
 
 .param inoise = 8.9n
 .csparam vsupply = {vdd}
+.csparam vdigital = {vddd}
+.model selftest_rtl d_cosim(simulation="ivlng" sim_args=["$ROOT/build/selftest.vvp"])
 
 * ---- device under test
-xdut       vdd 0 ref inp inn outp outn vcm t0 t1 t2 t3  ometune
+xdut       vdd 0 ref inp inn outp outn vcm t0 t1 t2 t3
++          vddd rst_n scan_clk scan_en scan_in scan_out  ometune
 
-* ---- supply, ramped from 0
+* ---- supplies, ramped from 0
 vvdd       vdd 0 pwl(0 0 5u {vdd})
+vvddd      vddd 0 pwl(0 0 5u {vddd})
 
 * ---- reference: 0 to vdd square through 1 kohm, 5 ns edges
 vref       refsrc 0 pulse(0 {vdd} 5u 5n 5n 245n 500n)
@@ -46,6 +51,27 @@ rt2        t0src t2 1k
 rt1        t0src t1 1k
 rt0        t0src t0 1k
 
+* ---- tester on the self-test pins, through 1 kohm
+* Reset is driven high, low and high once the supplies are up, so that
+* every register of the co-simulated counter sees an asserting edge. From
+* 8 us on, the counter is read every 4 us: scan_en low for 1.65 us, a
+* capture edge at 1.6 us and 14 shift edges at 10 MHz.
+vrst       rstsrc 0 pwl(0 0 5u {vddd} 6u {vddd} 6.002u 0 7u 0 7.002u {vddd})
+rrst       rstsrc rst_n 1k
+vsen       sensrc 0 pulse({vddd} 0 8u 2n 2n 1.65u 4u)
+rsen       sensrc scan_en 1k
+vsclk      sclksrc 0 pwl(0 0
++ 1600n 0 1602n {vddd} 1650n {vddd} 1652n 0 1700n 0 1702n {vddd} 1750n {vddd} 1752n 0 1800n 0 1802n {vddd} 1850n {vddd} 1852n 0
++ 1900n 0 1902n {vddd} 1950n {vddd} 1952n 0 2000n 0 2002n {vddd} 2050n {vddd} 2052n 0 2100n 0 2102n {vddd} 2150n {vddd} 2152n 0
++ 2200n 0 2202n {vddd} 2250n {vddd} 2252n 0 2300n 0 2302n {vddd} 2350n {vddd} 2352n 0 2400n 0 2402n {vddd} 2450n {vddd} 2452n 0
++ 2500n 0 2502n {vddd} 2550n {vddd} 2552n 0 2600n 0 2602n {vddd} 2650n {vddd} 2652n 0 2700n 0 2702n {vddd} 2750n {vddd} 2752n 0
++ 2800n 0 2802n {vddd} 2850n {vddd} 2852n 0 2900n 0 2902n {vddd} 2950n {vddd} 2952n 0 3000n 0 3002n {vddd} 3050n {vddd} 3052n 0
++ 4000n 0) r=0 td=8u
+rsclk      sclksrc scan_clk 1k
+vsin       sinsrc 0 0
+rsin       sinsrc scan_in 1k
+cscan      scan_out 0 1p
+
 * ---- device noise of the master's nodes
 inoise_ap  0 xdut.xvco.ap dc 0 trrandom(2 50n 0 {inoise} 0)
 inoise_an  0 xdut.xvco.an dc 0 trrandom(2 50n 0 {inoise} 0)
@@ -61,6 +87,7 @@ inoise_on  0 xdut.vcon    dc 0 trrandom(2 50n 0 {inoise} 0)
 * and the run stopped with "timestep too small" (doc/failures.md item 25).
 .save v(xdut.xloop.refb) v(xdut.xloop.fb) v(xdut.vctl) v(xdut.vcop) v(xdut.vcon) v(xdut.xloop.xlf.z)
 +     v(outp) v(outn) v(inpsrc) v(innsrc) v(xdut.ibn) v(xdut.vbp_flt) i(vvdd)
++     v(scan_out) v(scan_clk) v(scan_en)
 
 .control
 set wr_singlescale
@@ -72,9 +99,16 @@ option numdgt=9
 * (node z, free of the pump's ripple on vctl) has moved by less than 1.5 mV
 * over the last 35 us and the edge rule's hold is in: every reference edge
 * of the last 31 us has a feedback edge within 10 ns, and vctl stayed
-* inside 0.8 V to vdd - 0.8 V. lock_post.tcl judges the lock again on the
-* whole record. An edge search that finds no edge keeps its old value, so
-* each is preset to -1 and read as no edge.
+* inside 0.8 V to vdd - 0.8 V, and the counter's last read shows its lock
+* flag. lock_post.tcl judges the lock again on the whole record. An edge
+* search that finds no edge keeps its old value, so each is preset to -1
+* and read as no edge.
+
+* Any XSPICE device makes ngspice cut trtol from 7 to 1 for the whole
+* circuit, which would shorten every analog step for the counter's sake:
+* the default is set back, since the bridges need no analog accuracy.
+set xtrtol = 7
+
 let check = 60u
 while check < 180u
   stop when time = $&check
@@ -127,6 +161,17 @@ while check < 180u
     end
     echo "lock: edge rule held from $&since to $&check s: $&held"
   end
+
+  * the last whole read must show the counter's lock flag (bit 12, shown
+  * between the first and second shift edges of each read)
+  if held > 0.5
+    let flag_at = 9.75u + 4u * floor((check - 9.75u) / 4u)
+    meas tran scan_flag_v find v(scan_out) at = $&flag_at
+    if scan_flag_v < vdigital / 2
+      let held = 0
+    end
+    echo "lock: lock flag read at $&flag_at s: $&held"
+  end
   if held > 0.5
     break
   end
@@ -138,6 +183,6 @@ let vco  = v(xdut.vcop) - v(xdut.vcon)
 let vout = v(outp) - v(outn)
 let vin  = v(inpsrc) - v(innsrc)
 let isup = -i(vvdd)
-wrdata lock.dat v(xdut.xloop.refb) v(xdut.xloop.fb) v(xdut.vctl) vco vout vin isup v(xdut.ibn) v(xdut.vbp_flt)
+wrdata lock.dat v(xdut.xloop.refb) v(xdut.xloop.fb) v(xdut.vctl) vco vout vin isup v(xdut.ibn) v(xdut.vbp_flt) v(scan_out) v(scan_clk) v(scan_en)
 .endc
 .end

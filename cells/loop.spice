@@ -2,7 +2,7 @@
 * loop.spice  phase-locked tuning loop around the master VCO
 * ==========================================================================
 
-.subckt loop ref vcop vcon vctl ibp ibn vdd vss
+.subckt loop ref vcop vcon vctl ibp ibn clk_ref clk_vco vddd vdd vss
 
 * ---- edges
 * The limiter leads, so that the search's decks (bias, mirror, bpf, vco,
@@ -16,6 +16,12 @@ xcp        up upb dn dnb  vctl  ibp ibn vdd vss   cp
 
 * ---- loop filter
 xlf        vctl ibp vdd vss                       lf
+
+* ---- clocks for the self-test logic on vddd
+* Placed after the filter, so that the short decks' leading instances draw
+* the same mismatch values as the whole circuit.
+xshift_vco fb   clk_vco vddd vss                  lvlshift
+xshift_ref refb clk_ref vddd vss                  lvlshift
 
 * ---- wire loads
 xwire_refb refb vss cparasitic c=20f                        $ estimated clock wiring

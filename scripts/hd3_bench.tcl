@@ -16,8 +16,9 @@ if {$lock eq ""} {
     exit 1
 }
 
-set body [string map [list @VCTL@ $lock] {
-xdut       vdd 0 ref inp inn outp outn vcm t0 t1 t2 t3  ometune
+set body [string map [list @VCTL@ $lock @PINS@ [spice::test_pins]] {
+xdut       vdd 0 ref inp inn outp outn vcm t0 t1 t2 t3
++          vddd rst_n scan_clk scan_en scan_in scan_out  ometune
 vvdd       vdd 0 pwl(0 0 2u {vdd})
 vref       refsrc 0 pulse(0 {vdd} 2u 5n 5n 245n 500n)
 rref       refsrc ref 1k
@@ -38,12 +39,14 @@ inoise_op  0 xdut.vcop    dc 0 trrandom(2 10n 0 20n 0)
 inoise_on  0 xdut.vcon    dc 0 trrandom(2 10n 0 20n 0)
 rhold      hold xdut.vctl 1m
 vhold      hold 0 dc @VCTL@
-.option method=trap
+@PINS@.option method=trap
 .save v(outp) v(outn)
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+* the counter's bridges would otherwise cut trtol to 1 for every analog step
+set xtrtol = 7
 stop when time = 10u
 * steps of 2 ns at most, as in the lock bench, across the limiter edges
 tran 5n 40u 0 2n

@@ -8,6 +8,7 @@ set lock_here [file dirname [file normalize [info script]]]
 source [file join $lock_here measure.tcl]
 source [file join $lock_here spice.tcl]
 source [file join $lock_here slave.tcl]
+source [file join $lock_here scan.tcl]
 
 namespace eval lock {
     # held operating point: ibn within 2 % of the transient (vdd - vbp_flt
@@ -54,6 +55,32 @@ proc lock::lock_time {table vdd} {
     return $locked
 }
 
+# The counter's reads over the run: prints the last read's count and flag,
+# and the capture time of the read from which the flag stays set, with its
+# delay after the lock. Reads are sampled at vddd / 2.
+proc lock::scan_figures {table vddd locked} {
+    set times [measure::column $table time]
+    set words [scan::words $times [measure::column $table v(scan_out)] \
+                   [measure::column $table v(scan_clk)] [measure::column $table v(scan_en)] \
+                   [expr {$vddd / 2.0}]]
+    if {[llength $words] == 0} {
+        error "lock: the counter was never read"
+    }
+    set fields [scan::fields [lindex $words end 1]]
+    puts "lock: [llength $words] reads of the counter, the last at [format %.2f [expr {[lindex $words end 0] * 1e6}]] us"
+    puts "scan_count = [dict get $fields count]"
+    puts "scan_flag = [dict get $fields flag]"
+    if {![dict get $fields flag]} {
+        puts "lock: the counter's last read shows no lock flag, so no flag_us"
+        return
+    }
+    set flagged [scan::flag_time $words]
+    puts "flag_us = [format %.2f [expr {$flagged * 1e6}]]"
+    if {$locked ne ""} {
+        puts "flag_delay_us = [format %.2f [expr {($flagged - $locked) * 1e6}]]"
+    }
+}
+
 # --------------------------------------------------------------------------
 # Main
 # --------------------------------------------------------------------------
@@ -86,8 +113,13 @@ proc lock::main {} {
         puts "lock: VCO above 100 mV at [format %.2f [expr {$vco_up * 1e6}]] us"
     }
 
-    # ---- phase lock
+    # ---- phase lock and the counter's flag
     set locked [lock::lock_time $table $vdd]
+    if {![info exists env(SIGNOFF_VDDD)]} {
+        puts stderr "lock_post: SIGNOFF_VDDD is not set"
+        exit 1
+    }
+    lock::scan_figures $table $env(SIGNOFF_VDDD) $locked
     if {$locked eq ""} {
         exit 0
     }

@@ -435,11 +435,14 @@ vln        ln 0 dc @VCM@ sin(@VCM@ -0.1 2meg 0 0 90)
 xlimiter   lp ln fb ibn vdd 0  limiter
 xfbin      fb fbn vdd 0  pfd_inv
 xwirefb    fb 0 cparasitic c=20f
+xshift_vco fb clk_vco vddd 0  lvlshift
 vref       refsrc 0 pulse(0 {vdd} 0.2u 5n 5n 245n 500n)
 rref       refsrc ref 1k
 xrefbuf    ref refb vdd 0  refbuf
 xrefin     refb refn vdd 0  pfd_inv
 xwireref   refb 0 cparasitic c=20f
+xshift_ref refb clk_ref vddd 0  lvlshift
+vvddd      vddd 0 {vddd}
 .save v(lp) v(ln) v(fb) v(refsrc) v(refb)
 .control
 }]

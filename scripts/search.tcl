@@ -50,7 +50,9 @@ xmirror    vctl vbp_vco vbp_flt vdd 0  mirror
 xvco       vcop vcon vbp_vco vcm vdd 0  vco
 xlimiter   vcop vcon fb ibn vdd 0  limiter
 cfb        fb 0 30f
+xshift_vco fb clk_vco vddd 0  lvlshift
 vvdd       vdd 0 pwl(0 0 2u {vdd})
+vvddd      vddd 0 pwl(0 0 2u {vddd})
 vhold      vctl 0 dc 1.5
 * seeded stand-in for the master's device noise, sized as in the lock bench
 inoise_ap  0 xvco.ap dc 0 trrandom(2 10n 0 20n 0)

@@ -36,9 +36,33 @@ proc spice::prepare {directory} {
     close $channel
 }
 
+# Idle tester on ometune's self-test pins, with the counter's model: vddd
+# ramps with vdd, reset is driven high, low and high so that every register
+# of the co-simulated counter sees an asserting edge, and scan is held idle.
+proc spice::test_pins {} {
+    variable root
+    set counter [file join $root build selftest.vvp]
+    if {![file exists $counter]} {
+        error "spice: no compiled counter $counter (make rtl)"
+    }
+    return [string map [list @COUNTER@ $counter] {
+.model selftest_rtl d_cosim(simulation="ivlng" sim_args=["@COUNTER@"])
+vvddd      vddd 0 pwl(0 0 2u {vddd})
+vrst       rstsrc 0 pwl(0 0 2u {vddd} 3u {vddd} 3.002u 0 4u 0 4.002u {vddd})
+rrst       rstsrc rst_n 1k
+vsen       sensrc 0 {vddd}
+rsen       sensrc scan_en 1k
+vsclk      sclksrc 0 0
+rsclk      sclksrc scan_clk 1k
+vsin       sinsrc 0 0
+rsin       sinsrc scan_in 1k
+cscan      scan_out 0 1p
+}]
+}
+
 # body: the deck after its title, header and netlist; tolerated: patterns
 # of error lines the caller expects and judges itself. Returns the figures.
-proc spice::run {name title body {includes {vco bpf loop ometune}} {tolerated {}}} {
+proc spice::run {name title body {includes {vco bpf loop selftest ometune}} {tolerated {}}} {
     variable root
     set directory [spice::environment SIGNOFF_DIR]
     spice::prepare $directory

@@ -62,7 +62,8 @@ xbias      ibp ibn vcm vdd 0  bias
 xmirror    vctl vbp_vco vbp_flt vdd 0  mirror
 cflt       vbp_flt 0 1p
 xvco       vcop vcon vbp_vco vcm vdd 0  vco
-xloop      ref vcop vcon vctl ibp ibn vdd 0  loop
+xloop      ref vcop vcon vctl ibp ibn clk_ref clk_vco vddd vdd 0  loop
+vvddd      vddd 0 {vddd}
 vvdd       vdd 0 pwl(0 0 2u {vdd})
 vref       refsrc 0 pulse(0 {vdd} 2u 5n 5n 245n 500n)
 rref       refsrc ref 1k

@@ -66,8 +66,9 @@ if {$slope <= 0} {
 # ==========================================================================
 # Whole circuit, held at the search's point and released
 # ==========================================================================
-set body [string map [list @LOCK@ $lock] {
-xdut       vdd 0 ref inp inn outp outn vcm t0 t1 t2 t3  ometune
+set body [string map [list @LOCK@ $lock @PINS@ [spice::test_pins]] {
+xdut       vdd 0 ref inp inn outp outn vcm t0 t1 t2 t3
++          vddd rst_n scan_clk scan_en scan_in scan_out  ometune
 vvdd       vdd 0 pwl(0 0 2u {vdd})
 vref       refsrc 0 pulse(0 {vdd} 2u 5n 5n 245n 500n)
 rref       refsrc ref 1k
@@ -76,7 +77,7 @@ rref       refsrc ref 1k
 rhold      hold xdut.vctl 1m
 rholdz     hold xdut.xloop.xlf.z 1m
 vhold      hold 0 dc @LOCK@
-}]
+@PINS@}]
 append body [slave::terminals $vdd $mid_code]
 append body [string map [list @FROM@ [lindex $measured 0] @TO@ [lindex $measured 1] \
                              @ALIGN@ $align @RELEASE@ $release @STOP@ $stop @VDD@ $vdd \
@@ -95,6 +96,8 @@ inoise_on  0 xdut.vcon    dc 0 trrandom(2 10n 0 20n 0)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+* the counter's bridges would otherwise cut trtol to 1 for every analog step
+set xtrtol = 7
 stop when time = @TO@
 stop when time = @ALIGN@
 stop when time = @RELEASE@
