@@ -354,8 +354,11 @@ another seed.
 ===============================
 
 The self-test logic's plan was reviewed by reading it against the landed limiter, reference
-buffer, loop and lock bench. Each fix needs a case in the logic bench, which is not built yet,
-so every row is open (signoff/pending, selftest).
+buffer, loop and lock bench. Each fix is in rtl/selftest.sv and has its own case in the logic
+bench (tb/selftest_tb.sv, the counter on the real-number model's clocks; doc/selftest.md), which
+prints logic.failures for the row logic_bench. The results below are from run LB2. Run LB4 put
+copies of the counter built as each failing case describes through the same bench, and each
+failed its own case, except the one for R-23's counting edge (see its row).
 
 .. list-table::
    :header-rows: 1
@@ -372,30 +375,37 @@ so every row is open (signoff/pending, selftest).
      - high
      - A clk_ref watchdog clears the flag when no count arrives within two windows;
        reference-lost is a level synchronised into the capture
-     - logic bench: each clock stopped after lock clears the flag at the next read
-     - open
+     - logic bench, cases master_stop and reference_stop
+     - closed: 1035.5 us after the master stops the read shows flag 0, count 0; 27.4 us after
+       the reference stops it shows flag 0 (run LB2). A copy without the watchdog, and one
+       without reference-lost, each failed its case (run LB4)
    * - R-20
      - A handshake into scan_clk delivers each count one read late
      - medium
      - scan_en low, synchronised into clk_ref, freezes that domain's copy; multicycle path
-     - logic bench: the first read after a window change shows that window's count
-     - open
+     - logic bench, case window_change
+     - closed: the first read after the change to W = 1024 shows window 1, count 1024 (run LB2)
    * - R-21
      - A synchronous reset release in the scan domain swallows the first read
      - medium
      - The scan register's reset is released asynchronously
-     - logic bench: the first read after reset on a locked model
-     - open
+     - logic bench, case reset_read
+     - closed: the first read 52.5 us after reset shows window 0, flag 1, count 16 (run LB2); a
+       copy whose scan register is released through a synchroniser failed it (run LB4)
    * - R-22
      - Every read rewrites the window bit while it shifts
      - medium
      - A separate window flop, applied at a window boundary
-     - logic bench: two reads in a row at W = 1024 keep the flag
-     - open
+     - logic bench, case two_reads
+     - closed: both reads show flag 1, count 1024 (run LB2); a copy that takes W from the
+       shifting chain failed it (run LB4)
    * - R-23
      - The 16-cycle flag sets on a loop that slips cycles
      - high
      - Exactly W counts in four consecutive windows, the gate sampled on the opposite edge
-     - logic bench: a model slipping one cycle every 25 us, and one 5 % off frequency, never
-       set the flag
-     - open
+     - logic bench, cases slip and offset; lock bench, flag_after_lock at every corner
+     - closed on the flag rule: a master 40 kHz low (one cycle slipped every 25 us) and one at
+       2.10 MHz never set the flag (run LB2), and the planted fault lock_tolerance (any count
+       within one of W) fails both. The counting edge is not shown by this bench: a copy that
+       counts on the rising edge also passed (run LB4), because the RTL simulation has no
+       metastability and the model no jitter

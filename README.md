@@ -15,9 +15,37 @@ Ometune is a 2 MHz Gm-C channel-select bandpass filter for the low-IF receive pa
  inp/inn --(1 kohm)--> bpf (slave: 2 coupled resonators, 8 ota,   <------+ vbp_flt (RC-filtered)
                             8 nodes with captrim t[3:0])  --> outp/outn (0.5 pF a side)
  bias: self-biased, rppd-set, start-up valid at DC --> ibp, ibn (10 uA units), vcm = 1.2 V
+ refb, fb --> 2 x lvlshift (vdd to vddd) --> clk_ref, clk_vco --> selftest (counter, lock flag, scan)
 ```
 
-## 2. Results
+## 2. Pins
+
+The top level, cells/ometune.spice, has the pins below. The self-test counter (rtl/selftest.sv, doc/selftest.md) runs on vddd from the level-shifted reference and master clocks.
+
+| pin | direction | supply | description |
+|---|---|---|---|
+| vdd, vss | supply | | 3.0 to 3.6 V analog supply and ground |
+| ref | in | vdd | 2 MHz reference, 0 to vdd |
+| inp, inn | in | vdd | filter input, 1.2 V common mode |
+| outp, outn | out | vdd | filter output into the next stage (0.5 pF a side) |
+| vcm | out | vdd | 1.2 V common-mode reference |
+| t0 to t3 | in | vdd | static trim code, t3 the most significant bit, code 8 (t3 high) at mid range |
+| vddd | supply | | 1.08 to 1.32 V supply of the self-test logic and the level shifters |
+| rst_n | in | vddd | self-test reset, active low, asserted asynchronously |
+| scan_clk | in | vddd | tester's scan clock, up to 10 MHz, low when idle |
+| scan_en | in | vddd | low captures, high shifts, high when idle |
+| scan_in | in | vddd | scan data in; the first bit shifted in is the window request |
+| scan_out | out | vddd | last bit of the scan register |
+
+A read holds scan_en low for at least 3 reference cycles, gives one capture edge on scan_clk, and then 14 shift edges with scan_en high (doc/selftest.md, section 4). The scan word is given below. Its first bit out is bit 13, on scan_out right after the capture edge.
+
+| bit | name | meaning |
+|---|---|---|
+| 13 | window | window in force: 0 for 16 reference cycles (8 us), 1 for 1024 (0.1 % a count) |
+| 12 | lock | lock flag, set after 4 consecutive windows of exactly W master cycles, read as 0 while the reference is lost |
+| 11 to 0 | count | master cycles in the last whole window, saturating at 4095 |
+
+## 3. Results
 
 CI runs `make test`, which signs off signoff/ometune.toml and signoff/vco.toml. Only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure stands on signoff/pending. Run AT, `bash .ci/run` on a fresh clone at 10:27 on 24 December, passed in 4150 s on 8 cores, with signoff/ometune.toml SIGNOFF OPEN (only the five rows of the self-test logic failing, all pending) and signoff/vco.toml SIGNOFF PASS. Run AS, the same command at 08:48 on a machine shared with design runs, passed with the same figures (doc/runs.md, section 2).
 
@@ -65,23 +93,26 @@ A few figures of the blocks, from their first-cut block benches at tt (design ru
 
 The simulator runs with vntol = 50 uV, abstol = 10 pA and rshunt = 1e11 (10 pS from each node to ground), set in signoff/ometune.toml; the reasons are in doc/failures.md.
 
-## 3. Use
+## 4. Use
 
-The test command is `make test`. It runs the tcltest suites in tests/, draws the master's core (`make layout`), and then `signoff run` whole on each configuration in signoff/, prints signoff/pending, and fails on any verdict other than SIGNOFF PASS or SIGNOFF OPEN. Only SIGNOFF PASS is signed off: SIGNOFF OPEN means that every failing item stands on the pending list. `make sim` runs the whole circuit from power-up at the typical corner and prints its figures. `make runtime` times that run. `make layout-png` redraws doc/vcocore_layout.png from the GDS. `make crossings` runs every block bench at the four corners and three crossings. `make step` steps the locked loop's reference at the four corners (DR-3). `make model-records` runs the model bench at the four corners and at R-14's point, then the long records on the model (doc/runs.md, section 6). `bash .ci/run` installs what the project uses and runs `make test`.
+The test command is `make test`. It runs the tcltest suites in tests/, draws the master's core (`make layout`), compiles the self-test counter for ngspice's d_cosim (`make rtl`, build/selftest.vvp), and then `signoff run` whole on each configuration in signoff/, prints signoff/pending, and fails on any verdict other than SIGNOFF PASS or SIGNOFF OPEN. Only SIGNOFF PASS is signed off: SIGNOFF OPEN means that every failing item stands on the pending list. `make sim` runs the whole circuit from power-up at the typical corner and prints its figures. `make runtime` times that run. `make layout-png` redraws doc/vcocore_layout.png from the GDS. `make crossings` runs every block bench at the four corners and three crossings. `make step` steps the locked loop's reference at the four corners (DR-3). `make model-records` runs the model bench at the four corners and at R-14's point, then the long records on the model (doc/runs.md, section 6). `bash .ci/run` installs what the project uses and runs `make test`.
 
-## 4. Folders
+## 5. Folders
 
 | folder | contents |
 |---|---|
-| cells/ | one subcircuit a file: ota, negres, vcocore, captrim, limiter, refbuf, pfd, cp, lf, mirror, bias, and the levels vco, bpf, loop, ometune |
+| cells/ | one subcircuit a file: ota, negres, vcocore, captrim, limiter, refbuf, pfd, cp, lf, mirror, bias, lvlshift, the co-simulated counter selftest, and the levels vco, bpf, loop, ometune |
+| rtl/ | the self-test counter in synthesisable SystemVerilog (doc/selftest.md) |
+| tb/ | the logic bench around the model and the reset test, in Icarus |
+| flow/ | the counter's configuration and constraints for the kit's stock OpenROAD flow, run by scripts/flow_bench.tcl |
 | model/ | the real-number SystemVerilog model, one module a block, run in Icarus by scripts/model.tcl (doc/model.md) |
 | layout/ | the Magic Tcl script that draws vcocore from the kit's generators, and the layout plot's generator |
 | benches/ | ngspice decks of the sign-off benches and the block benches, and benches/blocks.toml, the block benches' configuration at the corners and crossings (`make crossings`) |
 | scripts/ | Tcl measurements, the trim picker, the command benches, the model's runner and its long records |
 | tests/ | tcltest suites; tests/cases/ holds the inputs they use |
 | signoff/ | the sign-off configurations (ometune.toml, kind models; vco.toml, kind analog, the drawn core), the locked limits and the pending list |
-| doc/ | review table (design_review.rst), design failures, run table, the model's description, the layout plot |
+| doc/ | review table (design_review.rst), design failures, run table, the model's and the counter's descriptions, the layout plots |
 
-## 5. Tools
+## 6. Tools
 
-The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under $PDK_ROOT, Magic and KLayout for the drawn core, Icarus Verilog (Debian's iverilog) for the model, Tcl 8.6 with tcltest, GNU make, and `signoff`, the project's sign-off command, whose last line is its verdict.
+The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under $PDK_ROOT, Magic and KLayout for the drawn core, Icarus Verilog with its libvvp for the model, the logic bench and ngspice's d_cosim (the whole-circuit benches run the counter's RTL through it), Yosys with read_slang and OpenROAD-flow-scripts in $FLOW_HOME for the counter's flow, Tcl 8.6 with tcltest, GNU make, and `signoff`, the project's sign-off command, whose last line is its verdict.

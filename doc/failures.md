@@ -246,3 +246,33 @@ Fix: the mirror, master and loop filter move on a 10 ns step, edges are placed t
 Symptom: with the limiter placed ahead of the reference buffer in the loop (R-15), the ff_cold lock run hunted with skews of up to 250 ns until 76 us, then pulled in and locked at 90.0 us, where the same circuit in the earlier order locked at 58.0 us (run AS against run AK). tt, ss_cold and ss_hot gave the same figures to the last digit.
 Cause: without mismatch the order changes only the solver's arithmetic, so the two runs are one circuit on two trajectories. ff_cold's acquisition has little margin (items 30 and 44, R-1 and R-14), and a small numerical difference decides how many cycles it slips before the loop settles. The model slips the most cycles at this corner too (15, against 1 to 2 elsewhere, run MR3).
 Fix: none in the circuit yet. The order is kept, since the search's decks must lead the whole netlist, and the lock row is met at 90.0 us against 150. The acquisition margin stays open in signoff/pending (lock_window, acquisition_margin).
+
+## 50. Level shifter bench: the first cut took 112 s of CPU a corner
+Symptom: the first lvlshift bench took 112 s of CPU at tt (run LA0).
+Cause: the whole detector cell on each clock tripled the device count, and the step was held at 1 ns over 8 us.
+Fix: the detector's input inverter stands in for the detector, the step is 2 ns, and the 1 MHz run is 6 us long. The bench takes 21 to 23 s a corner (runs LA1 to LA4).
+
+## 51. Level shifter post script: an output edge with no input edge before it
+Symptom: at ff_cold the post script stopped with "output's rise edge has no input edge before it", and a known-answer test read 193 ns for a delay of -7 ns.
+Cause: the shifter trips near vddd / 2, about 0.5 V of a 3.6 V input, so on the limiter's slow edge its output crosses before the input reaches vdd / 2. The last output edge was also paired with an input edge past the record's end.
+Fix: each output edge is paired with the nearest input edge of the same direction, so a delay can be negative, and output edges after the input's last edge are left out (tests/lvlshift.test).
+
+## 52. Logic bench: a hidden limiter cycle is not a slipping loop
+Symptom: with one limiter cycle hidden from the detector and the counter every 25 us, the counts read 15 then 17, or 16 when both fell in one window, and the flag set (run LB1's first form).
+Cause: the detector takes the missing edge as a whole cycle of phase error and the loop wins the cycle back within a window, so the master never slips against the reference.
+Fix: the slip case runs the master free 40 kHz below the reference, which slips exactly one cycle every 25 us against it.
+
+## 53. Flow: pin access did not finish, and the clock root drove 16 loads
+Symptom: with the platform's own routing tracks, pin access had not finished after 200 s. The first routed block then had clk_ref's root buffer driving 16 loads against the cells' limit of 8, and the flow took 169 s of CPU (runs LC1 and LC2).
+Cause: the platform's tracks miss the cells' grid, and a 100 um buffer distance leaves one root buffer for the whole clock.
+Fix: tracks at 0.48 um in x and 0.42 um in y on Metal1 to Metal5 with a 0.3 layer adjustment, a clock-tree cluster size of 8 with 50 um between buffers, and one access point a pin in detailed routing. The bench takes 98 s of CPU with no fanout, slew or capacitance violation (run LC3, C-flow1).
+
+## 54. Co-simulation: the counter read zero, and a slow clock edge clocked it twice
+Symptom: the first deck with the counter in d_cosim read a scan word of all zeros. With the bridge's thresholds at 0.5 and 0.7 V, an input edge passed through an unknown level (0 to x to 1).
+Cause: d_cosim hands the first node of its input list to the top bit of the Verilog vector, not bit 0. In Verilog a 0-x-1 edge is two rising edges, so a slow clock edge would count twice.
+Fix: benches/selftest_cosim.sv maps the vector in that order, and the input bridge has one threshold at vddd / 2 (cells/selftest.spice).
+
+## 55. Co-simulation: XSPICE cut trtol to 1 for the whole circuit
+Symptom: the lock run with the counter printed "Reducing trtol to 1 for xspice 'A' devices".
+Cause: ngspice lowers the truncation-error factor of every analog step whenever an XSPICE device is present, which shortens the steps of every whole-circuit run and moves its trajectory.
+Fix: the whole-circuit decks set `xtrtol = 7`, the default, since the bridges need no analog accuracy.

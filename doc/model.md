@@ -104,6 +104,8 @@ model::run compiles model/ into the directory, runs it and judges the record wit
 
 An Icarus that is missing, fails or prints no result is an error.
 
+The logic bench (doc/selftest.md, section 8) wraps the top module and uses three hooks that leave every figure above unchanged by default. The plusarg `+full_length` turns off the early end at lock, the top's parameter `step` (10 ns) sets the analog step, and the master's bit `u_vco.halt` drops its envelope, after which the limiter's hysteresis holds fb still.
+
 ## 6. Typical figures
 
 With the typical set, run MA8 (section 7) gives the figures below beside those of the transistors at tt (run AK, and runs R and Z for vctl and the amplitude).
