@@ -122,8 +122,10 @@ are named as in the README's results section.
      - The 1.2 V self-test logic has no legal path from the 3.3 V loop
      - high
      - A hand-made hv-input inverter on vddd
-     - lvlshift at ss_cold and ff_cold
-     - not built (open, lvlshift)
+     - lvlshift bench (project row lvlshift_duty), at ss_cold and ff_cold
+     - closed: cells/lvlshift.spice passes both clocks at 1 and 5 MHz with a duty error of
+       3.647 points at ss_cold and 2.494 at ff_cold against 10 (run AZ); the pll and lock benches
+       carry its load on the limiter and the reference buffer
 
 2. Second review of the plan
 ============================
@@ -346,9 +348,12 @@ another seed.
      - doc/runs.md, section 1; CI prints its wall time and core count
      - the model bench takes 39 to 66 s of CPU a corner and its fault one more tt run, 4.7
        core-minutes in all against the 10 allowed (run MB4); CI prints its wall time and core
-       count (run AT: 4150 s on 8 cores, on a machine about twice as slow as run AO's). CI's
-       whole cost stays above 160 core-minutes, about 186 on the machine of run AO
-       (doc/runs.md, section 1; open, signoff/pending, ci_time)
+       count (run AT: 4150 s on 8 cores, on a machine about twice as slow as run AO's). The
+       self-test's lvlshift, logic and flow benches with the logic fault take about 4.9
+       core-minutes against the 10 allowed, and the co-simulated counter lengthened the tt lock
+       run by 1.6 % against 10 % (runs AV, AY, AZ, BA). CI's whole cost stays above 160
+       core-minutes, about 191 on the machine of run AO (doc/runs.md, section 1; open,
+       signoff/pending, ci_time)
 
 5. Review of the self-test plan
 ===============================

@@ -276,3 +276,8 @@ Fix: benches/selftest_cosim.sv maps the vector in that order, and the input brid
 Symptom: the lock run with the counter printed "Reducing trtol to 1 for xspice 'A' devices".
 Cause: ngspice lowers the truncation-error factor of every analog step whenever an XSPICE device is present, which shortens the steps of every whole-circuit run and moves its trajectory.
 Fix: the whole-circuit decks set `xtrtol = 7`, the default, since the bridges need no analog accuracy.
+
+## 56. Lock bench: the first run with the level shifters stopped at 34.5 us
+Symptom: the tt lock run with the level shifters' first cut (0.45 um hv and 0.13 um lv gates) and the counter read every 4 us stopped with "timestep too small" at 34.5 us at the limiter's Schmitt net (run AU).
+Cause: R-10's stop (item 25) on a new trajectory. The compiled models return NaN past their range, and a small change of the circuit or of its breakpoints decides where a Newton iterate lands. Run AV took the two changes apart: 1 um gates alone, slower reads alone, and both each ran through and locked at 35.006 us, so neither change is shown to be the cause on its own.
+Fix: 1 um gates in the level shifter, as in the reference buffer, with the reads kept every 4 us (run AV, v1). The stop stays in signoff/pending under transient_range.

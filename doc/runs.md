@@ -19,8 +19,14 @@ The sign-off run's cost is planned from the table below. Each row is one bench a
 | model | 4 | 1 | block decks (DC, AC and short transients), one or two 4 us runs of the master in 2 ns steps, the slave's AC, the model from power-up in Icarus | 0.7 to 1.1 min (0.8 to 1.5 min in run AT) | 4 (5 in run AT) | MB4, AT |
 | fault captrim_unit (signoff/ometune.toml) | tt | 1 | the model bench at tt on the patched trim bank | 1.1 min | 1 | MB4 |
 | drc, lvs, pex, layout fault (signoff/vco.toml) | | | Magic and KLayout on the drawn core | 0.5 min | under 1 | AO |
+| lvlshift | 4 | 1 | two level shifters on the real reference buffer and limiter, 6 us at 1 MHz and 3 us at 5 MHz in 2 ns steps | 0.3 to 0.4 min | 1.4 | AZ |
+| logic | none | 1 | the counter around the model in four scenarios (20 ns steps, to 4.2 ms), and the reset test, in Icarus | 0.4 to 0.6 min | 0.6 | LB2, BA |
+| fault lock_tolerance (signoff/ometune.toml) | none | 1 | the logic bench on the patched counter | 0.5 min | 0.5 | LB3 |
+| flow | none | 1 | the stock OpenROAD flow on one thread, synthesis to the final reports, no LVS | 1.6 to 2.4 min | 2.4 | C-flow1, BA |
 
-The rows measured in run AO sum to about 176 core-minutes. The model bench and its fault add about 5, and the ff_cold lock run, which now runs to 125 us (doc/failures.md item 49), about 5 more, so CI is near 186 core-minutes on the machine of run AO, above the 160 core-minutes that DR-10 and R-8 allow (signoff/pending, ci_time, with three attempts in doc/attempts/ci_time.md). The lock and trim benches hold two thirds of it. On a 2-core machine it would take about 90 minutes of wall time. Run AK, with the four step runs of run AI beside it, read about 293 core-minutes in the same way, so a shared machine costs CI far more than its own benches do.
+The self-test's benches (lvlshift, logic, its fault and flow) add about 4.9 core-minutes, against the 10 that R-18 allows. Their costs are CPU times on this session's machine with other runs beside them, so they are upper bounds. The co-simulated counter, with the level shifters, lengthened the tt lock run's deck from 1418 s of wall time (run AY, the same deck on commit 21466a5) to 1441 s (run AV), both on one thread with other runs beside them, by 1.6 % against the 10 % allowed, and the run still ended at 80 us. The counter also runs in the trim and hd3 benches' whole-circuit transients.
+
+The rows measured in run AO sum to about 176 core-minutes. The model bench and its fault add about 5, and the ff_cold lock run, which now runs to 125 us (doc/failures.md item 49), about 5 more, and the self-test about 5 more (above), so CI is near 191 core-minutes on the machine of run AO, above the 160 core-minutes that DR-10 and R-8 allow (signoff/pending, ci_time, with three attempts in doc/attempts/ci_time.md). The lock and trim benches hold two thirds of it. On a 2-core machine it would take about 90 minutes of wall time. Run AK, with the four step runs of run AI beside it, read about 293 core-minutes in the same way, so a shared machine costs CI far more than its own benches do.
 
 ## 2. Whole run
 
@@ -65,7 +71,7 @@ Run U was `bash .ci/run` on a fresh clone of main with a copy of shared beside i
 | AC | `signoff sim signoff/ometune.toml lock` at four more points of the range on the netlist that CI signs off (section 5) | 22:58 |
 | H | `make crossings` benches: every block bench at the four corners and the three crossings below | 09:45 and 12:48 |
 
-Runs AF to AS and the model's runs were made on 24 December, on the machine of runs X to AE.
+Runs AF to BB and the model's and the self-test's runs were made on 24 December, on the machine of runs X to AE.
 
 | run | what | started |
 |---|---|---|
@@ -84,6 +90,17 @@ Runs AF to AS and the model's runs were made on 24 December, on the machine of r
 | AR | `signoff sim signoff/ometune.toml trim --corner tt --samples 10 -j 3` with the limiter ahead of the reference buffer (R-15): the same codes and figures as run AK on all ten samples (1.9926 to 2.0103 MHz after trim, load margin at least 629.6 mV) | 08:01 |
 | AS | `bash .ci/run` on a fresh clone of main (section 2) | 08:48 |
 | AT | `bash .ci/run` on a fresh clone of main (section 2) | 10:27 |
+| AU | `signoff sim signoff/ometune.toml lock --corner tt` with the level shifters (0.45 um hv and 0.13 um lv gates) and the co-simulated counter read every 4 us: stopped with "timestep too small" at 34.5 us at the limiter's Schmitt net (doc/failures.md item 56) | 14:53 |
+| AV | The same on three copies of the tree: 1 um gates in the level shifters (v1), reads every 8 us with 10 ns edges on the tester's pins and scan_out (v2), and both (v3). All three locked at 35.006 us and ended at 80 us with the figures of run AT; the flag read set from 61.6 us (v1) and 65.6 us (v2, v3), the v1 deck ran 1441 s. v1 is the netlist kept | 15:06 |
+| AW | `signoff sim signoff/ometune.toml pll --corner tt` and `hd3 --corner tt` with run AU's level shifters, and the counter in the hd3 bench's transient: pll_pm 60.926 deg and hd3 -89.17 dBc, as in run AT | 15:01 |
+| AX | `signoff sim signoff/ometune.toml trim --corner tt --samples 10 -j 3` with the level shifters of run AV v1 and the counter in every sample's transient | 15:13 |
+| AY | `signoff sim signoff/ometune.toml lock --corner tt` on a worktree of commit 21466a5, without the level shifters and the counter, beside run AV, for the counter's cost: the deck ran 1418 s (the whole bench 1431 s of CPU), t_lock 35.006 us, fc 2.0106 MHz | 15:17 |
+| AZ | `signoff sim signoff/ometune.toml lvlshift` at the four corners with 1 um gates: duty error 2.712 (tt), 3.647 (ss_cold), 3.392 (ss_hot) and 2.494 points (ff_cold), 18 to 26 s of CPU a corner | 15:24 |
+| BA | `signoff sim signoff/ometune.toml logic` and `flow` on main: failures 0, x_outputs 0, 38.5 s of CPU; 0 routing violations, setup slack 59.82 ns, hold slack 0.12 ns, 133 s of CPU and 11 s of system time | 15:33 |
+| BB | `signoff sim signoff/ometune.toml lock --corner ss_cold,ss_hot,ff_cold -j 3` on main with the level shifters and the counter | 15:32 |
+| LA1 to LA4 | `signoff sim signoff/ometune.toml lvlshift` at the four corners on the shifter's first cut (0.45 and 0.13 um gates): duty error 2.23 to 2.63 points, 21 to 23 s of CPU a corner | 14:52 |
+| LB1 to LB5 | the logic bench while it was built: LB2 `signoff sim signoff/ometune.toml logic` (failures 0, x_outputs 0, 21.4 s of CPU), LB3 the same on a copy patched with tests/faults/lock_tolerance.patch (failures 2, cases slip and offset), LB4 copies of the counter built as each review finding's failing case (doc/design_review.rst, section 5), LB5 with Debian's Icarus 12 (as LB2) | 14:50 to 15:05 |
+| LC1 to LC3, C-flow1 | the flow by hand while its settings were found (doc/failures.md item 53), then `signoff sim signoff/ometune.toml flow`: 0 violations, 59.82 ns setup and 0.12 ns hold slack, 503 cells on 42 % of the core, 98 s of CPU | 14:42 to 15:08 |
 | MA1 to MA11 | the model's first runs on its hand-written typical parameters (tests/cases/model_tt.txt) and the block benches that set them (doc/model.md) | 08:00 to 08:20 |
 | MB1 to MB6 | `signoff sim signoff/ometune.toml model` at the four corners while the model bench was built; MB4, on the bench as CI runs it, printed the figures of run AS at every corner with 39 to 66 s of CPU a corner; MB5 is the captrim_unit fault on a patched copy at tt (trim_step 1.227 LSB against 0.190), MB6 the bench with negres taken out of the master (no transistor figure, so model_fc fails as not measured) | 08:01 to 08:25 |
 | MR1 to MR3 | the model bench at five corners and the long records on the model (section 6) | 08:20 to 08:47 |
