@@ -54,19 +54,21 @@ rt0        t0src t0 1k
 * ---- tester on the self-test pins, through 1 kohm
 * Reset is driven high, low and high once the supplies are up, so that
 * every register of the co-simulated counter sees an asserting edge. From
-* 8 us on, the counter is read every 4 us: scan_en low for 1.65 us, a
-* capture edge at 1.6 us and 14 shift edges at 10 MHz.
+* 24 us on, the counter is read once a window, every 8 us: scan_en low for
+* 1.65 us, a capture edge at 1.6 us and 14 shift edges at 10 MHz, all with
+* 10 ns edges. Reads every 4 us with 2 ns edges stopped the ss_cold run
+* (doc/failures.md item 58).
 vrst       rstsrc 0 pwl(0 0 5u {vddd} 6u {vddd} 6.002u 0 7u 0 7.002u {vddd})
 rrst       rstsrc rst_n 1k
-vsen       sensrc 0 pulse({vddd} 0 8u 2n 2n 1.65u 4u)
+vsen       sensrc 0 pulse({vddd} 0 24u 10n 10n 1.65u 8u)
 rsen       sensrc scan_en 1k
 vsclk      sclksrc 0 pwl(0 0
-+ 1600n 0 1602n {vddd} 1650n {vddd} 1652n 0 1700n 0 1702n {vddd} 1750n {vddd} 1752n 0 1800n 0 1802n {vddd} 1850n {vddd} 1852n 0
-+ 1900n 0 1902n {vddd} 1950n {vddd} 1952n 0 2000n 0 2002n {vddd} 2050n {vddd} 2052n 0 2100n 0 2102n {vddd} 2150n {vddd} 2152n 0
-+ 2200n 0 2202n {vddd} 2250n {vddd} 2252n 0 2300n 0 2302n {vddd} 2350n {vddd} 2352n 0 2400n 0 2402n {vddd} 2450n {vddd} 2452n 0
-+ 2500n 0 2502n {vddd} 2550n {vddd} 2552n 0 2600n 0 2602n {vddd} 2650n {vddd} 2652n 0 2700n 0 2702n {vddd} 2750n {vddd} 2752n 0
-+ 2800n 0 2802n {vddd} 2850n {vddd} 2852n 0 2900n 0 2902n {vddd} 2950n {vddd} 2952n 0 3000n 0 3002n {vddd} 3050n {vddd} 3052n 0
-+ 4000n 0) r=0 td=8u
++ 1600n 0 1610n {vddd} 1650n {vddd} 1660n 0 1700n 0 1710n {vddd} 1750n {vddd} 1760n 0 1800n 0 1810n {vddd} 1850n {vddd} 1860n 0
++ 1900n 0 1910n {vddd} 1950n {vddd} 1960n 0 2000n 0 2010n {vddd} 2050n {vddd} 2060n 0 2100n 0 2110n {vddd} 2150n {vddd} 2160n 0
++ 2200n 0 2210n {vddd} 2250n {vddd} 2260n 0 2300n 0 2310n {vddd} 2350n {vddd} 2360n 0 2400n 0 2410n {vddd} 2450n {vddd} 2460n 0
++ 2500n 0 2510n {vddd} 2550n {vddd} 2560n 0 2600n 0 2610n {vddd} 2650n {vddd} 2660n 0 2700n 0 2710n {vddd} 2750n {vddd} 2760n 0
++ 2800n 0 2810n {vddd} 2850n {vddd} 2860n 0 2900n 0 2910n {vddd} 2950n {vddd} 2960n 0 3000n 0 3010n {vddd} 3050n {vddd} 3060n 0
++ 8000n 0) r=0 td=24u
 rsclk      sclksrc scan_clk 1k
 vsin       sinsrc 0 0
 rsin       sinsrc scan_in 1k
@@ -163,9 +165,12 @@ while check < 180u
   end
 
   * the last whole read must show the counter's lock flag (bit 12, shown
-  * between the first and second shift edges of each read)
+  * between the first and second shift edges of each read), sampled 25 ns
+  * after the first shift edge. It is preset to 0, so that a sample that
+  * fails, as one past a stopped run's end does, reads as no flag.
   if held > 0.5
-    let flag_at = 9.75u + 4u * floor((check - 9.75u) / 4u)
+    let flag_at = 25.725u + 8u * floor((check - 25.725u) / 8u)
+    let scan_flag_v = 0
     meas tran scan_flag_v find v(scan_out) at = $&flag_at
     if scan_flag_v < vdigital / 2
       let held = 0

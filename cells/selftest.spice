@@ -21,6 +21,6 @@ ain        [clk_ref clk_vco rst_n scan_clk scan_en scan_in]
 acounter   [d_clk_ref d_clk_vco d_rst_n d_scan_clk d_scan_en d_scan_in] [d_scan_out]  selftest_rtl
 aout       [d_scan_out] [scan_out]  selftest_out
 .model selftest_in  adc_bridge(in_low={vddd/2} in_high={vddd/2})
-.model selftest_out dac_bridge(out_low=0 out_high={vddd} t_rise=1n t_fall=1n)
+.model selftest_out dac_bridge(out_low=0 out_high={vddd} t_rise=10n t_fall=10n)
 
 .ends selftest

@@ -235,9 +235,7 @@ foreach cell {xin xr1a xr1b xq1 xc12 xc21 xr2a xr2b xq2} {
     }
 }
 set body [slave::body [format %.6f $vctl_locked] $vdd $mid_code]
-# A sample's operating point can miss in gmin and source stepping, so the
-# bias lines start from the whole circuit's means.
-append body [format ".nodeset v(ibn)=%.5f v(ibp)=%.5f v(vcm)=%.5f v(vbp_flt)=%.5f\n" \
+set nodeset [format ".nodeset v(ibn)=%.5f v(ibp)=%.5f v(vcm)=%.5f v(vbp_flt)=%.5f\n" \
                  $ibn_tran $ibp_tran $vcm_tran $vbp_tran]
 append body {.save v(outp) v(outn) v(inpsrc) v(innsrc) v(ibn) v(vbp_flt)
 .control
@@ -274,7 +272,22 @@ destroy all
 }]
 }
 append body ".endc"
-set figures [spice::run trim_slave "trim: slave's path at the held lock" $body {bpf}]
+
+# A sample's operating point can miss in gmin and source stepping, so the
+# bias lines start from the whole circuit's means. From those a few held
+# points missed in Newton, gmin and source stepping alike (doc/failures.md
+# item 57), and they are run once more from the stepping alone. Either
+# way the operating point is checked against the whole circuit's below.
+set slave_deck trim_slave
+if {[catch {spice::run $slave_deck "trim: slave's path at the held lock" "$nodeset$body" {bpf}} figures]} {
+    if {![regexp {timestep too small|operating point} $figures]} {
+        error $figures
+    }
+    puts "trim: no operating point from the whole circuit's means ($figures)"
+    puts "trim: the slave's deck again from gmin and source stepping"
+    set slave_deck trim_slave_stepped
+    set figures [spice::run $slave_deck "trim: slave's path at the held lock" $body {bpf}]
+}
 
 # ---- same operating point as the whole circuit
 set ibn_op [spice::figure $figures op_ibn_v]
@@ -288,7 +301,7 @@ if {$differs ne ""} {
 }
 
 # ---- code table and load margins
-set channel [open [file join $directory trim_slave.log] r]
+set channel [open [file join $directory $slave_deck.log] r]
 set log [read $channel]
 close $channel
 set rows {}

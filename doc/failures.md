@@ -281,3 +281,13 @@ Fix: the whole-circuit decks set `xtrtol = 7`, the default, since the bridges ne
 Symptom: the tt lock run with the level shifters' first cut (0.45 um hv and 0.13 um lv gates) and the counter read every 4 us stopped with "timestep too small" at 34.5 us at the limiter's Schmitt net (run AU).
 Cause: R-10's stop (item 25) on a new trajectory. The compiled models return NaN past their range, and a small change of the circuit or of its breakpoints decides where a Newton iterate lands. Run AV took the two changes apart: 1 um gates alone, slower reads alone, and both each ran through and locked at 35.006 us, so neither change is shown to be the cause on its own.
 Fix: 1 um gates in the level shifter, as in the reference buffer, with the reads kept every 4 us (run AV, v1). The stop stays in signoff/pending under transient_range.
+
+## 57. Trim bench: a sample's slave deck found no operating point
+Symptom: in run AX, sample 7's slave deck at the held lock (vctl 1.326011 V) stopped with "Transient op failed, timestep too small" at the bias's ibp, so fc_trim and load_saturation had no value there. In run AT the same sample held vctl at 1.325957 V, and its deck converged.
+Cause: from the whole circuit's means as nodesets, Newton, gmin stepping and source stepping all missed at that held point. The same deck without the nodesets converged by source stepping, and at 1.325957 V it converged from the nodesets (run BD).
+Fix: a slave deck whose operating point fails from the nodesets runs once more without them, and its operating point is still checked against the whole circuit's means, as every sample's is.
+
+## 58. Lock bench: the ss_cold run stopped with the counter read every 4 us
+Symptom: with the counter read every 4 us from 8 us on, the ss_cold lock run stopped with "timestep too small" at 60.5 us at the bias's ibp (run BB), and with 10 ns edges on the same reads at 20.9 us at vctl (run BF, variant B). tt, ss_hot and ff_cold ran through (runs AV and BB).
+Cause: R-10's stop (item 25) on new trajectories. Every tester edge and every change of scan_out is a breakpoint, and each moves the steps that follow.
+Fix: one read a window, every 8 us from 24 us on, with 10 ns edges on the tester's pins and on scan_out (run AV, v3 at tt, and run BF, variant A, at ss_cold, ss_hot and ff_cold). The stop stays in signoff/pending under transient_range.
