@@ -234,10 +234,11 @@ foreach cell {xin xr1a xr1b xq1 xc12 xc21 xr2a xr2b xq2} {
         lappend loads $cell.$device
     }
 }
-set body [slave::body [format %.6f $vctl_locked] $vdd $mid_code]
+# A sample's operating point can miss in gmin and source stepping, so the
+# bias lines start from the whole circuit's means.
 set nodeset [format ".nodeset v(ibn)=%.5f v(ibp)=%.5f v(vcm)=%.5f v(vbp_flt)=%.5f\n" \
                  $ibn_tran $ibp_tran $vcm_tran $vbp_tran]
-append body {.save v(outp) v(outn) v(inpsrc) v(innsrc) v(ibn) v(vbp_flt)
+set controls {.save v(outp) v(outn) v(inpsrc) v(innsrc) v(ibn) v(vbp_flt)
 .control
 option numdgt=9
 op
@@ -248,15 +249,15 @@ echo "op_vbp_flt_v = $&vbp_op"
 }
 foreach load $loads {
     set device "@n.xbpf.$load.nsg13_hv_nmos"
-    append body "let margin = $device\[vds\] - $device\[vdss\]\n"
-    append body "echo \"loadrow $load \$&margin\"\n"
+    append controls "let margin = $device\[vds\] - $device\[vdss\]\n"
+    append controls "echo \"loadrow $load \$&margin\"\n"
 }
 for {set code 0} {$code < 16} {incr code} {
     foreach bit {0 1 2 3} {
         set level [expr {($code >> $bit) & 1 ? $vdd : 0}]
-        append body "alter vtrim$bit dc = $level\n"
+        append controls "alter vtrim$bit dc = $level\n"
     }
-    append body [string map [list @CODE@ $code] {
+    append controls [string map [list @CODE@ $code] {
 ac dec 400 0.8meg 4meg
 let gain = db((v(outp) - v(outn)) / (v(inpsrc) - v(innsrc)))
 meas ac g_low find gain at = 1.488meg
@@ -271,22 +272,25 @@ echo "trimrow @CODE@ $&g_low $&g_high $&g_mid $&fc"
 destroy all
 }]
 }
-append body ".endc"
+append controls ".endc"
 
-# A sample's operating point can miss in gmin and source stepping, so the
-# bias lines start from the whole circuit's means. From those a few held
-# points missed in Newton, gmin and source stepping alike (doc/failures.md
-# item 57), and they are run once more from the stepping alone. Either
-# way the operating point is checked against the whole circuit's below.
+# From the nodesets a few held points missed in Newton, gmin and source
+# stepping alike, where a point 50 uV away converged (doc/failures.md item
+# 57). Such a sample is held 50 uV lower, inside the lock's own ripple on
+# vctl, and its operating point is still checked against the whole
+# circuit's below.
 set slave_deck trim_slave
-if {[catch {spice::run $slave_deck "trim: slave's path at the held lock" "$nodeset$body" {bpf}} figures]} {
+set held $vctl_locked
+set title "trim: slave's path at the held lock"
+if {[catch {spice::run $slave_deck $title [slave::body [format %.6f $held] $vdd $mid_code]$nodeset$controls {bpf}} figures]} {
     if {![regexp {timestep too small|operating point} $figures]} {
         error $figures
     }
-    puts "trim: no operating point from the whole circuit's means ($figures)"
-    puts "trim: the slave's deck again from gmin and source stepping"
-    set slave_deck trim_slave_stepped
-    set figures [spice::run $slave_deck "trim: slave's path at the held lock" $body {bpf}]
+    puts "trim: no operating point at vctl [format %.6f $held] V ($figures)"
+    set held [expr {$vctl_locked - 50e-6}]
+    puts "trim: the slave's deck again at vctl [format %.6f $held] V"
+    set slave_deck trim_slave_offset
+    set figures [spice::run $slave_deck $title [slave::body [format %.6f $held] $vdd $mid_code]$nodeset$controls {bpf}]
 }
 
 # ---- same operating point as the whole circuit

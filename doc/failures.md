@@ -284,8 +284,8 @@ Fix: 1 um gates in the level shifter, as in the reference buffer, with the reads
 
 ## 57. Trim bench: a sample's slave deck found no operating point
 Symptom: in run AX, sample 7's slave deck at the held lock (vctl 1.326011 V) stopped with "Transient op failed, timestep too small" at the bias's ibp, so fc_trim and load_saturation had no value there. In run AT the same sample held vctl at 1.325957 V, and its deck converged.
-Cause: from the whole circuit's means as nodesets, Newton, gmin stepping and source stepping all missed at that held point. The same deck without the nodesets converged by source stepping, and at 1.325957 V it converged from the nodesets (run BD).
-Fix: a slave deck whose operating point fails from the nodesets runs once more without them, and its operating point is still checked against the whole circuit's means, as every sample's is.
+Cause: from the whole circuit's means as nodesets, Newton, gmin stepping and source stepping all missed at that held point. Without the nodesets the first operating point converged by source stepping, but the operating points of the codes' AC runs then missed stepping too and fell back to transient ones, and the deck ran for over 27 minutes (run BE). From the nodesets, the deck converged at 1.325957, 1.325961 and 1.326061 V with no stepping at all (run BD).
+Fix: a sample whose slave deck finds no operating point is held 50 uV lower, inside the lock's own ripple on vctl (1.3258 to 1.3261 V over sample 7's lock), and its operating point is still checked against the whole circuit's means, as every sample's is.
 
 ## 58. Lock bench: the ss_cold run stopped with the counter read every 4 us
 Symptom: with the counter read every 4 us from 8 us on, the ss_cold lock run stopped with "timestep too small" at 60.5 us at the bias's ibp (run BB), and with 10 ns edges on the same reads at 20.9 us at vctl (run BF, variant B). tt, ss_hot and ff_cold ran through (runs AV and BB).
