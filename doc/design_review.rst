@@ -350,8 +350,8 @@ another seed.
        core-minutes in all against the 10 allowed (run MB4); CI prints its wall time and core
        count (run AT: 4150 s on 8 cores, on a machine about twice as slow as run AO's). The
        self-test's lvlshift, logic and flow benches with the logic fault take about 4.9
-       core-minutes against the 10 allowed, and the co-simulated counter lengthened the tt lock
-       run by 1.6 % against 10 % (runs AV, AY, AZ, BA). CI's whole cost stays above 160
+       core-minutes against the 10 allowed, and the co-simulated counter changed the tt lock run's
+       time by at most 1.6 % against 10 % (runs AV, AY, AZ, BA). CI's whole cost stays above 160
        core-minutes, about 191 on the machine of run AO (doc/runs.md, section 1; open,
        signoff/pending, ci_time)
 

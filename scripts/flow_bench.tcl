@@ -28,8 +28,14 @@ if {![info exists env(FLOW_HOME)] || ![file isfile [file join $env(FLOW_HOME) Ma
     fail "FLOW_HOME does not hold the flow's Makefile"
 }
 set flow_home [file normalize $env(FLOW_HOME)]
+
+# The tree's build folder is where sign-off runs its benches, so only the
+# sources and the flow's own folder are refused.
+proc inside {directory tree} {
+    return [expr {$directory eq $tree || [string first "$tree/" "$directory/"] == 0}]
+}
 foreach tree [list $root $flow_home] {
-    if {$directory eq $tree || [string first "$tree/" "$directory/"] == 0} {
+    if {[inside $directory $tree] && ![inside $directory [file join $root build]]} {
         fail "the run folder $directory lies inside $tree"
     }
 }

@@ -53,12 +53,12 @@ The table below gives each row of the specification with its limit, the worst fi
 
 | row | limit | worst figure | corner | source | status | run |
 |---|---|---|---|---|---|---|
-| fc_mid, locked centre before trim | 1.90 to 2.10 MHz | 2.0143 MHz (tt 2.0106, ff_cold 2.0105, ss_cold 2.0098) | ss_hot | extracted core | met | AS |
+| fc_mid, locked centre before trim | 1.90 to 2.10 MHz | 2.0143 MHz (tt 2.0105, ff_cold 2.0100, ss_cold 2.0098) | ss_hot | extracted core | met | BH |
 | fc_trim, centre after trim, 10 samples | 1.97 to 2.03 MHz | 1.9926 to 2.0103 MHz on all ten samples, codes 8 and 9 | tt | extracted core | met | AS |
 | bw, -3 dB bandwidth | 1.02 to 1.38 MHz | 1.2221 MHz | ss_cold | extracted core | met | AS |
 | att1m, attenuation at 1 MHz | at least 10 dB | 15.58 dB | ss_cold | extracted core | met | AS |
-| t_lock, start and lock from power-up | at most 150 us | 90.0 us (tt 35.0, ss_cold 41.0, ss_hot 45.0) | ff_cold | extracted core | met | AS |
-| vco_amp, differential peak, locked | 100 to 400 mV | 154.0 mV (ff_cold) to 263.3 mV (ss_hot); the drawn core alone 154.0 to 263.1 mV (signoff/vco.toml) | all | extracted core | met | AS |
+| t_lock, start and lock from power-up | at most 150 us | 48.0 us (tt 35.0, ss_cold 41.5, ss_hot 43.0) | ff_cold | extracted core | met | BH |
+| vco_amp, differential peak, locked | 100 to 400 mV | 154.0 mV (ff_cold) to 263.2 mV (ss_hot); the drawn core alone 154.0 to 263.1 mV (signoff/vco.toml) | all | extracted core | met | BH |
 | power, tt 3.3 V 27 C | at most 8 mW | 3.836 mW | tt | extracted core | met | AS |
 | main_tt, 2 MHz tone gain | -1 to +1 dB | +0.424 dB | tt | extracted core | met | AS |
 | main_all, 2 MHz tone gain | -2 to +2 dB | +0.425 dB (ss_hot +0.356) | ss_cold | extracted core | met | AS |
@@ -72,7 +72,14 @@ The table below gives each row of the specification with its limit, the worst fi
 | cpfollow_pm, the pump's dummy-node follower (project row) | at least 45 deg | 78.72 deg | ff_cold | schematic | met | AS |
 | load_saturation, least vds - vdsat of the slave's loads on each mismatch sample (project row) | at least 0 mV | 629.6 mV | tt, sample 6 | extracted core | met | AS |
 | trim_step, the model's worst step between adjacent trim codes against the mean step (project row) | at most 0.5 LSB | 0.190 LSB | tt | model | met | AS |
-| logic_bench, logic_reset, flow_route, flow_setup, flow_hold | 0 failures, 0 unknown, 0 violations, slack at least 0 | no self-test logic yet | | | pending | |
+| logic_bench, the counter's self-checking bench around the model | 0 failures | 0 | tt | model and RTL | met | BH |
+| logic_reset, unknown outputs after reset in Icarus | 0 | 0 | tt | RTL | met | BH |
+| flow_route, routing violations after the stock OpenROAD flow | 0 | 0 | tt | routed counter | met | BH |
+| flow_setup, worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 59.82 ns | tt | routed counter | met | BH |
+| flow_hold, worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.12 ns | tt | routed counter | met | BH |
+| lvlshift_duty, the level shifters' duty error at 1 and 5 MHz (project row) | at most 10 % | 3.647 points (ff_cold 2.494) | ss_cold | schematic | met | BH |
+| scan_count, the co-simulated counter's count at the lock run's last read (project row) | exactly 16 | 16 at every corner | all | extracted core and RTL | met | BH |
+| flag_after_lock, the counter's lock flag after the lock bench's own lock (project row) | at least 0 us | 16.1 us (tt 30.6, ss_hot 22.6, ff_cold 33.6) | ss_cold | extracted core and RTL | met | BH |
 | hd3 (stretch), 50 mV peak | below -40 dBc | -89.2 dBc | tt | extracted core | met, printed only | AS |
 | noise (stretch), output noise from 1 to 3 MHz, an estimate from .noise | at most 200 uV | 134.7 uV | tt | extracted core | met, printed only | AS |
 

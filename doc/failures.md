@@ -280,7 +280,7 @@ Fix: the whole-circuit decks set `xtrtol = 7`, the default, since the bridges ne
 ## 56. Lock bench: the first run with the level shifters stopped at 34.5 us
 Symptom: the tt lock run with the level shifters' first cut (0.45 um hv and 0.13 um lv gates) and the counter read every 4 us stopped with "timestep too small" at 34.5 us at the limiter's Schmitt net (run AU).
 Cause: R-10's stop (item 25) on a new trajectory. The compiled models return NaN past their range, and a small change of the circuit or of its breakpoints decides where a Newton iterate lands. Run AV took the two changes apart: 1 um gates alone, slower reads alone, and both each ran through and locked at 35.006 us, so neither change is shown to be the cause on its own.
-Fix: 1 um gates in the level shifter, as in the reference buffer, with the reads kept every 4 us (run AV, v1). The stop stays in signoff/pending under transient_range.
+Fix: 1 um gates in the level shifter, as in the reference buffer (run AV, v1), and later the slower reads of item 58 as well (run AV, v3). The stop stays in signoff/pending under transient_range.
 
 ## 57. Trim bench: a sample's slave deck found no operating point
 Symptom: in run AX, sample 7's slave deck at the held lock (vctl 1.326011 V) stopped with "Transient op failed, timestep too small" at the bias's ibp, so fc_trim and load_saturation had no value there. In run AT the same sample held vctl at 1.325957 V, and its deck converged.

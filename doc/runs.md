@@ -24,7 +24,7 @@ The sign-off run's cost is planned from the table below. Each row is one bench a
 | fault lock_tolerance (signoff/ometune.toml) | none | 1 | the logic bench on the patched counter | 0.5 min | 0.5 | LB3 |
 | flow | none | 1 | the stock OpenROAD flow on one thread, synthesis to the final reports, no LVS | 1.6 to 2.4 min | 2.4 | C-flow1, BA |
 
-The self-test's benches (lvlshift, logic, its fault and flow) add about 4.9 core-minutes, against the 10 that R-18 allows. Their costs are CPU times on this session's machine with other runs beside them, so they are upper bounds. The co-simulated counter, with the level shifters, lengthened the tt lock run's deck from 1418 s of wall time (run AY, the same deck on commit 21466a5) to 1441 s (run AV), both on one thread with other runs beside them, by 1.6 % against the 10 % allowed, and the run still ended at 80 us. The counter also runs in the trim and hd3 benches' whole-circuit transients.
+The self-test's benches (lvlshift, logic, its fault and flow) add about 4.9 core-minutes, against the 10 that R-18 allows. Their costs are CPU times on this session's machine with other runs beside them, so they are upper bounds. The co-simulated counter, with the level shifters, changed the tt lock run's deck from 1418 s of wall time (run AY, the same deck on commit 21466a5) to 1406 s with the kept reads, one every 8 us (run AV, v3), and 1441 s with reads every 4 us (v1), all on one thread with other runs beside them. That is at most 1.6 % against the 10 % allowed, and the run still ended at 80 us. The counter also runs in the trim and hd3 benches' whole-circuit transients.
 
 The rows measured in run AO sum to about 176 core-minutes. The model bench and its fault add about 5, and the ff_cold lock run, which now runs to 125 us (doc/failures.md item 49), about 5 more, and the self-test about 5 more (above), so CI is near 191 core-minutes on the machine of run AO, above the 160 core-minutes that DR-10 and R-8 allow (signoff/pending, ci_time, with three attempts in doc/attempts/ci_time.md). The lock and trim benches hold two thirds of it. On a 2-core machine it would take about 90 minutes of wall time. Run AK, with the four step runs of run AI beside it, read about 293 core-minutes in the same way, so a shared machine costs CI far more than its own benches do.
 
@@ -91,13 +91,19 @@ Runs AF to BB and the model's and the self-test's runs were made on 24 December,
 | AS | `bash .ci/run` on a fresh clone of main (section 2) | 08:48 |
 | AT | `bash .ci/run` on a fresh clone of main (section 2) | 10:27 |
 | AU | `signoff sim signoff/ometune.toml lock --corner tt` with the level shifters (0.45 um hv and 0.13 um lv gates) and the co-simulated counter read every 4 us: stopped with "timestep too small" at 34.5 us at the limiter's Schmitt net (doc/failures.md item 56) | 14:53 |
-| AV | The same on three copies of the tree: 1 um gates in the level shifters (v1), reads every 8 us with 10 ns edges on the tester's pins and scan_out (v2), and both (v3). All three locked at 35.006 us and ended at 80 us with the figures of run AT; the flag read set from 61.6 us (v1) and 65.6 us (v2, v3), the v1 deck ran 1441 s. v1 is the netlist kept | 15:06 |
+| AV | The same on three copies of the tree: 1 um gates in the level shifters (v1), reads every 8 us with 10 ns edges on the tester's pins and scan_out (v2), and both (v3). All three locked at 35.006 us and ended at 80 us with the figures of run AT; the flag read set from 61.6 us (v1) and 65.6 us (v2, v3), the v1 deck ran 1441 s. v3 is the netlist kept (doc/failures.md item 58) | 15:06 |
 | AW | `signoff sim signoff/ometune.toml pll --corner tt` and `hd3 --corner tt` with run AU's level shifters, and the counter in the hd3 bench's transient: pll_pm 60.926 deg and hd3 -89.17 dBc, as in run AT | 15:01 |
 | AX | `signoff sim signoff/ometune.toml trim --corner tt --samples 10 -j 3` with the level shifters of run AV v1 and the counter in every sample's transient | 15:13 |
 | AY | `signoff sim signoff/ometune.toml lock --corner tt` on a worktree of commit 21466a5, without the level shifters and the counter, beside run AV, for the counter's cost: the deck ran 1418 s (the whole bench 1431 s of CPU), t_lock 35.006 us, fc 2.0106 MHz | 15:17 |
 | AZ | `signoff sim signoff/ometune.toml lvlshift` at the four corners with 1 um gates: duty error 2.712 (tt), 3.647 (ss_cold), 3.392 (ss_hot) and 2.494 points (ff_cold), 18 to 26 s of CPU a corner | 15:24 |
 | BA | `signoff sim signoff/ometune.toml logic` and `flow` on main: failures 0, x_outputs 0, 38.5 s of CPU; 0 routing violations, setup slack 59.82 ns, hold slack 0.12 ns, 133 s of CPU and 11 s of system time | 15:33 |
-| BB | `signoff sim signoff/ometune.toml lock --corner ss_cold,ss_hot,ff_cold -j 3` on main with the level shifters and the counter | 15:32 |
+| BB | `signoff sim signoff/ometune.toml lock --corner ss_cold,ss_hot,ff_cold -j 3` on main with the level shifters and the counter read every 4 us: ss_cold stopped with "timestep too small" at 60.5 us (doc/failures.md item 58); ss_hot locked at 44.007 us and ff_cold at 80.505 us, each with count 16 and the flag set | 15:32 |
+| BC | `bash .ci/run` on a fresh clone of main (commit fff8741), stopped after 15 minutes once run BB's ss_cold stop was seen | 15:55 |
+| BD | sample 7's slave deck of run AX by hand: from the nodesets at 1.326011 V no operating point; without them source stepping; from the nodesets at 1.325957, 1.325961 and 1.326061 V all 16 codes with no stepping (doc/failures.md item 57) | 16:12 to 16:55 |
+| BE | sample 7 of the trim bench by hand with the slave deck run again without nodesets: its codes' operating points fell back to transient ones, stopped after 27 minutes of that deck | 16:18 |
+| BF | `signoff sim signoff/ometune.toml lock` on copies of the tree: A, one read every 8 us from 24 us with 10 ns edges (as run AV, v3), at ss_cold, ss_hot and ff_cold, all locked (41.506, 43.007 and 48.005 us) with count 16 and the flag set 16.1 to 33.6 us after the lock; B, reads every 4 us with 10 ns edges at the four corners, ss_cold stopped at 20.9 us, the rest stopped unfinished; C, A's reads with 2 ns edges, stopped unfinished | 16:14 to 16:30 |
+| BG | `bash .ci/run` on a fresh clone of main (commit 2a08a2b), stopped after 13 minutes for the trim bench's change (doc/failures.md item 57) | 16:45 |
+| BH | `bash .ci/run` on a fresh clone of main (section 2) | 16:59 |
 | LA1 to LA4 | `signoff sim signoff/ometune.toml lvlshift` at the four corners on the shifter's first cut (0.45 and 0.13 um gates): duty error 2.23 to 2.63 points, 21 to 23 s of CPU a corner | 14:52 |
 | LB1 to LB5 | the logic bench while it was built: LB2 `signoff sim signoff/ometune.toml logic` (failures 0, x_outputs 0, 21.4 s of CPU), LB3 the same on a copy patched with tests/faults/lock_tolerance.patch (failures 2, cases slip and offset), LB4 copies of the counter built as each review finding's failing case (doc/design_review.rst, section 5), LB5 with Debian's Icarus 12 (as LB2) | 14:50 to 15:05 |
 | LC1 to LC3, C-flow1 | the flow by hand while its settings were found (doc/failures.md item 53), then `signoff sim signoff/ometune.toml flow`: 0 violations, 59.82 ns setup and 0.12 ns hold slack, 503 cells on 42 % of the core, 98 s of CPU | 14:42 to 15:08 |
