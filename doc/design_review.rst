@@ -413,4 +413,6 @@ failed its own case, except the one for R-23's counting edge (see its row).
        2.10 MHz never set the flag (run LB2), and the planted fault lock_tolerance (any count
        within one of W) fails both. The counting edge is not shown by this bench: a copy that
        counts on the rising edge also passed (run LB4), because the RTL simulation has no
-       metastability and the model no jitter
+       metastability and the model no jitter. In the lock bench the co-simulated counter's
+       flag set 30.6 (tt), 16.1 (ss_cold), 22.6 (ss_hot) and 33.6 us (ff_cold) after the bench's
+       own lock, with count 16 at every corner (run BH, rows scan_count and flag_after_lock)

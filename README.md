@@ -47,52 +47,52 @@ A read holds scan_en low for at least 3 reference cycles, gives one capture edge
 
 ## 3. Results
 
-CI runs `make test`, which signs off signoff/ometune.toml and signoff/vco.toml. Only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure stands on signoff/pending. Run AT, `bash .ci/run` on a fresh clone at 10:27 on 24 December, passed in 4150 s on 8 cores, with signoff/ometune.toml SIGNOFF OPEN (only the five rows of the self-test logic failing, all pending) and signoff/vco.toml SIGNOFF PASS. Run AS, the same command at 08:48 on a machine shared with design runs, passed with the same figures (doc/runs.md, section 2).
+CI runs `make test`, which signs off signoff/ometune.toml and signoff/vco.toml. Only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure stands on signoff/pending. Run BH, `bash .ci/run` on a fresh clone of commit dbbf9c9 at 16:59 on 24 December, ran every bench and caught all four planted faults, and signoff/vco.toml ended SIGNOFF PASS. signoff/ometune.toml ended SIGNOFF FAIL, only because the flow bench refused its run folder inside the tree's build folder, so the three flow rows had no value. The next commit lets the flow run there, and run BJ ran that flow bench through `signoff sim` in a fresh clone's build folder and met the three rows. Run BI, `bash .ci/run` on a fresh clone of that commit, had not ended when these figures were written (doc/runs.md, section 2).
 
-The table below gives each row of the specification with its limit, the worst figure over the corners where it is judged, the corner that gave it, its source and its status. Transistor figures come from the schematics with the master's core drawn and extracted (capacitance only), called extracted core below. The model's figures come from the real-number model (doc/model.md), whose parameters the model bench measures on those transistors at the same corner. Every figure was printed by run AS, and run AT printed the same.
+The table below gives each row of the specification with its limit, the worst figure over the corners where it is judged, the corner that gave it, its source and its status. Transistor figures come from the schematics with the master's core drawn and extracted (capacitance only), called extracted core below. The model's figures come from the real-number model (doc/model.md), whose parameters the model bench measures on those transistors at the same corner. Every figure was printed by run BH, except the flow's three, which run BJ printed.
 
 | row | limit | worst figure | corner | source | status | run |
 |---|---|---|---|---|---|---|
 | fc_mid, locked centre before trim | 1.90 to 2.10 MHz | 2.0143 MHz (tt 2.0105, ff_cold 2.0100, ss_cold 2.0098) | ss_hot | extracted core | met | BH |
-| fc_trim, centre after trim, 10 samples | 1.97 to 2.03 MHz | 1.9926 to 2.0103 MHz on all ten samples, codes 8 and 9 | tt | extracted core | met | AS |
-| bw, -3 dB bandwidth | 1.02 to 1.38 MHz | 1.2221 MHz | ss_cold | extracted core | met | AS |
-| att1m, attenuation at 1 MHz | at least 10 dB | 15.58 dB | ss_cold | extracted core | met | AS |
+| fc_trim, centre after trim, 10 samples | 1.97 to 2.03 MHz | 1.9926 to 2.0103 MHz on all ten samples, codes 8 and 9 | tt | extracted core | met | BH |
+| bw, -3 dB bandwidth | 1.02 to 1.38 MHz | 1.2221 MHz | ss_cold | extracted core | met | BH |
+| att1m, attenuation at 1 MHz | at least 10 dB | 15.58 dB | ss_cold | extracted core | met | BH |
 | t_lock, start and lock from power-up | at most 150 us | 48.0 us (tt 35.0, ss_cold 41.5, ss_hot 43.0) | ff_cold | extracted core | met | BH |
 | vco_amp, differential peak, locked | 100 to 400 mV | 154.0 mV (ff_cold) to 263.2 mV (ss_hot); the drawn core alone 154.0 to 263.1 mV (signoff/vco.toml) | all | extracted core | met | BH |
-| power, tt 3.3 V 27 C | at most 8 mW | 3.836 mW | tt | extracted core | met | AS |
-| main_tt, 2 MHz tone gain | -1 to +1 dB | +0.424 dB | tt | extracted core | met | AS |
-| main_all, 2 MHz tone gain | -2 to +2 dB | +0.425 dB (ss_hot +0.356) | ss_cold | extracted core | met | AS |
-| pll_pm, loop phase margin with the sampling lag | at least 45 deg | 59.84 deg | ff_cold | extracted core | met | AS |
-| cmfb_pm, common-mode loop at the most shared node | at least 45 deg | 70.48 deg | ff_cold | extracted core | met | AS |
-| bias_start, bias established | at most 20 us | 0.775 us | ss_hot | schematic | met | AS |
-| model_fc, model against transistors, locked centre | at most 2 % | 1.386 % (tt 0.637, ss_cold 1.194, ff_cold 0.132) | ss_hot | model and extracted core | met | AS |
-| node_match, master node pair against each slave resonator (project row) | at most 1 % | 0.922 % (tt 0.350, ss_cold 0.889, ff_cold 0.372) | ss_hot | extracted core | met | AS |
-| cover_high, f at vdd - 0.8 V (project row) | at least 2.2 MHz | 2.5716 MHz | ss_hot | extracted core | met | AS |
-| cover_low, f at 0.8 V (project row) | at most 1.8 MHz | 1.4546 MHz | ff_cold | extracted core | met | AS |
-| cpfollow_pm, the pump's dummy-node follower (project row) | at least 45 deg | 78.72 deg | ff_cold | schematic | met | AS |
-| load_saturation, least vds - vdsat of the slave's loads on each mismatch sample (project row) | at least 0 mV | 629.6 mV | tt, sample 6 | extracted core | met | AS |
-| trim_step, the model's worst step between adjacent trim codes against the mean step (project row) | at most 0.5 LSB | 0.190 LSB | tt | model | met | AS |
+| power, tt 3.3 V 27 C | at most 8 mW | 3.836 mW | tt | extracted core | met | BH |
+| main_tt, 2 MHz tone gain | -1 to +1 dB | +0.423 dB | tt | extracted core | met | BH |
+| main_all, 2 MHz tone gain | -2 to +2 dB | +0.424 dB (ss_hot +0.356) | ss_cold | extracted core | met | BH |
+| pll_pm, loop phase margin with the sampling lag | at least 45 deg | 59.84 deg | ff_cold | extracted core | met | BH |
+| cmfb_pm, common-mode loop at the most shared node | at least 45 deg | 70.48 deg | ff_cold | extracted core | met | BH |
+| bias_start, bias established | at most 20 us | 0.775 us | ss_hot | schematic | met | BH |
+| model_fc, model against transistors, locked centre | at most 2 % | 1.386 % (tt 0.637, ss_cold 1.194, ff_cold 0.132) | ss_hot | model and extracted core | met | BH |
+| node_match, master node pair against each slave resonator (project row) | at most 1 % | 0.922 % (tt 0.350, ss_cold 0.889, ff_cold 0.372) | ss_hot | extracted core | met | BH |
+| cover_high, f at vdd - 0.8 V (project row) | at least 2.2 MHz | 2.5716 MHz | ss_hot | extracted core | met | BH |
+| cover_low, f at 0.8 V (project row) | at most 1.8 MHz | 1.4546 MHz | ff_cold | extracted core | met | BH |
+| cpfollow_pm, the pump's dummy-node follower (project row) | at least 45 deg | 78.72 deg | ff_cold | schematic | met | BH |
+| load_saturation, least vds - vdsat of the slave's loads on each mismatch sample (project row) | at least 0 mV | 629.6 mV | tt, sample 6 | extracted core | met | BH |
+| trim_step, the model's worst step between adjacent trim codes against the mean step (project row) | at most 0.5 LSB | 0.190 LSB | tt | model | met | BH |
 | logic_bench, the counter's self-checking bench around the model | 0 failures | 0 | tt | model and RTL | met | BH |
 | logic_reset, unknown outputs after reset in Icarus | 0 | 0 | tt | RTL | met | BH |
-| flow_route, routing violations after the stock OpenROAD flow | 0 | 0 | tt | routed counter | met | BH |
-| flow_setup, worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 59.82 ns | tt | routed counter | met | BH |
-| flow_hold, worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.12 ns | tt | routed counter | met | BH |
+| flow_route, routing violations after the stock OpenROAD flow | 0 | 0 | tt | routed counter | met | BJ |
+| flow_setup, worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 59.82 ns | tt | routed counter | met | BJ |
+| flow_hold, worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.12 ns | tt | routed counter | met | BJ |
 | lvlshift_duty, the level shifters' duty error at 1 and 5 MHz (project row) | at most 10 % | 3.647 points (ff_cold 2.494) | ss_cold | schematic | met | BH |
 | scan_count, the co-simulated counter's count at the lock run's last read (project row) | exactly 16 | 16 at every corner | all | extracted core and RTL | met | BH |
 | flag_after_lock, the counter's lock flag after the lock bench's own lock (project row) | at least 0 us | 16.1 us (tt 30.6, ss_hot 22.6, ff_cold 33.6) | ss_cold | extracted core and RTL | met | BH |
-| hd3 (stretch), 50 mV peak | below -40 dBc | -89.2 dBc | tt | extracted core | met, printed only | AS |
-| noise (stretch), output noise from 1 to 3 MHz, an estimate from .noise | at most 200 uV | 134.7 uV | tt | extracted core | met, printed only | AS |
+| hd3 (stretch), 50 mV peak | below -40 dBc | -88.9 dBc | tt | extracted core | met, printed only | BH |
+| noise (stretch), output noise from 1 to 3 MHz, an estimate from .noise | at most 200 uV | 134.7 uV | tt | extracted core | met, printed only | BH |
 
 The next table sets the model's centre, bandwidth and lock time beside the transistors' at each corner. The transistor lock figures come from the lock bench (the whole circuit from power-up, extracted core). The transistors' centre that model_fc compares comes from the model bench's own short decks (the control voltage at which the extracted master runs at 2 MHz, then the slave's AC there), and it lies within 0.02 % of the lock bench's.
 
 | corner | fc, lock bench, MHz | fc, model bench's short decks, MHz | fc, model, MHz | bw, lock bench, MHz | bw, model, MHz | t_lock, lock bench, us | t_lock, model, us | vctl, lock bench, V | vctl, model, V |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 2.0106 | 2.0111 | 1.9983 | 1.2129 | 1.2166 | 35.0 | 34.0 | 1.3301 | 1.3246 |
-| ss_cold | 2.0098 | 2.0102 | 1.9862 | 1.2221 | 1.2159 | 41.0 | 37.0 | 1.4487 | 1.4397 |
-| ss_hot | 2.0143 | 2.0149 | 1.9869 | 1.2136 | 1.2051 | 45.0 | 35.0 | 1.7266 | 1.7101 |
-| ff_cold | 2.0105 | 2.0109 | 2.0135 | 1.2133 | 1.2301 | 90.0 | 50.0 | 1.0461 | 1.0463 |
+| tt | 2.0105 | 2.0111 | 1.9983 | 1.2128 | 1.2166 | 35.0 | 34.0 | 1.3301 | 1.3246 |
+| ss_cold | 2.0098 | 2.0102 | 1.9862 | 1.2221 | 1.2159 | 41.5 | 37.0 | 1.4487 | 1.4397 |
+| ss_hot | 2.0143 | 2.0149 | 1.9869 | 1.2135 | 1.2051 | 43.0 | 35.0 | 1.7266 | 1.7101 |
+| ff_cold | 2.0100 | 2.0109 | 2.0135 | 1.2130 | 1.2301 | 48.0 | 50.0 | 1.0459 | 1.0463 |
 
-The model's centre lies 1.4 % below to 0.1 % above the transistors'. The model's slave leaves out the cells' excess phase, which is one candidate cause, but the difference was not traced. Its lock time follows the transistors' within 10 us at three corners. At ff_cold the transistors hunt until 76 us and lock at 90.0 us, and the model slips 15 cycles and locks at 50.0 us. That corner's acquisition has little margin (doc/failures.md item 49). The long records on the model (supply ramps, a late and a lost reference, the trim codes, 200 trim draws and R-14's acquisition point) are in doc/runs.md, section 6.
+The model's centre lies 1.4 % below to 0.1 % above the transistors'. The model's slave leaves out the cells' excess phase, which is one candidate cause, but the difference was not traced. Its lock time follows the transistors' within 8 us at every corner. At ff_cold the transistors locked at 90.0 us in run AT and at 48.0 us in run BH, where the level shifters and the counter had moved the trajectory. That corner's acquisition has little margin (doc/failures.md item 49). The long records on the model (supply ramps, a late and a lost reference, the trim codes, 200 trim draws and R-14's acquisition point) are in doc/runs.md, section 6.
 
 The master runs 2 to 3 us after the bias reaches 90 %, because a replica presets the loop filter's C1 at power-up. The whole-circuit transient needs 2 ns steps and slower Schmitt nets in the limiter to run at all (doc/failures.md item 25). The list signoff/pending carries every open item with its reason.
 

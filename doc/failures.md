@@ -291,3 +291,8 @@ Fix: a sample whose slave deck finds no operating point is held 50 uV lower, ins
 Symptom: with the counter read every 4 us from 8 us on, the ss_cold lock run stopped with "timestep too small" at 60.5 us at the bias's ibp (run BB), and with 10 ns edges on the same reads at 20.9 us at vctl (run BF, variant B). tt, ss_hot and ff_cold ran through (runs AV and BB).
 Cause: R-10's stop (item 25) on new trajectories. Every tester edge and every change of scan_out is a breakpoint, and each moves the steps that follow.
 Fix: one read a window, every 8 us from 24 us on, with 10 ns edges on the tester's pins and on scan_out (run AV, v3 at tt, and run BF, variant A, at ss_cold, ss_hot and ff_cold). The stop stays in signoff/pending under transient_range.
+
+## 59. Flow bench: the sign-off run refused its own run folder
+Symptom: in run BH the three flow rows had no value: the bench stopped with "the run folder .../build/signoff/ometune/spec/flow/tt lies inside" the tree.
+Cause: the bench refuses a run folder inside the tree, to keep the flow's output out of the sources, and sign-off puts every bench's folder under the tree's build folder. The bench had been run by hand and with `signoff sim --out` into folders outside the tree only.
+Fix: the build folder is allowed, and the sources and the flow's own folder are still refused (run BJ in a fresh clone's build folder).

@@ -30,6 +30,10 @@ The rows measured in run AO sum to about 176 core-minutes. The model bench and i
 
 ## 2. Whole run
 
+Run BH is `bash .ci/run` on a fresh clone of main (commit dbbf9c9) with a copy of shared beside it, started at 16:59 on 24 December on 8 cores with nothing else running after its first minute. Its sign-off of signoff/ometune.toml took 3597 s for the spec benches and 211 s for the four planted faults, all caught. It ended SIGNOFF FAIL only on the three flow rows: the flow bench refused its run folder, which sign-off puts inside the tree's build folder (doc/failures.md item 59). Every other row was met or on signoff/pending, and signoff/vco.toml ended SIGNOFF PASS. The lock bench printed count 16 and the flag set at every corner, 16.1 to 33.6 us after its own lock, and ff_cold locked at 48.0 us, where run AT's locked at 90.0 us. Trim sample 7 found no operating point at its held vctl and was held 50 uV lower (doc/failures.md item 57), which gave fc 1.99699 MHz and code 9 as in run AT, in 1726 s against the bench's 30 minutes. hd3 read -88.89 dBc against -89.17, and every other figure that runs AT and BH share is equal to the fourth digit. Run BJ ran the fixed flow bench by `signoff sim signoff/ometune.toml flow` in a fresh clone, with its run folder in that clone's build folder, at 18:18: the three rows were met with the figures of run BA, in 99 s of CPU. Run BI, `bash .ci/run` on a fresh clone of commit 832c818, which carries that fix, was started at 18:19. The commits after it change documents only.
+
+Run BG (16:45, commit 2a08a2b) and run BC (15:55, commit fff8741) were the same command, stopped unfinished for the trim bench's and the lock bench's changes.
+
 Run AT is `bash .ci/run` on a fresh clone of main (commit f7b4205) with a copy of shared beside it, started at 10:27 on 24 December on 8 cores with nothing else running. It passed in 4150 s. Its sign-off of signoff/ometune.toml took 3614 s for the spec benches and 214 s for the three planted faults, all caught, and ended SIGNOFF OPEN, with only the five rows of the self-test logic failing, all on signoff/pending. signoff/vco.toml ended SIGNOFF PASS. Every figure equals run AS's (the two values.csv files are equal). This session's machine ran the same decks about twice as slowly as run AO's: the tt lock run took 29.5 min and the trim samples 14.6 to 17.5 min, against 13.0 and 6.0 to 7.0 min. The runs' wall times add up to 382 core-minutes, of which the model bench takes 5.1 at four corners. The commits after run AT change documents only.
 
 Run AS is `bash .ci/run` on a fresh clone of main (commit f4859b4) with a copy of shared beside it, started at 08:48 on 24 December on 8 cores, which it shared with design runs for its first 30 minutes (the model's records, and the model and pll benches at tt). It passed in 4013 s. Its sign-off of signoff/ometune.toml took 3499 s for the spec benches and 211 s for the three planted faults, all caught, and ended SIGNOFF OPEN, with only the five rows of the self-test logic failing, all on signoff/pending. signoff/vco.toml ended SIGNOFF PASS. Its new bench, model, printed model_fc 0.132 to 1.386 % and trim_step 0.190 LSB. The ff_cold lock run ran to 125 us and locked at 90.0 us, where run AK's ended at 95 us with a lock at 58.0 us (doc/failures.md item 49), and it held the whole run's critical path at 45 minutes on the shared machine. At ff_cold the amplitude read 154.0 mV against 153.9 mV and fc_mid 2.0105 MHz as before. The figures of the other corners and benches equal run AK's. The commits after it build the pump's deck in one place for the pll and model benches (the pll bench at tt and the model bench at tt then printed the same figures) and change documents.
@@ -71,7 +75,7 @@ Run U was `bash .ci/run` on a fresh clone of main with a copy of shared beside i
 | AC | `signoff sim signoff/ometune.toml lock` at four more points of the range on the netlist that CI signs off (section 5) | 22:58 |
 | H | `make crossings` benches: every block bench at the four corners and the three crossings below | 09:45 and 12:48 |
 
-Runs AF to BB and the model's and the self-test's runs were made on 24 December, on the machine of runs X to AE.
+Runs AF to BJ and the model's and the self-test's runs were made on 24 December, on the machine of runs X to AE.
 
 | run | what | started |
 |---|---|---|
@@ -104,6 +108,8 @@ Runs AF to BB and the model's and the self-test's runs were made on 24 December,
 | BF | `signoff sim signoff/ometune.toml lock` on copies of the tree: A, one read every 8 us from 24 us with 10 ns edges (as run AV, v3), at ss_cold, ss_hot and ff_cold, all locked (41.506, 43.007 and 48.005 us) with count 16 and the flag set 16.1 to 33.6 us after the lock; B, reads every 4 us with 10 ns edges at the four corners, ss_cold stopped at 20.9 us, the rest stopped unfinished; C, A's reads with 2 ns edges, stopped unfinished | 16:14 to 16:30 |
 | BG | `bash .ci/run` on a fresh clone of main (commit 2a08a2b), stopped after 13 minutes for the trim bench's change (doc/failures.md item 57) | 16:45 |
 | BH | `bash .ci/run` on a fresh clone of main (section 2) | 16:59 |
+| BI | `bash .ci/run` on a fresh clone of main, commit 832c818 (section 2) | 18:19 |
+| BJ | `signoff sim signoff/ometune.toml flow` in a fresh clone of commit 832c818, run folder in its build folder: 0 violations, 59.82 ns setup and 0.12 ns hold slack, 99 s of CPU | 18:18 |
 | LA1 to LA4 | `signoff sim signoff/ometune.toml lvlshift` at the four corners on the shifter's first cut (0.45 and 0.13 um gates): duty error 2.23 to 2.63 points, 21 to 23 s of CPU a corner | 14:52 |
 | LB1 to LB5 | the logic bench while it was built: LB2 `signoff sim signoff/ometune.toml logic` (failures 0, x_outputs 0, 21.4 s of CPU), LB3 the same on a copy patched with tests/faults/lock_tolerance.patch (failures 2, cases slip and offset), LB4 copies of the counter built as each review finding's failing case (doc/design_review.rst, section 5), LB5 with Debian's Icarus 12 (as LB2) | 14:50 to 15:05 |
 | LC1 to LC3, C-flow1 | the flow by hand while its settings were found (doc/failures.md item 53), then `signoff sim signoff/ometune.toml flow`: 0 violations, 59.82 ns setup and 0.12 ns hold slack, 503 cells on 42 % of the core, 98 s of CPU | 14:42 to 15:08 |
