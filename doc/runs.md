@@ -30,7 +30,7 @@ The rows measured in run AO sum to about 176 core-minutes. The model bench and i
 
 ## 2. Whole run
 
-Run BH is `bash .ci/run` on a fresh clone of main (commit dbbf9c9) with a copy of shared beside it, started at 16:59 on 24 December on 8 cores with nothing else running after its first minute. Its sign-off of signoff/ometune.toml took 3597 s for the spec benches and 211 s for the four planted faults, all caught. It ended SIGNOFF FAIL only on the three flow rows: the flow bench refused its run folder, which sign-off puts inside the tree's build folder (doc/failures.md item 59). Every other row was met or on signoff/pending, and signoff/vco.toml ended SIGNOFF PASS. The lock bench printed count 16 and the flag set at every corner, 16.1 to 33.6 us after its own lock, and ff_cold locked at 48.0 us, where run AT's locked at 90.0 us. Trim sample 7 found no operating point at its held vctl and was held 50 uV lower (doc/failures.md item 57), which gave fc 1.99699 MHz and code 9 as in run AT, in 1726 s against the bench's 30 minutes. hd3 read -88.89 dBc against -89.17, and every other figure that runs AT and BH share is equal to the fourth digit. Run BJ ran the fixed flow bench by `signoff sim signoff/ometune.toml flow` in a fresh clone, with its run folder in that clone's build folder, at 18:18: the three rows were met with the figures of run BA, in 99 s of CPU. Run BI, `bash .ci/run` on a fresh clone of commit 832c818, which carries that fix, was started at 18:19. The commits after it change documents only.
+Run BH is `bash .ci/run` on a fresh clone of main (commit dbbf9c9) with a copy of shared beside it, started at 16:59 on 24 December on 8 cores with nothing else running after its first minute. Its sign-off of signoff/ometune.toml took 3597 s for the spec benches and 211 s for the four planted faults, all caught. It ended SIGNOFF FAIL only on the three flow rows: the flow bench refused its run folder, which sign-off puts inside the tree's build folder (doc/failures.md item 59). Every other row was met or on signoff/pending, and signoff/vco.toml ended SIGNOFF PASS. The lock bench printed count 16 and the flag set at every corner, 16.1 to 33.6 us after its own lock, and ff_cold locked at 48.0 us, where run AT's locked at 90.0 us. Trim sample 7 found no operating point at its held vctl and was held 50 uV lower (doc/failures.md item 57), which gave fc 1.99699 MHz and code 9 as in run AT, in 1726 s against the bench's 30 minutes. The lock bench's other figures moved little on its new trajectories (fc_mid by at most 0.03 %, the amplitude by at most 0.1 mV). hd3 read -88.89 dBc against -89.17. The pll, cmfb, nodes, cpfollow, startup, model and noise benches printed run AT's figures within 0.03 % of each, and the trim samples' centres moved by at most 0.006 % with the same codes. Run BJ ran the fixed flow bench by `signoff sim signoff/ometune.toml flow` in a fresh clone, with its run folder in that clone's build folder, at 18:18: the three rows were met with the figures of run BA, in 99 s of CPU. Run BI, `bash .ci/run` on a fresh clone of commit 832c818, which carries that fix, was started at 18:19. The commits after it change documents only.
 
 Run BG (16:45, commit 2a08a2b) and run BC (15:55, commit fff8741) were the same command, stopped unfinished for the trim bench's and the lock bench's changes.
 
