@@ -114,21 +114,24 @@ set rows {T* {M1* M2* S* P*} {L* D M? N?} R*}
 # --------------------------------------------------------------------------
 # Node capacitors, common centroid
 # --------------------------------------------------------------------------
-# Every row and every column holds each node once, and each node's plates
-# are point-symmetric about the array's centre. A ring of dummy plates on
-# vss gives every plate the same neighbours, since otherwise ap and on sit
-# at corners and an and op along edges.
+# Every row and every column holds each node once, and each node's four
+# equal plates are point-symmetric about the array's centre, so every
+# node's centroid is the array's centre. A ring of narrow dummy strips on
+# vss gives the outer plates the same edge as the inner ones.
 set plan {
-    {vss vss vss vss vss vss}
+    {-   vss vss vss vss -  }
     {vss ap  an  op  on  vss}
     {vss op  on  ap  an  vss}
     {vss an  ap  on  op  vss}
     {vss on  op  an  ap  vss}
-    {vss vss vss vss vss vss}
+    {-   vss vss vss vss -  }
 }
-# The plates of the fifth column are the smaller ones (cells/vcocore.spice).
-set plate {ap 22.42 an 22.42 op 27.04 on 27.04}
+# plate sides in um, as in cells/vcocore.spice
+set plate {ap 27.38 an 27.38 op 28.40 on 28.40}
 set pitch 32.0
+set strip 6.0
+set strip_side 28.84
+set strip_gap 3.6
 
 # --------------------------------------------------------------------------
 # Pins of every placed device: {net x y direction layer}
@@ -213,17 +216,37 @@ foreach patterns $rows {
 
 # Capacitor rows: the top plate leaves upwards on TopMetal1, the bottom
 # plate downwards on Metal5.
-foreach nodes $plan {
+set widest [tcl::mathfunc::max {*}[dict values $plate]]
+set rowcount [llength $plan]
+set rowindex 0
+foreach entries $plan {
+    incr rowindex
     set row {}
     set column 0
-    foreach node $nodes {
+    foreach node $entries {
         incr column
-        set w [expr {$column == 5 && $node ne "vss" ? [dict get $plate $node] : 28.84}]
-        lassign [generate c $w $w 1] cell labels bbox
+        if {$node eq "-"} continue
         set x [expr {($column - 0.5) * $pitch}]
-        set half [expr {$w / 2.0}]
-        set pins [list [list $node [expr {$x - 6}] [expr {$half - 1.0}] up m6] \
-                       [list vss [expr {$x + 6}] [expr {-$half - 0.1}] down m5]]
+        set edge_row [expr {$rowindex == 1 || $rowindex == $rowcount}]
+        if {[dict exists $plate $node]} {
+            set w [dict get $plate $node]
+            set l $w
+            set offset 6.0
+        } elseif {$edge_row} {
+            set w $strip_side
+            set l $strip
+            set offset 6.0
+        } else {
+            set w $strip
+            set l $strip_side
+            set offset 1.5
+            set shift [expr {$pitch - $widest / 2.0 - $strip_gap - $strip / 2.0}]
+            set x [expr {$column == 1 ? $x + $shift : $x - $shift}]
+        }
+        lassign [generate c $w $l 1] cell labels bbox
+        set half [expr {$l / 2.0}]
+        set pins [list [list $node [expr {$x - $offset}] [expr {$half - 1.0}] up m6] \
+                       [list vss [expr {$x + $offset}] [expr {-$half - 0.1}] down m5]]
         lappend row [list $cell $x $bbox $pins]
     }
     lappend layoutrows $row

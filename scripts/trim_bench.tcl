@@ -22,6 +22,10 @@ set directory [spice::environment SIGNOFF_DIR]
 set started   [clock seconds]
 
 # ---- lock transient and checks
+# The edge rule holds for 10 us here, not the lock bench's 30 us (DR-4).
+# The sample is released from a held 2 MHz point, so the hold only shows
+# that the release kept the lock; t_lock and the rows of DR-4 are judged
+# by the lock bench from power-up.
 set measured    {4.5e-6 7.1e-6}
 set align       7.4e-6
 set release     8.5e-6

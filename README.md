@@ -96,7 +96,7 @@ The model's centre lies 1.4 % below to 0.1 % above the transistors'. The model's
 
 The master runs 2 to 3 us after the bias reaches 90 %, because a replica presets the loop filter's C1 at power-up. The whole-circuit transient needs 2 ns steps and slower Schmitt nets in the limiter to run at all (doc/failures.md item 25). The list signoff/pending carries every open item with its reason.
 
-A few figures of the blocks, from their first-cut block benches at tt (design runs outside the sign-off configuration): the unit transconductor gives 74.5 uA/V with 0.14 % compression at 200 mV and 0.42 % at 350 mV peak, 44.7 dB of DC gain and a noise excess factor of 5.2 (ota_gm, ota_ac, ota_noise); the pump gives 5.25 uA up and 5.21 uA down (pfdcp_match); the loop filter is 59 kohm, 155 pF and 5 pF (lf_ac).
+A few figures of the blocks, from their first-cut block benches at tt (design runs outside the sign-off configuration): the unit transconductor gives 74.5 uA/V with 0.14 % compression at 200 mV and 0.42 % at 350 mV peak, 44.7 dB of DC gain and a noise excess factor of 5.2 (ota_gm, ota_ac, ota_noise); the pump's first cut gave 5.25 uA up and 5.21 uA down (pfdcp_match), and the pump of the signed-off netlist gives 2.65 uA up and 2.61 uA down at tt and 2.02 to 2.83 uA over the four corners (model bench, run BI); the loop filter is 59 kohm, 155 pF and 5 pF (lf_ac).
 
 The simulator runs with vntol = 50 uV, abstol = 10 pA and rshunt = 1e11 (10 pS from each node to ground), set in signoff/ometune.toml; the reasons are in doc/failures.md.
 

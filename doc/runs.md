@@ -82,7 +82,7 @@ Runs AF to BJ and the model's and the self-test's runs were made on 24 December,
 | AF | `signoff sim signoff/ometune.toml pll --corner tt,ss_cold,ss_hot,ff_cold` on the netlist that CI signs off: lock points 1.330, 1.449, 1.727 and 1.046 V, pll_pm 59.84 to 61.75 deg, the master 116.4 mV peak at 0.8 V at ff_cold | 00:17 |
 | AG | `signoff sim benches/blocks.toml mirror_dc` at the four corners for 30 sizes of the mirror's input, degeneration and floor, and `signoff sim signoff/ometune.toml pll` at the four corners on the chosen one (doc/attempts/lock_window.md) | 00:20 to 00:32 |
 | AH | `signoff sim signoff/ometune.toml lock --corner tt,ss_cold,ss_hot,ff_cold` on the mirror of run AG: ss_cold and ss_hot locked, ff_cold hunted and stopped at 147.2 us, tt stopped at 44.0 us (doc/failures.md item 44) | 00:33 |
-| AI | `signoff sim benches/blocks.toml step --corner tt,ss_cold,ss_hot,ff_cold -j 4` (make step) on the netlist that CI signs off, beside run AK: the loop's step overshoots 19.87 to 20.99 %, within 0.28 deg of the linear model's own step as margins; 1959 to 2134 s a corner | 01:03 |
+| AI | `signoff sim benches/blocks.toml step --corner tt,ss_cold,ss_hot,ff_cold -j 4` (make step) on the netlist that CI signs off with the master's schematic core in place of the extracted one, because benches/blocks.toml has no layout key, beside run AK: the loop's step overshoots 19.87 to 20.99 %, within 0.28 deg of the linear model's own step as margins; 1959 to 2134 s a corner | 01:03 |
 | AJ | `make crossings`: every block bench at the four corners and the three crossings (section 4). It ran on a copy with the mirror of run AG, so its mirror benches were run again at 02:38 on the signed-off mirror; the other blocks are the signed-off ones | 00:32 |
 | AK | `bash .ci/run` on a fresh clone of main with a copy of shared beside it (section 2) | 01:02 |
 | AL | `signoff sim signoff/ometune.toml lock` at the four corners on two copies of the tree, with the mirror of run AG and the preset's replica matched to it: tt, ss_hot and ff_cold locked, ss_cold stopped at 53.5 us (doc/attempts/lock_window.md, attempt 2) | 01:41 |

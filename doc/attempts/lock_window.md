@@ -11,7 +11,7 @@ The mirror bench's transfer at the four corners, read at each corner's locked cu
 | ss_cold | 1.534 | 37.5 | 187.8 | 2.0094 |
 | ss_hot | 1.877 | 63.5 | 263.3 | 2.0145 |
 | tt | stopped at 44.0 us at the bias's n1 | | | |
-| ff_cold | hunted for 147 us, then stopped at vctl | | | |
+| ff_cold | hunted for 147 us, then stopped with "timestep too small" at 147.2 us at vctl, no lock | | | |
 
 The lock bench at the four corners (run AH) gave the table above. At ff_cold vctl swung between 1.04 and 1.33 V with 150 to 240 ns of skew for the whole run. At 40 to 50 us the skew stayed between -143 and +7 ns and the loop then slipped out again (doc/failures.md item 44). The tt stop is R-10's (doc/attempts/transient_range.md). The mirror was taken back.
 

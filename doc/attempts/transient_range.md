@@ -8,7 +8,7 @@ The ff_cold lock deck without noise, kicked four ways so that the stop fell at 5
 
 ## 2. Steps shorter than the edges
 
-Every whole-circuit transient is held to 2 ns steps, and the limiter's Schmitt nets carry 50 and 20 fF of MIM, so that their regeneration is slower than one step. With 4 ns steps three of the four kicked runs still stopped, and with 2 ns all four ran the whole 40 us (run N). The lock run then completed at the four corners (runs L and R) and at four more points of the range (run AC), and the trim bench's ten samples ran through from the master's searched start point (runs U and V). Kept.
+Every whole-circuit transient is held to 2 ns steps, and the limiter's Schmitt nets carry 50 and 20 fF of MIM, so that their regeneration is slower than one step. With 4 ns steps three of the four kicked runs still stopped, and with 2 ns all four ran the whole 40 us (run N). The lock run then completed at the four corners (runs L and R) and at four more points of the range (run AC), and the trim bench's ten samples ran through from the master's searched start point (runs U and V). Later runs with 2 ns steps on changed netlists did stop: the tt lock at 44.0 us and the ff_cold lock at 147.2 us with the mirror of run AG (run AH), the tt lock at 34.5 us with the level shifters' first cut (run AU), and the ss_cold lock at 60.5 us with the counter read every 4 us (runs BB and BF). Kept, because it removes the stops of run N without removing their cause.
 
 ## 3. Slower edges in the reference buffer
 
