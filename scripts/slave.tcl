@@ -79,8 +79,12 @@ echo "peak_db = $&peak_db"
 echo "low_edge_db = $&g_low_edge"
 echo "high_edge_db = $&g_high_edge"
 echo "centre_db = $&g_centre"
+set wr_singlescale
+set wr_vecnames
+wrdata @NAME@.dat gain
 .endc
 }
+    set body [string map [list @NAME@ $name] $body]
     set figures [spice::run $name "slave: AC at the held lock" $body {bpf}]
     set result [dict create]
     foreach key {op_ibn_v op_vbp_flt_v fc_mhz bw_mhz att1m_db peak_db low_edge_db high_edge_db centre_db} {
