@@ -103,6 +103,22 @@ layout-png: doc/vcocore_layout.png
 doc/vcocore_layout.png: build/gds/vcocore.gds layout/plot.py
 	klayout -zz -rd gds=build/gds/vcocore.gds -rd png=$@ -r layout/plot.py
 
+# ---- datasheet plots from a sign-off run
+# RUN=FOLDER reads another run. The master core is drawn from whatever
+# build/gds/vcocore.gds holds, so `make layout plots` redraws it first.
+RUN          ?= build/signoff/ometune
+PLOTS_WORK   ?= build/plots
+SELFTEST_DEF  = $(RUN)/spec/flow/tt/results/ihp-sg13g2/selftest/base/6_final.def
+
+.PHONY: plots
+
+plots:
+	@status=0; \
+	$(TCLSH) doc/plots/plots.tcl $(RUN) doc/plots $(PLOTS_WORK) || status=1; \
+	klayout -zz -rd gds=build/gds/vcocore.gds -rd png=doc/vcocore_layout.png -r layout/plot.py || status=1; \
+	klayout -zz -rd def=$(SELFTEST_DEF) -rd png=doc/plots/selftest_layout.png -r doc/plots/selftest_layout.py || status=1; \
+	exit $$status
+
 # ---- long records on the real-number model, outside CI
 # The model bench leaves each corner's parameters in its run folder, and
 # every record reads them from there. The trim record also reads the
@@ -164,3 +180,25 @@ model-acquisition: $(call model_params,ff_cold_wcs) $(call model_params,ff_cold)
 # the transistors' ten mismatch samples at typical, two at a time
 $(MODEL_RUNS)/trim_tt/spec/trim:
 	$(SIGNOFF) sim signoff/ometune.toml trim --corner tt --samples 10 -j 2 --out $(MODEL_RUNS)/trim_tt
+
+# ---- production trim procedure on one mismatch sample, outside CI
+# The sample comes from a trim run's sample folder; TRIM_RUN=FOLDER takes
+# an existing run of all ten samples. The trim bench's code is read from
+# that folder where its netlist is this tree's, else the procedure runs
+# the trim bench on the sample beside its own transient.
+TRIM_SAMPLE     ?= 8
+PROCEDURE_RUN   ?= build/trimproc
+PROCEDURE_TRIM  ?= $(PROCEDURE_RUN)/trim_tt
+procedure_log    = $(PROCEDURE_RUN)/procedure/spec/trim_procedure/tt/command.log
+
+.PHONY: trim-procedure
+trim-procedure: rtl layout $(PROCEDURE_TRIM)/spec/trim/tt_sample_$(TRIM_SAMPLE)/header.spice
+	-$(SIGNOFF) sim benches/production.toml trim_procedure --corner tt \
+	    -D sample=$(abspath $(PROCEDURE_TRIM))/spec/trim/tt_sample_$(TRIM_SAMPLE) \
+	    --out $(PROCEDURE_RUN)/procedure > $(PROCEDURE_RUN)/procedure.log 2>&1
+	@cat $(PROCEDURE_RUN)/procedure.log
+	@grep -E "^(code_procedure|code_bench) = " $(procedure_log) || { echo "trim-procedure: no codes in $(procedure_log)"; exit 1; }
+	@grep -q "^code_match = 1$$" $(procedure_log) || { echo "trim-procedure: the codes differ, or the run failed"; exit 1; }
+
+$(PROCEDURE_TRIM)/spec/trim/tt_sample_%/header.spice:
+	$(SIGNOFF) sim signoff/ometune.toml trim --corner tt --samples 10 -j 2 --out $(PROCEDURE_TRIM)

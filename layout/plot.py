@@ -3,7 +3,14 @@
 # ==========================================================================
 # Usage: klayout -zz -rd gds=build/gds/vcocore.gds -rd png=doc/vcocore_layout.png -r layout/plot.py
 
+import os
+import sys
+
 import pya
+
+sys.dont_write_bytecode = True
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "doc", "plots"))
+import layout_png
 
 # ---- layers shown, bottom up: GDS layer, colour
 layers = [
@@ -19,21 +26,7 @@ layers = [
     ((126, 0), 0xff66aa),  # TopMetal1
 ]
 
+layout_png.start(png, gds, "GDS of the master core")
 view = pya.LayoutView()
 index = view.load_layout(gds, False)
-view.clear_layers()
-for (layer, datatype), colour in layers:
-    node = pya.LayerPropertiesNode()
-    node.source = f"{layer}/{datatype}@{index + 1}"
-    node.fill_color = colour
-    node.frame_color = colour
-    node.dither_pattern = 0
-    node.transparent = False
-    view.insert_layer(view.end_layers(), node)
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.set_config("text-visible", "false")
-view.max_hier()
-view.zoom_fit()
-view.save_image_with_options(png, 560, 880, 0, 0, 0, pya.DBox(), False)
-print("plot: wrote " + png)
+layout_png.save(view, index, layers, png, 560, 880)

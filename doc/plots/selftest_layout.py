@@ -7,7 +7,13 @@
 # abstracts, with the routing and the power grid over them.
 
 import os
+import sys
+
 import pya
+
+sys.dont_write_bytecode = True
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import layout_png
 
 platform = os.path.join(os.environ["FLOW_HOME"], "platforms", "ihp-sg13g2")
 
@@ -33,22 +39,8 @@ layers = [
     ((134, 0), 0x66aa33),  # TopMetal2
 ]
 
+def_file = globals()["def"]
+layout_png.start(png, def_file, "routed self-test DEF")
 view = pya.LayoutView()
-index = view.load_layout(globals()["def"], options, "", False)
-view.clear_layers()
-for (layer, datatype), colour in layers:
-    node = pya.LayerPropertiesNode()
-    node.source = f"{layer}/{datatype}@{index + 1}"
-    node.fill_color = colour
-    node.frame_color = colour
-    node.dither_pattern = 0
-    node.transparent = False
-    view.insert_layer(view.end_layers(), node)
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.set_config("text-visible", "false")
-view.set_config("cell-box-visible", "false")
-view.max_hier()
-view.zoom_fit()
-view.save_image_with_options(png, 640, 640, 0, 0, 0, pya.DBox(), False)
-print("plot: wrote " + png)
+index = view.load_layout(def_file, options, "", False)
+layout_png.save(view, index, layers, png, 640, 640)
