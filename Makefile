@@ -180,3 +180,25 @@ model-acquisition: $(call model_params,ff_cold_wcs) $(call model_params,ff_cold)
 # the transistors' ten mismatch samples at typical, two at a time
 $(MODEL_RUNS)/trim_tt/spec/trim:
 	$(SIGNOFF) sim signoff/ometune.toml trim --corner tt --samples 10 -j 2 --out $(MODEL_RUNS)/trim_tt
+
+# ---- production trim procedure on one mismatch sample, outside CI
+# The sample comes from a trim run's sample folder; TRIM_RUN=FOLDER takes
+# an existing run of all ten samples. The trim bench's code is read from
+# that folder where its netlist is this tree's, else the procedure runs
+# the trim bench on the sample beside its own transient.
+TRIM_SAMPLE     ?= 8
+PROCEDURE_RUN   ?= build/trimproc
+PROCEDURE_TRIM  ?= $(PROCEDURE_RUN)/trim_tt
+procedure_log    = $(PROCEDURE_RUN)/procedure/spec/trim_procedure/tt/command.log
+
+.PHONY: trim-procedure
+trim-procedure: rtl layout $(PROCEDURE_TRIM)/spec/trim/tt_sample_$(TRIM_SAMPLE)/header.spice
+	-$(SIGNOFF) sim benches/production.toml trim_procedure --corner tt \
+	    -D sample=$(abspath $(PROCEDURE_TRIM))/spec/trim/tt_sample_$(TRIM_SAMPLE) \
+	    --out $(PROCEDURE_RUN)/procedure > $(PROCEDURE_RUN)/procedure.log 2>&1
+	@cat $(PROCEDURE_RUN)/procedure.log
+	@grep -E "^(code_procedure|code_bench) = " $(procedure_log) || { echo "trim-procedure: no codes in $(procedure_log)"; exit 1; }
+	@grep -q "^code_match = 1$$" $(procedure_log) || { echo "trim-procedure: the codes differ, or the run failed"; exit 1; }
+
+$(PROCEDURE_TRIM)/spec/trim/tt_sample_%/header.spice:
+	$(SIGNOFF) sim signoff/ometune.toml trim --corner tt --samples 10 -j 2 --out $(PROCEDURE_TRIM)
