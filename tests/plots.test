@@ -41,6 +41,9 @@ test trim-missing-code "a sample without code 5 fails" -body {
 test trim-twice "a code given twice fails" -body {
     plots::trim_centres [write_file trim.log [trim_log -1 "trim: code 3, edges -1 / -4 dB, centre 2.1 MHz\n"]]
 } -returnCodes error -match glob -result "*code 3 twice*"
+test trim-beyond "a code beyond 15 fails" -body {
+    plots::trim_centres [write_file trim.log [trim_log -1 "trim: code 16, edges -1 / -4 dB, centre 1.84 MHz\n"]]
+} -returnCodes error -match glob -result "*code 16, beyond 15*"
 test trim-garbled "a garbled code line fails" -body {
     plots::trim_centres [write_file trim.log [trim_log 7 "trim: code 7, edges -3.2 / -2.0 dB, centre nan MHz\n"]]
 } -returnCodes error -match glob -result "*unreadable line*code 7*"
@@ -113,5 +116,12 @@ test wave-after-lock "the last 3 us after a lock at 35 us, in us and mV" -body {
 test wave-before-lock "a window that begins before the lock fails" -body {
     plots::wave $times $values 78e-6 3e-6
 } -returnCodes error -match glob -result "*before the lock*"
+
+# ---- a group that fails leaves no PNG
+test stale-png "an old trim plot is removed when the run holds no trim logs" -body {
+    set stale [write_file png/trim_centre.png "old"]
+    set code [catch {plots::trim_curves [file join $scratch empty_run] [file join $scratch png] $scratch} message]
+    list $code [file exists $stale] [string match "*no trim bench log*" $message]
+} -result {1 0 1}
 
 cleanupTests

@@ -67,6 +67,9 @@ proc plots::trim_centres {path} {
         if {![regexp $pattern $line -> code low high centre] || ![measure::number $centre] || $centre <= 0} {
             error "plots: $path: unreadable line '$line'"
         }
+        if {$code > 15} {
+            error "plots: $path gives code $code, beyond 15"
+        }
         if {[dict exists $centres $code]} {
             error "plots: $path gives code $code twice"
         }
@@ -130,10 +133,10 @@ proc plots::write_data {path blocks} {
     close $channel
 }
 
-# A failed drawing leaves no PNG, so an old one is never mistaken for it.
+# Each group removes its old PNGs first, so a failed drawing never leaves
+# one from another run behind.
 proc plots::draw {script png variables} {
     variable here
-    file delete -force $png
     set settings [list "style='[file join $here style.gp]'" "output='$png.part'"]
     foreach {name value} $variables {
         if {[measure::number $value]} {
@@ -155,6 +158,7 @@ proc plots::draw {script png variables} {
 
 proc plots::filter_response {run output work} {
     variable corners
+    file delete -force [file join $output filter_response.png]
     set blocks {}
     set missing {}
     foreach corner $corners {
@@ -165,7 +169,6 @@ proc plots::filter_response {run output work} {
         }
     }
     if {[llength $missing]} {
-        file delete -force [file join $output filter_response.png]
         error "[join $missing \n]\nplots: the filter response is not drawn"
     }
     set data [file join $work response.dat]
@@ -175,6 +178,7 @@ proc plots::filter_response {run output work} {
 
 proc plots::trim_curves {run output work} {
     variable samples
+    file delete -force [file join $output trim_centre.png]
     set blocks {}
     for {set sample 1} {$sample <= $samples} {incr sample} {
         lappend blocks [plots::trim_centres [file join $run spec trim tt_sample_$sample command.log]]
@@ -186,6 +190,7 @@ proc plots::trim_curves {run output work} {
 
 proc plots::lock_curves {run output work} {
     variable wave_span
+    file delete -force [file join $output lock_vctl.png] [file join $output vco_wave.png]
     set folder [file join $run spec lock tt]
     set path [file join $folder lock.dat]
     if {![file exists $path]} {
