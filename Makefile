@@ -182,10 +182,10 @@ $(MODEL_RUNS)/trim_tt/spec/trim:
 	$(SIGNOFF) sim signoff/ometune.toml trim --corner tt --samples 10 -j 2 --out $(MODEL_RUNS)/trim_tt
 
 # ---- production trim procedure on one mismatch sample, outside CI
-# The sample comes from a trim run's sample folder; TRIM_RUN=FOLDER takes
-# an existing run of all ten samples. The trim bench's code is read from
-# that folder where its netlist is this tree's, else the procedure runs
-# the trim bench on the sample beside its own transient.
+# The sample comes from a trim run's sample folder; PROCEDURE_TRIM=FOLDER
+# takes an existing run of all ten samples. The trim bench's code is read
+# from that folder where its netlist is this tree's, else the procedure
+# runs the trim bench on the sample beside its own transient.
 TRIM_SAMPLE     ?= 8
 PROCEDURE_RUN   ?= build/trimproc
 PROCEDURE_TRIM  ?= $(PROCEDURE_RUN)/trim_tt
@@ -193,7 +193,8 @@ procedure_log    = $(PROCEDURE_RUN)/procedure/spec/trim_procedure/tt/command.log
 
 .PHONY: trim-procedure
 trim-procedure: rtl layout $(PROCEDURE_TRIM)/spec/trim/tt_sample_$(TRIM_SAMPLE)/header.spice
-	-$(SIGNOFF) sim benches/production.toml trim_procedure --corner tt \
+	-/usr/bin/time -f "trim-procedure: %U s user and %S s system CPU, %e s wall" \
+	    $(SIGNOFF) sim benches/production.toml trim_procedure --corner tt \
 	    -D sample=$(abspath $(PROCEDURE_TRIM))/spec/trim/tt_sample_$(TRIM_SAMPLE) \
 	    --out $(PROCEDURE_RUN)/procedure > $(PROCEDURE_RUN)/procedure.log 2>&1
 	@cat $(PROCEDURE_RUN)/procedure.log

@@ -48,7 +48,7 @@ set edge_delay  20e-9
 set edge        10e-9
 set readings    5
 # The probe's 0.1 pF moves the balance of a centred slave by this much,
-# codes 8 and 9 of the ten tt samples (run TP0).
+# -0.232 to -0.242 dB at codes 8 and 9 of the ten tt samples (run TP2).
 set target_db   -0.24
 
 # ==========================================================================
