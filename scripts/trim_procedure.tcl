@@ -1,14 +1,11 @@
 # ==========================================================================
 # trim_procedure.tcl  production trim of one mismatch sample, transistors
 # ==========================================================================
-# The sample is that of a trim run's sample folder, whose header the
-# decks include in place of this run's. The trim bench's own code for it
-# is read from that folder when its netlist is this run's, else the trim
-# bench runs here on the same header beside the procedure. The procedure's
-# transient starts as the trim bench's lock run does, held at the searched
-# 2 MHz point and released, and then steps the codes of the tester's search
-# in the same run, the tones on the input and the tester's load on the
-# output.
+# The decks include the sample's header from a trim run's folder in place
+# of this run's own, since sign-off cannot run one sample of its draw
+# alone. The trim bench's code for the sample is read from that folder
+# when its netlist is this run's, and otherwise the trim bench runs here on
+# the same header, beside the procedure's own search and transient.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here measure.tcl]

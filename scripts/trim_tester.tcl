@@ -50,7 +50,7 @@ proc tester::tone_level {times values frequency from to} {
         set previous [list $time $in $quadrature]
         incr count
     }
-    # Hann window of the record and at least ten points a period of the tone
+    # at least ten points a period of the tone
     set needed [expr {int(10.0 * $frequency * $width)}]
     if {$count < $needed} {
         error "tester: $count points from $from to $to s, $needed needed for $frequency Hz"

@@ -77,7 +77,7 @@ For example, a slave whose balance is +0.68 dB at code 8 and falls 0.7 dB a step
 
 ### 7.1 Procedure on one mismatch sample
 
-`make trim-procedure` runs the procedure by transient on one mismatch sample at tt, on the extracted master core (benches/production.toml, scripts/trim_procedure.tcl). The sample's mismatch comes from the header that sign-off writes into each sample's folder of a trim run. The transient holds vctl at the trim bench's searched 2 MHz point and releases it at 8.5 us, as the trim bench's lock run does. The whole circuit has no operating point and a sample's slave path can miss one (Ometune design failures, items 9 and 57), and a lock from power-up would add at least 35 us of whole-circuit transient. The held point's search repeats the trim bench's, and its control voltage must equal the trim bench's for the same draw. The tones come on at 16 us, and the first window opens at 20 us. The deck's control block runs the search of section 6 in the same transient and steps the trim sources with 10 ns edges. The bench then reads every window again from the waveforms and fails unless the checks below hold.
+`make trim-procedure` runs the procedure by transient on one mismatch sample at tt, on the extracted master core (benches/production.toml, scripts/trim_procedure.tcl). The sample's mismatch comes from the header that sign-off writes into each sample's folder of a trim run, which the decks include in place of their own. Sign-off runs either no sample or two or more, and another seed draws another set, so one sample of the trim run's draw cannot be run through it alone. The transient holds vctl at the trim bench's searched 2 MHz point and releases it at 8.5 us, as the trim bench's lock run does. The whole circuit has no operating point and a sample's slave path can miss one (Ometune design failures, items 9 and 57), and a lock from power-up would add at least 35 us of whole-circuit transient. The held point's search repeats the trim bench's, and its control voltage must equal the trim bench's for the same draw. The tones come on at 16 us, and the first window opens at 20 us. The deck's control block runs the search of section 6 in the same transient and steps the trim sources with 10 ns edges. The bench then reads every window again from the waveforms and fails unless the checks below hold.
 
 | check | limit |
 |---|---|
