@@ -157,7 +157,10 @@ proc lock::main {} {
     set vctl_held [measure::mean $times $vctl $start $stop]
     set ibn_tran [measure::mean $times $ibn $start $stop]
     set vbp_tran [measure::mean $times [measure::column $table v(xdut.vbp_flt)] $start $stop]
-    set response [slave::response slave_ac $vctl_held $vdd 8]
+    # The bias lines start from the transient's means: from the kit's own
+    # start the operating point can run off to NaN at a held vctl.
+    set nodeset [format ".nodeset v(ibn)=%.5f v(vbp_flt)=%.5f\n" $ibn_tran $vbp_tran]
+    set response [slave::response slave_ac $vctl_held $vdd 8 $nodeset]
     set ibn_held [dict get $response op_ibn_v]
     set vbp_held [dict get $response op_vbp_flt_v]
     puts "lock: held operating point ibn [format %.4f $ibn_held] V against [format %.4f $ibn_tran] V, vdd - vbp_flt [format %.5f [expr {$vdd - $vbp_held}]] V against [format %.5f [expr {$vdd - $vbp_tran}]] V"

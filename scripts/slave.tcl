@@ -49,9 +49,11 @@ vhold      vctl 0 dc @VCTL@
 }
 
 # AC of the slave: returns a dict with fc_mhz bw_mhz att1m_db peak_db and
-# the operating point's ibn_v and vbp_flt_v.
-proc slave::response {name vctl vdd code} {
+# the operating point's ibn_v and vbp_flt_v. nodeset: .nodeset lines that
+# start the operating point's search.
+proc slave::response {name vctl vdd code {nodeset {}}} {
     set body [slave::body $vctl $vdd $code]
+    append body $nodeset
     append body {
 .control
 op
