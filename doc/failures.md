@@ -296,3 +296,8 @@ Fix: one read a window, every 8 us from 24 us on, with 10 ns edges on the tester
 Symptom: in run BH the three flow rows had no value: the bench stopped with "the run folder .../build/signoff/ometune/spec/flow/tt lies inside" the tree.
 Cause: the bench refuses a run folder inside the tree, to keep the flow's output out of the sources, and sign-off puts every bench's folder under the tree's build folder. The bench had been run by hand and with `signoff sim --out` into folders outside the tree only.
 Fix: the build folder is allowed, and the sources and the flow's own folder are still refused (run BJ in a fresh clone's build folder).
+
+## 60. Lock bench: the held slave found no operating point after the array redraw
+Symptom: with each node's plates drawn equal, the tt lock run locked at 35.006 us, but the slave's AC deck at the held vctl (1.32966 V) found no operating point. Gmin and source stepping failed, every node read NaN, and the post script stopped, so fc_mid, bw and att1m had no value at tt (run PL10).
+Cause: R-10's runaway (item 25) in the slave deck's own operating point. The same deck converged 50 uV lower and 50 uV higher, and at run BI's 1.33009 V.
+Fix: the deck starts ibn and vbp_flt from the transient's means as nodesets, as the trim bench does. It then converged at the held point and gave fc 2.00968 MHz, with the held operating point equal to the transient's (runs OP1 and OP2).
