@@ -110,6 +110,14 @@ Runs AF to BJ and the model's and the self-test's runs were made on 24 December,
 | BH | `bash .ci/run` on a fresh clone of main (section 2) | 16:59 |
 | BI | `bash .ci/run` on a fresh clone of main, commit 832c818 (section 2) | 18:19 |
 | BJ | `signoff sim signoff/ometune.toml flow` in a fresh clone of commit 832c818, run folder in its build folder: 0 violations, 59.82 ns setup and 0.12 ns hold slack, 99 s of CPU | 18:18 |
+| BK | `signoff run signoff/vco.toml` on main with each node's plates drawn equal (commit 281a7b8): SIGNOFF PASS, vco_amp 153.94 to 263.04 mV, shift_pct -2.837 (tt), -2.542 (ss_cold), -2.552 (ss_hot) and -3.145 % (ff_cold) | 20:48 |
+| BL | `bash .ci/run` on a fresh clone of main (commit 3511324), stopped after 67 minutes once run PL10 had shown the tt lock bench's held-point miss (doc/failures.md item 60); trim samples 7 and 9 had picked code 9 | 21:01 |
+| BM | `signoff sim signoff/ometune.toml lock --corner tt,ff_cold --schematic -j 2` on a fresh clone of commit 3511324, the master's schematic core through the loop (R-12): tt locked at 38.006 us with vctl 1.2981 V and fc_mid 1.9465 MHz, ff_cold at 76.005 us with 1.0179 V and 1.9384 MHz | 21:02 |
+| BN | `signoff sim benches/blocks.toml lock --corner ff_cold_wcs` on the same clone, R-14's point with the extracted core: locked at 47.505 us, vctl 1.2611 V, fc_mid 2.0065 MHz (section 6.5) | 21:02 |
+| BO | `signoff run signoff/vco.toml --release` in the main tree, with the layout and cells of commit 281a7b8: SIGNOFF PASS, the figures of run BK | 21:26 |
+| BQ | `signoff run signoff/ometune.toml --release` on a fresh clone of commit 755bef8 with a copy of shared beside it (section 2) | 22:01 |
+| OP1, OP2 | run PL10's tt slave deck by hand at 1.32961, 1.32966 and 1.32971 V, the middle one from the transient's nodesets (all converged), and lock_post.tcl with the nodesets on a copy of run PL10's folder (fc 2.00968 MHz, doc/failures.md item 60) | 21:58 to 22:00 |
+| PL1 to PL14 | the datasheet plots while `make plots` was built (doc/plots/); PL9, `make plots RUN=` run BI's folder, drew the committed trim, lock and waveform plots; PL10, `signoff sim signoff/ometune.toml lock --corner tt` on commit 281a7b8, locked at 35.006 us and found no held operating point | 20:55 to 21:40 |
 | LA1 to LA4 | `signoff sim signoff/ometune.toml lvlshift` at the four corners on the shifter's first cut (0.45 and 0.13 um gates): duty error 2.23 to 2.63 points, 21 to 23 s of CPU a corner | 14:52 |
 | LB1 to LB5 | the logic bench while it was built: LB2 `signoff sim signoff/ometune.toml logic` (failures 0, x_outputs 0, 21.4 s of CPU), LB3 the same on a copy patched with tests/faults/lock_tolerance.patch (failures 2, cases slip and offset), LB4 copies of the counter built as each review finding's failing case (doc/design_review.rst, section 5), LB5 with Debian's Icarus 12 (as LB2) | 14:50 to 15:05 |
 | LC1 to LC3, C-flow1 | the flow by hand while its settings were found (doc/failures.md item 53), then `signoff sim signoff/ometune.toml flow`: 0 violations, 59.82 ns setup and 0.12 ns hold slack, 503 cells on 42 % of the core, 98 s of CPU | 14:42 to 15:08 |
@@ -307,7 +315,7 @@ Every run locks at vctl 1.2290 V with fc 1.9327 to 1.9329 MHz. The same sweep on
 
 In the model the acquisition is a pull-in from the preset. The master starts above 2 MHz and the loop slips until vctl has come down from the preset to the lock point. A larger pump shortens it, the zero resistor has its best value near the design, and C2 and the mirror's lag up to ten times the design's hardly move it. The model's pump at ff_cold_wcs (2.163 uA) is 24 % below its pump at ff_cold (2.827 uA), so its Icp R Kvco is 0.305 MHz against 0.377 MHz at ff_cold (Kvco 2.194 and 2.537 MHz/V from the bench's block figures), and ff_cold_wcs is not the model's worst point. Its preset leaves z at 1.366 V, 137 mV above its lock point, while R-14 gives 15 mV on transistors.
 
-The model therefore cannot choose R-14's repair. The slip mechanism that R-14 describes is missing from it, or the point that the review measured differs from the present netlist. The ff_cold_wcs bench also reads a schematic core. The transistors' lock at this point has not been run on the present netlist. That run, with the extracted core, is the next check before a repair is chosen.
+The model therefore cannot choose R-14's repair. The slip mechanism that R-14 describes is missing from it, or the point that the review measured differs from the present netlist. The ff_cold_wcs bench also reads a schematic core. Run BN then ran the transistors' lock at this point on the present netlist with the extracted core (`signoff sim benches/blocks.toml lock --corner ff_cold_wcs`, once benches/blocks.toml had the layout key). It locked at 47.505 us with vctl 1.2611 V, fc_mid 2.0065 MHz, bw 1.2184 MHz and 181.0 mV of amplitude, and its counter flag set 10.1 us later with count 16. From 20 to 50 us the reference led the master by one edge, and no further cycle slipped. The present netlist therefore does not show the review's slip at this point, and it locks with the margin of the judged corners (35.0 to 48.0 us in run BH).
 
 ### 6.6 Not run, and what failed
 
