@@ -314,12 +314,15 @@ another seed.
      - high
      - Find the slip's mechanism, choose the repair on the model, check it on transistors
      - model record at that point with sweeps of the pump current, the zero resistor, C2 and
-       the mirror's time constant (doc/runs.md, section 6)
+       the mirror's time constant (doc/runs.md, section 6); the lock bench at that point
+       (benches/blocks.toml, corner ff_cold_wcs)
      - the model does not reproduce the slip: on the parameters of that point (schematic master
        core) it slips 3 cycles and locks at 41.0 us, and no sweep of the pump, the zero
-       resistor, C2 or the mirror's lag brings a long slip (run MR3, doc/runs.md section 6.5);
-       no transistor lock run at that point has been made on the present netlist; open
-       (signoff/pending, acquisition_margin)
+       resistor, C2 or the mirror's lag brings a long slip (run MR3, doc/runs.md section 6.5).
+       The transistors at that point on the present netlist, with the extracted core, lock at
+       47.5 us, the reference at most one edge ahead of the master during the pull-in (run BN), within the judged corners'
+       35.0 to 48.0 us (run BH), so no repair was needed. The review's slip was not seen again,
+       and its mechanism was not traced on this netlist; closed
    * - R-15
      - The search's limiter did not lead in the whole circuit's order
      - medium
@@ -332,14 +335,24 @@ another seed.
      - The capacitor array is not common-centroid by area
      - medium
      - Equal plates within each node, point-symmetric about the centre; narrower dummies
-     - the layout script's plan and a read of the drawn array
-     - open (signoff/pending, array_centroid)
+     - the layout script's plan and a read of the drawn array; signoff/vco.toml (run BK)
+     - done: each node's four plates are equal (27.38 um on ap and an, 28.40 um on op and
+       on, each node's total MIM within 1.1 fF of the cut plates it replaces) and every row
+       and column of the 4 x 4 array holds each node once, point-symmetric about the centre,
+       so every node's centroid is the array's centre. The dummy ring is 16 strips of 6 um,
+       2,770 um^2 against 16,600. DRC clean and LVS matched, and the vco bench's amplitude
+       154.0 to 263.0 mV (run BK). The planted plate fault still fails LVS
    * - R-17
      - Claims that the runs do not bear out
      - low
      - Correct each text, or make the run match it
      - a read
-     - open (signoff/pending, review_texts)
+     - done: doc/runs.md says that run AI used the schematic core, and benches/blocks.toml now
+       carries the layout key, so later step runs use the extracted core;
+       doc/attempts/transient_range.md and the lock_window reason give run AH's two stops;
+       the README gives the pump of the signed-off netlist (2.65 and 2.61 uA at tt, run BI);
+       cells/vcocore.spice names no dummy limiter; scripts/trim_bench.tcl and the datasheet
+       state the trim bench's 10 us hold beside DR-4's 30 us
    * - R-18
      - CI's cost grows with the last parts
      - high
