@@ -102,7 +102,7 @@ The simulator runs with vntol = 50 uV, abstol = 10 pA and rshunt = 1e11 (10 pS f
 
 ## 4. Use
 
-The test command is `make test`. It runs the tcltest suites in tests/, draws the master's core (`make layout`), compiles the self-test counter for ngspice's d_cosim (`make rtl`, build/selftest.vvp), and then `signoff run` whole on each configuration in signoff/, prints signoff/pending, and fails on any verdict other than SIGNOFF PASS or SIGNOFF OPEN. Only SIGNOFF PASS is signed off: SIGNOFF OPEN means that every failing item stands on the pending list. `make sim` runs the whole circuit from power-up at the typical corner and prints its figures. `make runtime` times that run. `make layout-png` redraws doc/vcocore_layout.png from the GDS. `make crossings` runs every block bench at the four corners and three crossings. `make step` steps the locked loop's reference at the four corners (DR-3). `make model-records` runs the model bench at the four corners and at R-14's point, then the long records on the model (doc/runs.md, section 6). `bash .ci/run` installs what the project uses and runs `make test`.
+The test command is `make test`. It runs the tcltest suites in tests/, draws the master's core (`make layout`), compiles the self-test counter for ngspice's d_cosim (`make rtl`, build/selftest.vvp), and then `signoff run` whole on each configuration in signoff/, prints signoff/pending, and fails on any verdict other than SIGNOFF PASS or SIGNOFF OPEN. Only SIGNOFF PASS is signed off: SIGNOFF OPEN means that every failing item stands on the pending list. `make sim` runs the whole circuit from power-up at the typical corner and prints its figures. `make runtime` times that run. `make layout-png` redraws doc/vcocore_layout.png from the GDS. `make crossings` runs every block bench at the four corners and three crossings. `make step` steps the locked loop's reference at the four corners (DR-3). `make trim-procedure` runs the production trim procedure by transient on one mismatch sample at tt and fails unless it picks the trim bench's code for that sample (doc/trim.md). `make plots` draws the datasheet's curves from a sign-off run's outputs (`RUN=FOLDER`, by default the folder that `signoff run signoff/ometune.toml` fills) and both layouts. `make model-records` runs the model bench at the four corners and at R-14's point, then the long records on the model (doc/runs.md, section 6). `bash .ci/run` installs what the project uses and runs `make test`.
 
 ## 5. Folders
 
@@ -114,12 +114,12 @@ The test command is `make test`. It runs the tcltest suites in tests/, draws the
 | flow/ | the counter's configuration and constraints for the kit's stock OpenROAD flow, run by scripts/flow_bench.tcl |
 | model/ | the real-number SystemVerilog model, one module a block, run in Icarus by scripts/model.tcl (doc/model.md) |
 | layout/ | the Magic Tcl script that draws vcocore from the kit's generators, and the layout plot's generator |
-| benches/ | ngspice decks of the sign-off benches and the block benches, and benches/blocks.toml, the block benches' configuration at the corners and crossings (`make crossings`) |
+| benches/ | ngspice decks of the sign-off benches and the block benches, benches/blocks.toml, the block benches' configuration at the corners and crossings (`make crossings`), and benches/production.toml, the trim procedure's (`make trim-procedure`) |
 | scripts/ | Tcl measurements, the trim picker, the command benches, the model's runner and its long records |
 | tests/ | tcltest suites; tests/cases/ holds the inputs they use |
 | signoff/ | the sign-off configurations (ometune.toml, kind models; vco.toml, kind analog, the drawn core), the locked limits and the pending list |
-| doc/ | review table (design_review.rst), design failures, run table, the model's and the counter's descriptions, the layout plots |
+| doc/ | the datasheet (datasheet.md), the production trim procedure (trim.md), review table (design_review.rst), design failures, run table, the model's and the counter's descriptions, and the plots with their generator (doc/plots/, `make plots`) |
 
 ## 6. Tools
 
-The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under $PDK_ROOT, Magic and KLayout for the drawn core, Icarus Verilog with its libvvp for the model, the logic bench and ngspice's d_cosim (the whole-circuit benches run the counter's RTL through it), Yosys with read_slang and OpenROAD-flow-scripts in $FLOW_HOME for the counter's flow, Tcl 8.6 with tcltest, GNU make, and `signoff`, the project's sign-off command, whose last line is its verdict.
+The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under $PDK_ROOT, Magic and KLayout for the drawn core, Icarus Verilog with its libvvp for the model, the logic bench and ngspice's d_cosim (the whole-circuit benches run the counter's RTL through it), Yosys with read_slang and OpenROAD-flow-scripts in $FLOW_HOME for the counter's flow, Tcl 8.6 with tcltest, gnuplot (Debian's gnuplot-nox) for `make plots`, GNU make, and `signoff`, the project's sign-off command, whose last line is its verdict.
