@@ -122,13 +122,27 @@ Run TP2 read every sample of run BI's trim bench again on the slave's path at th
 
 Without the target, the probe alone moves the pick of samples 1 and 2 by one code. With B_t = -0.24 dB every sample gets the trim bench's code. The probe's move depends a little on the code. On sample 8 it is -0.240 dB at code 0, -0.256 dB at code 4, -0.244 dB at code 8 and -0.175 dB at code 15, so over codes 6 to 11 the target is within 0.02 dB of the probe's move, 0.03 of a code step, and within 0.07 dB at code 15.
 
+### 7.3 Procedure on the master core with equal plates
+
+Run TP3 repeated run TP1 on the master core redrawn with four equal plates a node, the trim bench running beside it on the same header. Its search point moved to 1.33431 V and its held point to 1.33294 V, and the trim bench's AC balance of sample 8 to +0.6615 dB at code 8. The readings are listed below, with the trim bench's AC balance without the probe from the same run.
+
+| window | code | lower edge, dB | upper edge, dB | balance, dB | trim bench's AC balance, dB | kept |
+|---|---|---|---|---|---|---|
+| 20.00 to 26.72 us | 8 | -2.9694 | -2.5651 | +0.4043 | +0.6615 | yes |
+| 29.72 to 36.44 us | 12 | -1.7153 | -4.0137 | -2.2984 | -2.0773 | no |
+| 39.44 to 46.16 us | 10 | -2.2975 | -3.2709 | -0.9733 | -0.7338 | no |
+| 49.16 to 55.88 us | 9 | -2.6226 | -2.9135 | -0.2909 | -0.0411 | no |
+
+The procedure picked code 9, 0.051 dB from the target against 0.644 dB for code 8, and the trim bench picked code 9. The transient's balances lie 0.22 to 0.26 dB below the AC's without the probe, the probe's move of section 7.2 and the 0.01 to 0.02 dB of run TP1. The loop held its lock, the worst reference edge within 1.0 ns of its feedback edge, and the transient ran through without a stop.
+
 ## 8. Runs
 
-The runs behind these figures are listed below, with their commands. Each ran from a clone of main at the commit given, with the master core's GDS built by `make layout` in that clone.
+The runs behind these figures are listed below, with their commands. Each ran from a clone of main with the master core's GDS built by `make layout` in that clone. Runs TP1 and TP2 ran on commit 804619a with the procedure's files added, TP1 before its netlist comparison ignored comment lines (commit 7348493), so it ran the trim bench beside it although run BI's netlist was the same.
 
-| run | started | command |
-|---|---|---|
-| TP1 | 21:05 on 24 December, commit 804619a | `make trim-procedure PROCEDURE_RUN=/work/runs/trimproc/TP1 PROCEDURE_TRIM=/work/ci6/main/build/signoff/ometune TRIM_SAMPLE=8`, with run BI's trim folder |
-| TP2 | 21:20 on 24 December, commit 804619a | `signoff sim benches/production.toml trim_probe --corner tt -D trim_run=/work/ci6/main/build/signoff/ometune --out /work/runs/trimproc/TP2/out` |
+| run | started | circuit | command |
+|---|---|---|---|
+| TP1 | 21:05 on 24 December | 804619a | `make trim-procedure PROCEDURE_RUN=/work/runs/trimproc/TP1 PROCEDURE_TRIM=/work/ci6/main/build/signoff/ometune TRIM_SAMPLE=8` |
+| TP2 | 21:20 on 24 December | 804619a | `signoff sim benches/production.toml trim_probe --corner tt -D trim_run=/work/ci6/main/build/signoff/ometune --out /work/runs/trimproc/TP2/out` |
+| TP3 | 21:41 on 24 December | c4650d6, equal plates | `make trim-procedure PROCEDURE_RUN=/work/runs/trimproc/TP3 PROCEDURE_TRIM=/work/ci6/main/build/signoff/ometune TRIM_SAMPLE=8` |
 
-Run TP1 took 1716 s of wall time on 8 cores shared with two other workers' runs (load average about 14). Its search took 5.5 min and its whole-circuit transient 23.0 min, and the trim bench ran beside them for 15 min. TP1's CPU time was not recorded. The make target now prints it. Run TP2 took 16 min of wall time for the ten samples' AC runs on the same machine.
+/work/ci6/main/build/signoff/ometune is run BI's sign-off folder. Run TP1 took 1716 s of wall time on 8 cores shared with other runs (load average about 14). Its search took 5.5 min and its whole-circuit transient 23.0 min, and the trim bench ran beside them for 15 min. TP1's CPU time was not recorded, and the make target has printed it since. Run TP3 took 2660 s of user and 11 s of system CPU for its search, its transient and the trim bench beside them, in 1839 s of wall time on the same machine. Run TP2 took 16 min of wall time for the ten samples' AC runs.
