@@ -422,8 +422,14 @@ if {$kept != $simulator_result} {
     exit 1
 }
 
-if {![regexp -line {^code = (\d+)\s*$} $bench_log -> bench_code]} {
-    puts "trim_procedure: the trim bench printed no code"
+if {![regexp -line {^code = (\d+)\s*$} $bench_log -> bench_code]
+    || ![regexp -line {^search_vctl = (\S+)\s*$} $bench_log -> bench_lock]} {
+    puts "trim_procedure: the trim bench printed no code or no search point"
+    exit 1
+}
+# Same draw: the searches run the same decks, so their points agree to the digit
+if {$bench_lock ne $lock} {
+    puts "trim_procedure: the trim bench searched $bench_lock V, this run $lock V: not the same draw"
     exit 1
 }
 puts "trim_procedure: [llength $readings_db] codes read, target balance $target_db dB"

@@ -77,7 +77,7 @@ For example, a slave whose balance is +0.68 dB at code 8 and falls 0.7 dB a step
 
 ### 7.1 Procedure on one mismatch sample
 
-`make trim-procedure` runs the procedure by transient on one mismatch sample at tt, on the extracted master core (benches/production.toml, scripts/trim_procedure.tcl). The sample's mismatch comes from the header that sign-off writes into each sample's folder of a trim run, which the decks include in place of their own. Sign-off runs either no sample or two or more, and another seed draws another set, so one sample of the trim run's draw cannot be run through it alone. The transient holds vctl at the trim bench's searched 2 MHz point and releases it at 8.5 us, as the trim bench's lock run does. The whole circuit has no operating point and a sample's slave path can miss one (Ometune design failures, items 9 and 57), and a lock from power-up would add at least 35 us of whole-circuit transient. The held point's search repeats the trim bench's, and its control voltage must equal the trim bench's for the same draw. The tones come on at 16 us, and the first window opens at 20 us. The deck's control block runs the search of section 6 in the same transient and steps the trim sources with 10 ns edges. The bench then reads every window again from the waveforms and fails unless the checks below hold.
+`make trim-procedure` runs the procedure by transient on one mismatch sample at tt, on the extracted master core (benches/production.toml, scripts/trim_procedure.tcl). The sample's mismatch comes from the header that sign-off writes into each sample's folder of a trim run, which the decks include in place of their own. Sign-off runs either no sample or two or more, and another seed draws another set, so one sample of the trim run's draw cannot be run through it alone. The transient holds vctl at the trim bench's searched 2 MHz point and releases it at 8.5 us, as the trim bench's lock run does. The whole circuit has no operating point and a sample's slave path can miss one (Ometune design failures, items 9 and 57), and a lock from power-up would add at least 35 us of whole-circuit transient. The held point's search repeats the trim bench's decks, so for the same draw it finds the same control voltage. The tones come on at 16 us, and the first window opens at 20 us. The deck's control block runs the search of section 6 in the same transient and steps the trim sources with 10 ns edges. The bench then reads every window again from the waveforms and fails unless the checks below hold.
 
 | check | limit |
 |---|---|
@@ -86,9 +86,10 @@ For example, a slave whose balance is +0.68 dB at code 8 and falls 0.7 dB a step
 | the deck's search, replayed on the bench's readings | the same kept code |
 | each edge against its source | less than 20 dB below |
 | every reference edge from 20 us on | within 10 ns of its feedback edge |
+| the search point against the trim bench's | equal to the printed digit |
 | the procedure's code against the trim bench's | equal |
 
-The trim bench's own code for the sample is read from the trim run's folder where its netlist is this tree's, and otherwise the trim bench runs on the same header beside the procedure.
+The trim bench's own code for the sample is read from the trim run's folder where its netlist is this tree's, and otherwise the trim bench runs on the same header beside the procedure. The check of the search point was added after run TP3, whose search points, like TP1's, equal the trim bench's.
 
 Run TP1 is sample 8 of run BI. Its AC balance at code 8 is +0.68 dB, so the search has to move off mid code. The readings of run TP1 are listed below.
 
@@ -101,7 +102,7 @@ Run TP1 is sample 8 of run BI. Its AC balance at code 8 is +0.68 dB, so the sear
 
 The search kept code 8 and had read code 9, so it ended after four windows. Code 9 lies 0.029 dB from the target and code 8 0.660 dB, so the procedure picked code 9. The trim bench, run on the same header in the same run, picked code 9 from its AC at the held lock, as run BI's trim bench had. Its search point (1.33476 V) and held point (1.33347 V) equal run BI's, and so do those of the procedure's own transient, so the draw is the same. The transient's balances lie 0.010 to 0.017 dB below the AC's with the probe. The loop held its lock through the four codes, with 72 reference edges from 20 us on, the worst within 1.6 ns of its feedback edge, and vctl at 1.33330 V against the trim bench's 1.33333 V. The transient ran the whole 55.88 us without a stop.
 
-Code 9's balance lies only 0.029 dB below the target, so the last trial's decision is a close one. Either outcome picks code 9: kept, it makes r = 9, and a fifth window at code 10 reads -0.95 dB.
+Code 9's balance lies only 0.029 dB below the target, so the last trial's decision is a close one. Either outcome picks code 9. Kept, it would make r = 9, and a fifth window at code 10 would read about -0.95 dB.
 
 ### 7.2 The probe's move
 
