@@ -34,7 +34,7 @@ The tester's source and load are given below. The source impedance is that of th
 | input common mode | 1.2 V |
 | next stage's input, kept on the load board | 0.5 pF a side to ground |
 | tester's active probe | 1 Mohm and 0.1 pF a side to ground |
-| edge levels at the output | about -2 to -3.5 dB against the source, 33 to 40 mV peak differential |
+| edge levels at the output | -1.7 to -4.0 dB against the source at the codes of run TP1, 31 to 41 mV peak differential |
 
 Both tones together give at most 100 mV peak at the input and about 80 mV at the output. The unit transconductor compresses by 0.14 % at 200 mV peak, so the edge levels stay within about 0.01 dB of their small-signal values. The output noise of 134.7 uV from 1 to 3 MHz leaves about 45 uV in each tone's Hann bin of section 5, which gives the balance a spread of about 0.015 dB rms from one reading to the next.
 
