@@ -38,7 +38,7 @@ The tester's source and load are given below. The source impedance is that of th
 
 Both tones together give at most 100 mV peak at the input and about 80 mV at the output. The unit transconductor compresses by 0.14 % at 200 mV peak, so the edge levels stay within about 0.01 dB of their small-signal values. The output noise of 134.7 uV from 1 to 3 MHz leaves about 45 uV in each tone's Hann bin of section 5, which gives the balance a spread of about 0.015 dB rms from one reading to the next.
 
-The next stage's 0.5 pF is part of the output node's design capacitance, so the load board keeps it. The probe's 0.1 pF comes on top of it on the output resonator alone. It lowers that resonator's centre by about 0.9 % and moves the balance of a centred slave by -0.24 dB, a third of a code step, which the target balance of section 6 takes out.
+The next stage's 0.5 pF is part of the output node's design capacitance, so the load board keeps it. The probe's 1 Mohm draws 1.2 uA a side from the outputs' 1.2 V common mode, which the output cells' common-mode loops absorb. Its 0.1 pF comes on top of the next stage's on the output resonator alone. It lowers that resonator's centre by about 0.9 % and moves the balance of a centred slave by -0.24 dB, a third of a code step, which the target balance of section 6 takes out.
 
 ## 4. Sequence and times
 
@@ -106,7 +106,7 @@ Code 9's balance lies only 0.029 dB below the target, so the last trial's decisi
 
 ### 7.2 The probe's move
 
-Run TP2 read every sample of run BI's trim bench again on the slave's path at that bench's held lock, nodesets and header, at every code, with and without the tester's probe. The probe's 1 Mohm reaches ground through 1 F there, so the operating point stays the trim bench's own. The results are listed below.
+Run TP2 read every sample of run BI's trim bench again on the slave's path at that bench's held lock, nodesets and header, at every code, with and without the tester's probe. The probe's 1 Mohm reaches ground through 1 F there, so the operating point stays the trim bench's own. The slave's path holds no part of the master core, so the core's redraw of section 7.3 moves these figures only through the held vctl, by 0.36 mV on sample 8. The results are listed below.
 
 | sample | trim bench's code | probe's move at that code, dB | pick without the probe | pick with the probe, B_t = 0 | pick with the probe, B_t = -0.24 dB |
 |---|---|---|---|---|---|
