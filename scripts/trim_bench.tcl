@@ -15,6 +15,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here measure.tcl]
 source [file join $here spice.tcl]
 source [file join $here trim_pick.tcl]
+source [file join $here trim_release.tcl]
 source [file join $here search.tcl]
 
 set vdd       [spice::environment SIGNOFF_VDD]
@@ -83,11 +84,12 @@ rholdz     hold xdut.xloop.xlf.z 1m
 vhold      hold 0 dc @LOCK@
 @PINS@}]
 append body [slave::terminals $vdd $mid_code]
-append body [string map [list @FROM@ [lindex $measured 0] @TO@ [lindex $measured 1] \
-                             @ALIGN@ $align @RELEASE@ $release @STOP@ $stop @VDD@ $vdd \
-                             @LEVEL@ [expr {$vdd / 2.0}] @LOCK@ $lock @SLOPE@ $slope \
-                             @LIMIT@ $step_limit @FIRST@ [expr {$release + $hold + 1.5e-6}] \
-                             @HOLD@ $hold @SETTLED@ $settled] {
+set map [list @FROM@ [lindex $measured 0] @TO@ [lindex $measured 1] \
+              @ALIGN@ $align @RELEASE@ $release @STOP@ $stop @VDD@ $vdd \
+              @LEVEL@ [expr {$vdd / 2.0}] @LOCK@ $lock @SLOPE@ $slope \
+              @LIMIT@ $step_limit @FIRST@ [expr {$release + $hold + 1.5e-6}] \
+              @HOLD@ $hold @SETTLED@ $settled]
+append body [string map $map [string map [list @HANDOVER@ [trim::release_steps]] {
 * seeded stand-in for the master's device noise, sized as in the lock bench
 inoise_ap  0 xdut.xvco.ap dc 0 trrandom(2 10n 0 20n 0)
 inoise_an  0 xdut.xvco.an dc 0 trrandom(2 10n 0 20n 0)
@@ -113,42 +115,7 @@ end
 * steps of 2 ns at most, as in the lock bench, across the limiter edges
 tran 5n @STOP@ 0 2n
 
-* ---- held master onto 2 MHz
-* The search stops within 1 % of 2 MHz and its decks leave out the loop.
-* The held master's frequency is read over four cycles, once its start-up
-* has settled (the first cycles after start-up run up to 3 % slow), and
-* vctl and z are moved by the search's Kvco, so the loop needs no pull-in.
-meas tran master_span trig v(xdut.xloop.fb) val=@LEVEL@ rise=1 td=@FROM@ targ v(xdut.xloop.fb) val=@LEVEL@ rise=5 td=@FROM@
-let master_hz = 4 / master_span
-let correction = (2e6 - master_hz) / @SLOPE@
-if correction > @LIMIT@
-  let correction = @LIMIT@
-end
-if correction < -@LIMIT@
-  let correction = -@LIMIT@
-end
-let held = @LOCK@ + correction
-echo "heldrow $&master_hz $&held"
-alter vhold dc = $&held
-resume
-
-* ---- reference onto the master's edges
-* The master runs near 2 MHz with a random phase; released so, the loop
-* slips cycles and hunts. The reference is moved so that the buffered
-* reference edge meets the master's edge one microsecond later, and vctl
-* and z are let go one cycle after that. The move falls in the low half
-* of a reference period, so the source makes no step.
-meas tran t_master when v(xdut.xloop.fb) = @LEVEL@ rise = last
-meas tran t_source when v(refsrc) = @LEVEL@ rise = last
-meas tran t_buffered when v(xdut.xloop.refb) = @LEVEL@ rise = last
-let buffer_delay = t_buffered - t_source
-let t_reference = t_master + 1u - 2.5n - buffer_delay
-echo "alignrow $&t_master $&buffer_delay $&t_reference"
-alter @vref[pulse] = [ 0 @VDD@ $&t_reference 5n 5n 245n 500n ]
-resume
-alter rhold = 1e12
-alter rholdz = 1e12
-resume
+@HANDOVER@
 
 * ---- early end once C1 has settled
 * From a hold time after the release on, the run ends once node z has
@@ -168,7 +135,7 @@ while check < @STOP@
 end
 wrdata trim_lock.dat v(xdut.xloop.refb) v(xdut.xloop.fb) v(xdut.vctl) v(xdut.xloop.xlf.z) v(xdut.xloop.xlf.xpreset.hold) v(xdut.ibn) v(xdut.ibp) v(vcm) v(xdut.vbp_flt)
 .endc
-}]
+}]]
 spice::run trim_lock "trim: whole circuit released near lock" $body
 
 set table [measure::read_table [file join $directory trim_lock.dat]]

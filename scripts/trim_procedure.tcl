@@ -11,6 +11,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here measure.tcl]
 source [file join $here spice.tcl]
 source [file join $here trim_pick.tcl]
+source [file join $here trim_release.tcl]
 source [file join $here search.tcl]
 source [file join $here trim_tester.tcl]
 
@@ -170,12 +171,13 @@ set stops ""
 for {set index 0} {$index < $readings} {incr index} {
     append stops "stop when time = [expr {$first + $index * $period + $window}]\n"
 }
-append body [string map [list @FROM@ [lindex $measured 0] @TO@ [lindex $measured 1] \
-                             @ALIGN@ $align @RELEASE@ $release @STOP@ $stop @VDD@ $vdd \
-                             @LEVEL@ [expr {$vdd / 2.0}] @LOCK@ $lock @SLOPE@ $slope \
-                             @LIMIT@ $step_limit @STOPS@ $stops @FIRST@ $first \
-                             @WINDOW@ $window @PERIOD@ $period @DELAY@ $edge_delay @EDGE@ $edge \
-                             @LOWHZ@ $tone_low @HIGHHZ@ $tone_high @TARGET@ $target_db @MID@ $mid_code] {
+set map [list @FROM@ [lindex $measured 0] @TO@ [lindex $measured 1] \
+              @ALIGN@ $align @RELEASE@ $release @STOP@ $stop @VDD@ $vdd \
+              @LEVEL@ [expr {$vdd / 2.0}] @LOCK@ $lock @SLOPE@ $slope \
+              @LIMIT@ $step_limit @STOPS@ $stops @FIRST@ $first \
+              @WINDOW@ $window @PERIOD@ $period @DELAY@ $edge_delay @EDGE@ $edge \
+              @LOWHZ@ $tone_low @HIGHHZ@ $tone_high @TARGET@ $target_db @MID@ $mid_code]
+append body [string map $map [string map [list @HANDOVER@ [trim::release_steps]] {
 * seeded stand-in for the master's device noise, sized as in the lock bench
 inoise_ap  0 xdut.xvco.ap dc 0 trrandom(2 10n 0 20n 0)
 inoise_an  0 xdut.xvco.an dc 0 trrandom(2 10n 0 20n 0)
@@ -197,33 +199,7 @@ stop when time = @RELEASE@
 * steps of 2 ns at most, as in the lock bench, across the limiter edges
 tran 5n @STOP@ 0 2n
 
-* ---- held master onto 2 MHz, as in the trim bench
-meas tran master_span trig v(xdut.xloop.fb) val=@LEVEL@ rise=1 td=@FROM@ targ v(xdut.xloop.fb) val=@LEVEL@ rise=5 td=@FROM@
-let master_hz = 4 / master_span
-let correction = (2e6 - master_hz) / @SLOPE@
-if correction > @LIMIT@
-  let correction = @LIMIT@
-end
-if correction < -@LIMIT@
-  let correction = -@LIMIT@
-end
-let held = @LOCK@ + correction
-echo "heldrow $&master_hz $&held"
-alter vhold dc = $&held
-resume
-
-* ---- reference onto the master's edges, then release
-meas tran t_master when v(xdut.xloop.fb) = @LEVEL@ rise = last
-meas tran t_source when v(refsrc) = @LEVEL@ rise = last
-meas tran t_buffered when v(xdut.xloop.refb) = @LEVEL@ rise = last
-let buffer_delay = t_buffered - t_source
-let t_reference = t_master + 1u - 2.5n - buffer_delay
-echo "alignrow $&t_master $&buffer_delay $&t_reference"
-alter @vref[pulse] = [ 0 @VDD@ $&t_reference 5n 5n 245n 500n ]
-resume
-alter rhold = 1e12
-alter rholdz = 1e12
-resume
+@HANDOVER@
 
 * ---- tester's search, one window a code
 * Each window's tones are read by a Hann window over ten periods of the
@@ -307,7 +283,7 @@ end
 echo "searchrow $&result"
 wrdata procedure.dat v(xdut.xloop.refb) v(xdut.xloop.fb) v(xdut.vctl) v(outp) v(outn) v(inpsrc) v(innsrc) v(t0) v(t1) v(t2) v(t3)
 .endc
-}]
+}]]
 
 set failed [catch {spice::run procedure "trim_procedure: lock, tones and the tester's codes" $body} message]
 if {$bench ne ""} {
