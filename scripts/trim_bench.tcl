@@ -41,32 +41,7 @@ set mid_code    8
 # ==========================================================================
 # 2 MHz point of this sample's master
 # ==========================================================================
-set search::slave  1
-set search::length 9e-6
-set search::settle 4e-6
-set search::tolerance 0.01
-set bracket {1.2 1.5}
-set points {}
-foreach voltage $bracket frequency [search::vco_frequencies trim_bracket $bracket] {
-    puts "trim: search, vctl $voltage V gives [search::mhz $frequency]"
-    if {$frequency ne ""} {
-        lappend points [list $voltage $frequency]
-    }
-}
-set lock [search::refine $points trim_search 3]
-if {$lock eq ""} {
-    puts "trim: no 2 MHz point for this sample's master"
-    exit 1
-}
-puts "search_vctl = $lock"
-
-# Kvco across the bracket, for the held master's frequency correction
-lassign [lsort -real -index 0 $points] first second
-set slope [expr {([lindex $second 1] - [lindex $first 1]) / ([lindex $second 0] - [lindex $first 0])}]
-if {$slope <= 0} {
-    puts "trim: the master's frequency does not rise with vctl across the bracket"
-    exit 1
-}
+lassign [trim::master_point trim trim] lock slope
 
 # ==========================================================================
 # Whole circuit, held at the search's point and released

@@ -94,30 +94,7 @@ if {[file exists $sample_netlist] && [tester::same_netlist [read_file $sample_ne
 # ==========================================================================
 # 2 MHz point of this sample's master, as in the trim bench
 # ==========================================================================
-set search::slave  1
-set search::length 9e-6
-set search::settle 4e-6
-set search::tolerance 0.01
-set bracket {1.2 1.5}
-set points {}
-foreach voltage $bracket frequency [search::vco_frequencies procedure_bracket $bracket] {
-    puts "trim_procedure: search, vctl $voltage V gives [search::mhz $frequency]"
-    if {$frequency ne ""} {
-        lappend points [list $voltage $frequency]
-    }
-}
-set lock [search::refine $points procedure_search 3]
-if {$lock eq ""} {
-    puts "trim_procedure: no 2 MHz point for this sample's master"
-    exit 1
-}
-puts "search_vctl = $lock"
-lassign [lsort -real -index 0 $points] low_point high_point
-set slope [expr {([lindex $high_point 1] - [lindex $low_point 1]) / ([lindex $high_point 0] - [lindex $low_point 0])}]
-if {$slope <= 0} {
-    puts "trim_procedure: the master's frequency does not rise with vctl across the bracket"
-    exit 1
-}
+lassign [trim::master_point procedure trim_procedure] lock slope
 
 # ==========================================================================
 # Whole circuit: lock, tones, and the codes of the tester's search

@@ -1,8 +1,41 @@
 # ==========================================================================
-# trim_release.tcl  hand-over of a held master to the loop
+# trim_release.tcl  held master: 2 MHz point and hand-over
 # ==========================================================================
 
 namespace eval trim {}
+
+# 2 MHz point of the sample's master by the search's short decks, named
+# PREFIX_bracket and PREFIX_search. Returns {vctl slope}, slope being the
+# master's Hz per volt across the bracket; a sample without one exits.
+proc trim::master_point {prefix label} {
+    set search::slave  1
+    set search::length 9e-6
+    set search::settle 4e-6
+    set search::tolerance 0.01
+    set bracket {1.2 1.5}
+    set points {}
+    foreach voltage $bracket frequency [search::vco_frequencies ${prefix}_bracket $bracket] {
+        puts "$label: search, vctl $voltage V gives [search::mhz $frequency]"
+        if {$frequency ne ""} {
+            lappend points [list $voltage $frequency]
+        }
+    }
+    set lock [search::refine $points ${prefix}_search 3]
+    if {$lock eq ""} {
+        puts "$label: no 2 MHz point for this sample's master"
+        exit 1
+    }
+    puts "search_vctl = $lock"
+
+    # Kvco across the bracket, for the held master's frequency correction
+    lassign [lsort -real -index 0 $points] first second
+    set slope [expr {([lindex $second 1] - [lindex $first 1]) / ([lindex $second 0] - [lindex $first 0])}]
+    if {$slope <= 0} {
+        puts "$label: the master's frequency does not rise with vctl across the bracket"
+        exit 1
+    }
+    return [list $lock $slope]
+}
 
 # Control lines of a whole-circuit transient that holds vctl and z at the
 # search's point: they move the held master onto 2 MHz, put the reference
