@@ -146,8 +146,13 @@ Two more cases were found by reading the plan and the specification.
      - Production trim reads the resonator output through a probe, which detunes it
      - medium
      - The procedure reads the filter at a defined measuring point with the tester's load
-     - the production procedure's transistor run
-     - not built (open, trim_procedure)
+     - the production procedure's transistor run (make trim-procedure, doc/trim.md); the
+       probe's move on the slave's AC for all ten samples (run TP2)
+     - fixed: the tones are read at outp and outn with the next stage's 0.5 pF and the
+       tester's 1 Mohm and 0.1 pF probe attached. The probe moves the balance by -0.23 to
+       -0.24 dB, which the target balance of -0.24 dB takes out, and every sample then gets
+       the trim bench's code (run TP2). The transient on sample 8 picks code 9, as the trim
+       bench does, on the old core (run TP1) and on the core with equal plates (run TP3)
    * - 2
      - A bias that never starts on a slow ramp passes the start-up row by settling to leakage
      - high

@@ -301,3 +301,8 @@ Fix: the build folder is allowed, and the sources and the flow's own folder are 
 Symptom: with each node's plates drawn equal, the tt lock run locked at 35.006 us, but the slave's AC deck at the held vctl (1.32966 V) found no operating point. Gmin and source stepping failed, every node read NaN, and the post script stopped, so fc_mid, bw and att1m had no value at tt (run PL10).
 Cause: R-10's runaway (item 25) in the slave deck's own operating point. The same deck converged 50 uV lower and 50 uV higher, and at run BI's 1.33009 V.
 Fix: the deck starts ibn and vbp_flt from the transient's means as nodesets, as the trim bench does. It then converged at the held point and gave fc 2.00968 MHz, with the held operating point equal to the transient's (runs OP1 and OP2).
+
+## 61. Trim procedure: the probe's DC path moved the slave's operating point
+Symptom: with the tester's probe (1 Mohm to ground on each output) in the slave's AC deck, samples 2 and 7 found no operating point by source stepping and fell back to a transient one, and the deck was stopped after 6 minutes.
+Cause: the probe's DC path pulls the output nodes away from the trim bench's nodesets, which come from the whole circuit without it.
+Fix: in the AC deck the probe's 1 Mohm reaches ground through 1 F, so it loads the output at the tones' frequencies and not at DC. The transient keeps the real 1 Mohm path (runs TP2 and TP3, doc/trim.md).
