@@ -371,7 +371,8 @@ another seed.
        core-minutes against the 10 allowed, and the co-simulated counter changed the tt lock run's
        time by at most 1.6 % against 10 % (runs AV, AY, AZ, BA). CI's whole cost stays above 160
        core-minutes, about 191 on the machine of run AO (doc/runs.md, section 1; open,
-       signoff/pending, ci_time)
+       signoff/pending, ci_time). The production trim procedure (`make trim-procedure`) and
+       the datasheet's plots (`make plots`) run outside CI and add no bench to it
 
 5. Review of the self-test plan
 ===============================
