@@ -115,7 +115,10 @@ Runs AF to BJ and the model's and the self-test's runs were made on 24 December,
 | BM | `signoff sim signoff/ometune.toml lock --corner tt,ff_cold --schematic -j 2` on a fresh clone of commit 3511324, the master's schematic core through the loop (R-12): tt locked at 38.006 us with vctl 1.2981 V and fc_mid 1.9465 MHz, ff_cold at 76.005 us with 1.0179 V and 1.9384 MHz | 21:02 |
 | BN | `signoff sim benches/blocks.toml lock --corner ff_cold_wcs` on the same clone, R-14's point with the extracted core: locked at 47.505 us, vctl 1.2611 V, fc_mid 2.0065 MHz (section 6.5) | 21:02 |
 | BO | `signoff run signoff/vco.toml --release` in the main tree, with the layout and cells of commit 281a7b8: SIGNOFF PASS, the figures of run BK | 21:26 |
-| BQ | `signoff run signoff/ometune.toml --release` on a fresh clone of commit 755bef8 with a copy of shared beside it (section 2) | 22:01 |
+| BQ | `signoff run signoff/ometune.toml --release` on a fresh clone of commit 755bef8 with a copy of shared beside it; cut off with its machine before it ended, and it left no record | 22:01 |
+| BR | the same command on a fresh clone of commit 67327f8; cut off with its machine in its lock and trim benches, and it left no record | 22:47 |
+| BS | the same command on a fresh clone of commit 1ec6ad0, after `make rtl layout`; cut off with its machine in its first benches, and it left no record | 22:52 |
+| BT | `signoff run signoff/ometune.toml --release` on a fresh clone of commit 1ec6ad0 with a copy of shared beside it, after `make rtl layout` (section 2) | 23:02 |
 | OP1, OP2 | run PL10's tt slave deck by hand at 1.32961, 1.32966 and 1.32971 V, the middle one from the transient's nodesets (all converged), and lock_post.tcl with the nodesets on a copy of run PL10's folder (fc 2.00968 MHz, doc/failures.md item 60) | 21:58 to 22:00 |
 | PL1 to PL14 | the datasheet plots while `make plots` was built (doc/plots/); PL9, `make plots RUN=` run BI's folder, drew the committed trim, lock and waveform plots; PL10, `signoff sim signoff/ometune.toml lock --corner tt` on commit 281a7b8, locked at 35.006 us and found no held operating point | 20:55 to 21:40 |
 | LA1 to LA4 | `signoff sim signoff/ometune.toml lvlshift` at the four corners on the shifter's first cut (0.45 and 0.13 um gates): duty error 2.23 to 2.63 points, 21 to 23 s of CPU a corner | 14:52 |
