@@ -60,6 +60,11 @@ cscan      scan_out 0 1p
 }]
 }
 
+# a line of ngspice's log that reports an error or a stopped step
+proc spice::error_line {line} {
+    regexp {(?i)\merror\M|timestep too small} $line
+}
+
 # body: the deck after its title, header and netlist; tolerated: patterns
 # of error lines the caller expects and judges itself. Returns the figures.
 proc spice::run {name title body {includes {vco bpf loop selftest ometune}} {tolerated {}}} {
@@ -85,11 +90,20 @@ proc spice::run {name title body {includes {vco bpf loop selftest ometune}} {tol
     set channel [open $log r]
     set output [read $channel]
     close $channel
+    # ngspice 45 also exits non-zero on a deck whose operating point
+    # fails, so the log's first error line goes into the message, where a
+    # caller that judges such a stop itself can read it.
     if {$failed} {
+        foreach line [split $output \n] {
+            if {[spice::error_line $line]} {
+                set message "[string trim $line]; $message"
+                break
+            }
+        }
         error "spice: ngspice failed on $name.sp: $message (log $log)"
     }
     foreach line [split $output \n] {
-        if {[regexp {(?i)\merror\M|timestep too small} $line]} {
+        if {[spice::error_line $line]} {
             set expected 0
             foreach pattern $tolerated {
                 if {[regexp $pattern $line]} {

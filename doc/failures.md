@@ -306,3 +306,8 @@ Fix: the deck starts ibn and vbp_flt from the transient's means as nodesets, as 
 Symptom: with the tester's probe (1 Mohm to ground on each output) in the slave's AC deck, samples 2 and 7 found no operating point by source stepping and fell back to a transient one, and the deck was stopped after 6 minutes.
 Cause: the probe's DC path pulls the output nodes away from the trim bench's nodesets, which come from the whole circuit without it.
 Fix: in the AC deck the probe's 1 Mohm reaches ground through 1 F, so it loads the output at the tones' frequencies and not at DC. The transient keeps the real 1 Mohm path (runs TP2 and TP3, doc/trim.md).
+
+## 62. Trim bench: a sample's missed operating point was not held 50 uV lower
+Symptom: in run BT, sample 10's slave deck at the held lock (vctl 1.332419 V) missed its operating point, and the bench stopped with "child process exited abnormally" instead of holding the sample 50 uV lower (item 57), so fc_trim and load_saturation had no value there.
+Cause: ngspice 45 exits non-zero on a deck whose operating point fails, and spice::run then raised only the exit status, so the trim bench's check for "timestep too small" or "operating point" never saw ngspice's own line.
+Fix: spice::run puts the log's first error line into its message when ngspice exits non-zero (tests/spice.test). The same deck 50 uV lower, at 1.332369 V, converged with no stepping and read fc 1.83931 MHz at code 15 (run S10).
