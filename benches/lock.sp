@@ -80,7 +80,13 @@ inoise_an  0 xdut.xvco.an dc 0 trrandom(2 50n 0 {inoise} 0)
 inoise_op  0 xdut.vcop    dc 0 trrandom(2 50n 0 {inoise} 0)
 inoise_on  0 xdut.vcon    dc 0 trrandom(2 50n 0 {inoise} 0)
 
-.option method=trap
+* Second-order gear integration, which damps a stiff edge's error where
+* the trapezoidal rule rings. With the trapezoidal rule the ff_cold run
+* stopped with "timestep too small" at 14.5 us, at a detector reset in the
+* pull-in, once the core's plates were drawn equal (doc/failures.md item
+* 63). With gear it ran through, and the other corners' figures moved by
+* at most 0.15 % in fc_mid (run BU).
+.option method=gear
 
 * The step is held at 2 ns or less. The transistors' compiled model has no
 * voltage limiting: a 10 ns trial step across a limiter or detector edge

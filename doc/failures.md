@@ -311,3 +311,8 @@ Fix: in the AC deck the probe's 1 Mohm reaches ground through 1 F, so it loads t
 Symptom: in run BT, sample 10's slave deck at the held lock (vctl 1.332419 V) missed its operating point, and the bench stopped with "child process exited abnormally" instead of holding the sample 50 uV lower (item 57), so fc_trim and load_saturation had no value there.
 Cause: ngspice 45 exits non-zero on a deck whose operating point fails, and spice::run then raised only the exit status, so the trim bench's check for "timestep too small" or "operating point" never saw ngspice's own line.
 Fix: spice::run puts the log's first error line into its message when ngspice exits non-zero (tests/spice.test). The same deck 50 uV lower, at 1.332369 V, converged with no stepping and read fc 1.83931 MHz at code 15 (run S10).
+
+## 63. Lock bench: the ff_cold run stopped at a detector reset after the array redraw
+Symptom: in run BT, with each node's plates drawn equal, the ff_cold lock run stopped with "timestep too small" at 14.5 us, so every lock-bench row had no value at ff_cold. tt, ss_cold and ss_hot ran through.
+Cause: R-10's stop (item 25) on the redrawn core's trajectory. A saved record up to the stop shows it in a reset of the phase detector during the pull-in: the reference edge had set the up flop 30 ns after the feedback edge, and the step collapsed while the reset net fell, at ordinary voltages on every saved node.
+Fix: the lock deck integrates by second-order gear, as the step bench and the model bench's master decks do. All four corners then ran through: ff_cold locked at 49.0 us, and tt, ss_cold and ss_hot moved by at most 0.15 % in fc_mid and 0.02 mV in amplitude against run BT (run BU). The stop stays in signoff/pending under transient_range.
