@@ -314,5 +314,5 @@ Fix: spice::run puts the log's first error line into its message when ngspice ex
 
 ## 63. Lock bench: the ff_cold run stopped at a detector reset after the array redraw
 Symptom: in run BT, with each node's plates drawn equal, the ff_cold lock run stopped with "timestep too small" at 14.5 us, so every lock-bench row had no value at ff_cold. tt, ss_cold and ss_hot ran through.
-Cause: R-10's stop (item 25) on the redrawn core's trajectory. A saved record up to the stop shows it in a reset of the phase detector during the pull-in: the reference edge had set the up flop 30 ns after the feedback edge, and the step collapsed while the reset net fell, at ordinary voltages on every saved node.
+Cause: R-10's stop (item 25) on the redrawn core's trajectory. A record of every node up to the stop (run FS) shows it in a reset of the phase detector during the pull-in: the reference edge had set the up flop 30 ns after the feedback edge, and the step collapsed while the reset net fell, with every node between -0.005 and 3.63 V at the last accepted step.
 Fix: the lock deck integrates by second-order gear, as the step bench and the model bench's master decks do. All four corners then ran through: ff_cold locked at 49.0 us, and tt, ss_cold and ss_hot moved by at most 0.15 % in fc_mid and 0.02 mV in amplitude against run BT (run BU). The stop stays in signoff/pending under transient_range.

@@ -119,6 +119,7 @@ Runs AF to BJ and the model's and the self-test's runs were made on 24 December,
 | BR | the same command on a fresh clone of commit 67327f8; cut off with its machine in its lock and trim benches, and it left no record | 22:47 |
 | BS | the same command on a fresh clone of commit 1ec6ad0, after `make rtl layout`; cut off with its machine in its first benches, and it left no record | 22:52 |
 | BT | `signoff run signoff/ometune.toml --release` on a fresh clone of commit 1ec6ad0 with a copy of shared beside it, after `make rtl layout`: SIGNOFF FAIL in 1905 s of spec benches, all four faults caught; the ff_cold lock run stopped at 14.5 us (doc/failures.md item 63) and trim sample 10 missed its held operating point without the 50 uV retry (item 62), and every other run gave its figures | 23:02 |
+| FS | run BT's ff_cold lock deck by hand to 14.52 us with every node saved: the same stop at 14.5131 us, in a detector reset (item 63) | 23:34 |
 | S10 | run BT's trim sample 10 slave deck by hand, held 50 uV lower at 1.332369 V: converged with no stepping (item 62) | 23:40 |
 | BU | `signoff sim signoff/ometune.toml lock --corner C --out FOLDER`, one run a corner, on a copy of commit 1ec6ad0's tree with gear integration in the lock deck: all four corners locked (ff_cold at 49.005 us, tt 35.005, ss_cold 41.506, ss_hot 43.507 us) and met every lock-bench row (item 63) | 23:38 |
 | OP1, OP2 | run PL10's tt slave deck by hand at 1.32961, 1.32966 and 1.32971 V, the middle one from the transient's nodesets (all converged), and lock_post.tcl with the nodesets on a copy of run PL10's folder (fc 2.00968 MHz, doc/failures.md item 60) | 21:58 to 22:00 |
