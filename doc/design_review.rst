@@ -197,7 +197,8 @@ a read of every cell and bench, and short simulations of the search and the slav
      - t_lock 35.0 us at tt, 41.0 us at ss_cold, 45.0 us at ss_hot and 58.0 us at ff_cold;
        the run ends once C1 has settled, at 180 us at most (run R). With the limiter ahead of
        the reference buffer (R-15) ff_cold hunts until 76 us and locks at 90.0 us (run AS,
-       doc/failures.md item 49)
+       doc/failures.md item 49); on the redrawn core with the level shifters, the counter and
+       gear integration it locks at 49.0 us (run BV)
    * - R-3
      - fc_trim has no figure
      - high
@@ -268,7 +269,9 @@ a read of every cell and bench, and short simulations of the search and the slav
        tt at 85 C and at -20 C (run AC; doc/runs.md, section 5); open after three attempts
        (doc/attempts/transient_range.md), since a moved start point stopped a trim sample
        twice (run AA, doc/failures.md item 42) and a changed mirror stopped the tt lock run
-       (run AH)
+       (run AH). On the redrawn core the trapezoidal ff_cold lock run stopped at 14.5 us (run
+       BT); the lock deck integrates by gear since, and all four corners run through (runs BU
+       and BV, doc/failures.md item 63)
 
 4. Review of the corners, the mismatch run and the drawn core
 =============================================================
@@ -306,7 +309,12 @@ another seed.
      - The shift at four corners, the wiring capacitance and the plate cut in the README and
        the datasheet; lock point and fc_mid with the schematic core beside the extracted one
      - vco bench at four corners; lock or pll with the schematic core
-     - open (signoff/pending, layout_shift)
+     - done: the vco bench prints the drawn core's shift at vctl = 1.5 V, -2.54 to -3.15 %
+       over the four corners (run BK), and the README and the datasheet (section 8) give it
+       with each node's wiring and the plate cut that stands for it. Through the loop, from
+       power-up, the slave locks at 2.0099 MHz at tt and 2.0096 MHz at ff_cold with the
+       extracted core (run BV), and at 1.9465 and 1.9384 MHz with the schematic core (run
+       BM), 3.2 to 3.5 % low
    * - R-13
      - The whole-circuit transient still stops at two ordinary points
      - high
@@ -326,7 +334,7 @@ another seed.
        resistor, C2 or the mirror's lag brings a long slip (run MR3, doc/runs.md section 6.5).
        The transistors at that point on the present netlist, with the extracted core, lock at
        47.5 us, the reference at most one edge ahead of the master during the pull-in (run BN), within the judged corners'
-       35.0 to 48.0 us (run BH), so no repair was needed. The review's slip was not seen again,
+       35.0 to 49.0 us (run BV), so no repair was needed. The review's slip was not seen again,
        and its mechanism was not traced on this netlist; closed
    * - R-15
      - The search's limiter did not lead in the whole circuit's order
@@ -346,7 +354,9 @@ another seed.
        and column of the 4 x 4 array holds each node once, point-symmetric about the centre,
        so every node's centroid is the array's centre. The dummy ring is 16 strips of 6 um,
        2,770 um^2 against 16,600. DRC clean and LVS matched, and the vco bench's amplitude
-       154.0 to 263.0 mV (run BK). The planted plate fault still fails LVS
+       154.0 to 263.0 mV (run BK). The planted plate fault still fails LVS. Run BV reran
+       every whole-circuit bench on the redrawn core; its ff_cold lock run first stopped at a
+       detector reset and runs by gear integration since (doc/failures.md item 63)
    * - R-17
      - Claims that the runs do not bear out
      - low

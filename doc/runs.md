@@ -122,6 +122,7 @@ Runs AF to BJ and the model's and the self-test's runs were made on 24 December,
 | FS | run BT's ff_cold lock deck by hand to 14.52 us with every node saved: the same stop at 14.5131 us, in a detector reset (item 63) | 23:34 |
 | S10 | run BT's trim sample 10 slave deck by hand, held 50 uV lower at 1.332369 V: converged with no stepping (item 62) | 23:40 |
 | BU | `signoff sim signoff/ometune.toml lock --corner C --out FOLDER`, one run a corner, on a copy of commit 1ec6ad0's tree with gear integration in the lock deck: all four corners locked (ff_cold at 49.005 us, tt 35.005, ss_cold 41.506, ss_hot 43.507 us) and met every lock-bench row (item 63) | 23:38 |
+| BV | `bash .ci/run` on a fresh clone of commit 81a6b4e with a copy of shared beside it (section 2) | 00:10 |
 | OP1, OP2 | run PL10's tt slave deck by hand at 1.32961, 1.32966 and 1.32971 V, the middle one from the transient's nodesets (all converged), and lock_post.tcl with the nodesets on a copy of run PL10's folder (fc 2.00968 MHz, doc/failures.md item 60) | 21:58 to 22:00 |
 | PL1 to PL14 | the datasheet plots while `make plots` was built (doc/plots/); PL9, `make plots RUN=` run BI's folder, drew the committed trim, lock and waveform plots; PL10, `signoff sim signoff/ometune.toml lock --corner tt` on commit 281a7b8, locked at 35.006 us and found no held operating point | 20:55 to 21:40 |
 | LA1 to LA4 | `signoff sim signoff/ometune.toml lvlshift` at the four corners on the shifter's first cut (0.45 and 0.13 um gates): duty error 2.23 to 2.63 points, 21 to 23 s of CPU a corner | 14:52 |
