@@ -198,7 +198,7 @@ a read of every cell and bench, and short simulations of the search and the slav
        the run ends once C1 has settled, at 180 us at most (run R). With the limiter ahead of
        the reference buffer (R-15) ff_cold hunts until 76 us and locks at 90.0 us (run AS,
        doc/failures.md item 49); on the redrawn core with the level shifters, the counter and
-       gear integration it locks at 49.0 us (run BV)
+       gear integration it locks at 49.0 us (run BW)
    * - R-3
      - fc_trim has no figure
      - high
@@ -271,7 +271,7 @@ a read of every cell and bench, and short simulations of the search and the slav
        twice (run AA, doc/failures.md item 42) and a changed mirror stopped the tt lock run
        (run AH). On the redrawn core the trapezoidal ff_cold lock run stopped at 14.5 us (run
        BT); the lock deck integrates by gear since, and all four corners run through (runs BU
-       and BV, doc/failures.md item 63)
+       and BW, doc/failures.md item 63)
 
 4. Review of the corners, the mismatch run and the drawn core
 =============================================================
@@ -313,7 +313,7 @@ another seed.
        over the four corners (run BK), and the README and the datasheet (section 8) give it
        with each node's wiring and the plate cut that stands for it. Through the loop, from
        power-up, the slave locks at 2.0099 MHz at tt and 2.0096 MHz at ff_cold with the
-       extracted core (run BV), and at 1.9465 and 1.9384 MHz with the schematic core (run
+       extracted core (run BW), and at 1.9465 and 1.9384 MHz with the schematic core (run
        BM), 3.2 to 3.5 % low
    * - R-13
      - The whole-circuit transient still stops at two ordinary points
@@ -334,7 +334,7 @@ another seed.
        resistor, C2 or the mirror's lag brings a long slip (run MR3, doc/runs.md section 6.5).
        The transistors at that point on the present netlist, with the extracted core, lock at
        47.5 us, the reference at most one edge ahead of the master during the pull-in (run BN), within the judged corners'
-       35.0 to 49.0 us (run BV), so no repair was needed. The review's slip was not seen again,
+       35.0 to 49.0 us (run BW), so no repair was needed. The review's slip was not seen again,
        and its mechanism was not traced on this netlist; closed
    * - R-15
      - The search's limiter did not lead in the whole circuit's order
@@ -354,7 +354,7 @@ another seed.
        and column of the 4 x 4 array holds each node once, point-symmetric about the centre,
        so every node's centroid is the array's centre. The dummy ring is 16 strips of 6 um,
        2,770 um^2 against 16,600. DRC clean and LVS matched, and the vco bench's amplitude
-       154.0 to 263.0 mV (run BK). The planted plate fault still fails LVS. Run BV reran
+       154.0 to 263.0 mV (run BK). The planted plate fault still fails LVS. Run BW reran
        every whole-circuit bench on the redrawn core; its ff_cold lock run first stopped at a
        detector reset and runs by gear integration since (doc/failures.md item 63)
    * - R-17
@@ -365,7 +365,7 @@ another seed.
      - done: doc/runs.md says that run AI used the schematic core, and benches/blocks.toml now
        carries the layout key, so later step runs use the extracted core;
        doc/attempts/transient_range.md and the lock_window reason give run AH's two stops;
-       the README gives the pump of the signed-off netlist (2.65 and 2.61 uA at tt, run BI);
+       the README gives the pump of the signed-off netlist (2.65 and 2.61 uA at tt, run BW);
        cells/vcocore.spice names no dummy limiter; scripts/trim_bench.tcl and the datasheet
        state the trim bench's 10 us hold beside DR-4's 30 us
    * - R-18
@@ -443,5 +443,5 @@ failed its own case, except the one for R-23's counting edge (see its row).
        within one of W) fails both. The counting edge is not shown by this bench: a copy that
        counts on the rising edge also passed (run LB4), because the RTL simulation has no
        metastability and the model no jitter. In the lock bench the co-simulated counter's
-       flag set 30.6 (tt), 16.1 (ss_cold), 22.6 (ss_hot) and 33.6 us (ff_cold) after the bench's
-       own lock, with count 16 at every corner (run BH, rows scan_count and flag_after_lock)
+       flag set 30.6 (tt), 16.1 (ss_cold), 22.1 (ss_hot) and 32.6 us (ff_cold) after the bench's
+       own lock, with count 16 at every corner (run BW, rows scan_count and flag_after_lock)

@@ -65,7 +65,39 @@ The process corners are those of the kit: tt at 3.3 V and 27 C; ss MOS with wcs 
 
 ## 5. Electrical characteristics
 
-@CHARACTERISTICS@
+The figures below were printed by run BW, CI on commit 5eaa1f9, whose circuits and benches this datasheet describes, over the four corners of section 4 (and the ten mismatch samples for the trim rows). Typical is the tt corner. Each row names its run. Source says whether a figure comes from the transistors with the master's core drawn and extracted (extracted core), from the schematic alone, or from the real-number model.
+
+| parameter | conditions | min | typ | max | unit | limit | source | run |
+|---|---|---|---|---|---|---|---|---|
+| centre frequency, locked, before trim (fc_mid) | 4 corners | 2.0061 | 2.0099 | 2.0138 | MHz | 1.90 to 2.10 | extracted core | BW |
+| centre frequency after trim (fc_trim) | tt, 10 mismatch samples | 1.9898 | | 2.0066 | MHz | 1.97 to 2.03 | extracted core | BW |
+| -3 dB bandwidth (bw) | 4 corners | 1.2125 | 1.2125 | 1.2197 | MHz | 1.02 to 1.38 | extracted core | BW |
+| attenuation at 1 MHz (att1m) | 4 corners | 15.53 | 15.68 | 15.69 | dB | at least 10 | extracted core | BW |
+| gain at 2 MHz, 50 mV tone (main_tt, main_all) | 4 corners | +0.355 | +0.423 | +0.424 | dB | -1 to +1 at tt, -2 to +2 | extracted core | BW |
+| start and lock from power-up (t_lock) | 4 corners | 35.0 | 35.0 | 49.0 | us | at most 150 | extracted core | BW |
+| master amplitude, differential peak, locked (vco_amp) | 4 corners | 153.9 | 196.8 | 263.2 | mV | 100 to 400 | extracted core | BW |
+| supply power (power) | tt, 3.3 V, 27 C | | 3.834 | | mW | at most 8 | extracted core | BW |
+| supply power, other corners (printed only) | ff_cold, ss_cold, ss_hot | 3.312 | | 4.692 | mW | | extracted core | BW |
+| loop phase margin with the sampling lag (pll_pm) | 4 corners | 59.84 | 60.93 | 61.75 | deg | at least 45 | extracted core | BW |
+| common-mode loop phase margin (cmfb_pm) | 4 corners | 70.48 | 73.41 | 75.87 | deg | at least 45 | extracted core | BW |
+| bias established (bias_start) | 4 corners | 0.0 | 0.109 | 0.775 | us | at most 20 | schematic | BW |
+| master frequency at vctl = vdd - 0.8 V (cover_high) | ss_hot, ss_cold | 2.5725 | | 3.2908 | MHz | at least 2.2 | extracted core | BW |
+| master frequency at vctl = 0.8 V (cover_low) | ff_cold | | | 1.4554 | MHz | at most 1.8 | extracted core | BW |
+| master node pair against each slave resonator (node_match) | 4 corners | 0.327 | 0.390 | 0.957 | % | at most 1 | extracted core | BW |
+| pump follower phase margin (cpfollow_pm) | 4 corners | 78.72 | 80.08 | 81.40 | deg | at least 45 | schematic | BW |
+| least vds - vdsat of the slave's loads (load_saturation) | tt, 10 mismatch samples | 630.7 | | 656.6 | mV | at least 0 | extracted core | BW |
+| third harmonic, 50 mV peak (hd3, stretch) | tt | | -89.25 | | dBc | below -40 | extracted core | BW |
+| output noise, 1 to 3 MHz (noise, stretch) | tt | | 134.7 | | uV | at most 200 | extracted core | BW |
+| level shifters' duty error, 1 and 5 MHz (lvlshift_duty) | ff_cold, ss_cold | 2.494 | | 3.647 | points | at most 10 | schematic | BW |
+| self-test count at the lock run's last read (scan_count) | 4 corners | 16 | 16 | 16 | cycles | exactly 16 | extracted core and RTL | BW |
+| lock flag after the lock bench's own lock (flag_after_lock) | 4 corners | 16.1 | 30.6 | 32.6 | us | at least 0 | extracted core and RTL | BW |
+| model against transistors, locked centre (model_fc) | 4 corners | 0.132 | 0.636 | 1.385 | % | at most 2 | model and extracted core | BW |
+| worst trim step against the mean step (trim_step) | tt | | 0.190 | | LSB | at most 0.5 | model | BW |
+| self-test logic bench failures (logic_bench) | model and RTL | | 0 | | | 0 | model and RTL | BW |
+| unknown outputs after reset (logic_reset) | Icarus | | 0 | | | 0 | RTL | BW |
+| routing violations, setup and hold slack (flow_route, flow_setup, flow_hold) | slow and fast corners, 5 % derate | | 0, 59.82, 0.12 | | -, ns, ns | 0, at least 0, at least 0 | routed counter | BW |
+
+The drawn core alone, in signoff/vco.toml, swings 153.9 to 263.0 mV over the four corners at its 2 MHz point, DRC-clean and matched in LVS (run BW).
 
 ## 6. Test mode
 
@@ -94,7 +126,7 @@ The trim code is chosen once at production test at typical conditions (doc/trim.
 
 Each tone's level is read by a Hann window over 6.72 us, ten periods of the lower tone, after 3.0 us of settling per code. The balance is B = 20 log10(A(2.688 MHz) / A(1.488 MHz)). A successive approximation over the four bits, from t3 down, keeps a bit while B stays at or above the target balance of -0.24 dB, which is the probe's own move of a centred slave. A fifth window reads the neighbour of the kept code where the search has not read it, and the code whose balance lies closest to the target is programmed. A part whose balance does not cross the target inside the code range, or whose edge reads 20 dB below its source, is rejected. The trim takes at most 49.6 us from the tones on, and about 253 us with the lock wait of 200 us and the scan read.
 
-The procedure was run once by transient on transistors, on mismatch sample 8 of the trim bench at tt with the extracted core (`make trim-procedure`, run @TPRUN@). It picked code 9, which the trim bench picks for the same sample from its AC at the held lock. The trim bench holds its released lock for 10 us, not the lock bench's 30 us of DR-4, because it starts from a held 2 MHz point, and its code is read at the held control voltage.
+The procedure was run once by transient on transistors, on mismatch sample 8 of the trim bench at tt with the extracted core (`make trim-procedure`, run TP3). It picked code 9, which the trim bench picks for the same sample from its AC at the held lock. The trim bench holds its released lock for 10 us, not the lock bench's 30 us of DR-4, because it starts from a held 2 MHz point, and its code is read at the held control voltage.
 
 ## 8. Layout and its frequency shift
 
@@ -120,20 +152,40 @@ A slave node carries four 28.84 um plates (4.99 pF). The master's nodes carry le
 | ss_hot | 1.7428 | 1.6983 | -2.552 |
 | ff_cold | 3.2629 | 3.1603 | -3.145 |
 
-Through the loop, the schematic core lacks the wiring that its plate cut stands for, so its master runs fast and the loop locks the slave low. The whole circuit's lock with each core is given below (lock bench from power-up, runs @EXTRUN@ and BM).
+Through the loop, the schematic core lacks the wiring that its plate cut stands for, so its master runs fast and the loop locks the slave low. The whole circuit's lock with each core is given below (lock bench from power-up, runs BW and BM).
 
 | corner | core | lock vctl, V | fc_mid, MHz | t_lock, us |
 |---|---|---|---|---|
-@LOCKROWS@
+| tt | extracted | 1.3298 | 2.0099 | 35.0 |
+| tt | schematic | 1.2981 | 1.9465 | 38.0 |
+| ff_cold | extracted | 1.0457 | 2.0096 | 49.0 |
+| ff_cold | schematic | 1.0179 | 1.9384 | 76.0 |
 
-The extracted core's wiring and the plate cut cancel within @CANCEL@ at both corners, and the schematic core would leave the slave @SCHLOW@ low.
+With the extracted core, whose wiring the plate cut stands for, the slave locks within 0.5 % of 2 MHz at both corners, and the schematic core would leave it 3.2 % low at tt and 3.5 % low at ff_cold. Run BM used the trapezoidal rule, which moves the lock bench's fc_mid by at most 0.15 % against gear (runs BT and BU).
 
 ## 9. Typical curves
 
-The plots below are drawn by `make plots` (doc/plots/) from the outputs of a sign-off run. @PLOTRUN@
+The plots below are drawn by `make plots` (doc/plots/) from the outputs of a sign-off run: run BW's folder, by `make plots RUN=FOLDER` (run PL15).
 
-@PLOTS@
+![Slave response at the four corners, held lock](plots/filter_response.png)
+
+![Control voltage from power-up at tt](plots/lock_vctl.png)
+
+![Master waveform, locked, at tt](plots/vco_wave.png)
+
+![Centre against trim code, ten mismatch samples](plots/trim_centre.png)
+
+![Self-test counter, routed](plots/selftest_layout.png)
 
 ## 10. Status
 
-@STATUS@
+`signoff run signoff/vco.toml --release` ends SIGNOFF PASS (run BO). In CI, signoff/ometune.toml ends SIGNOFF PASS (run BW), and its release form cannot pass while signoff/pending holds a row. The rows that stand open, each with its reason in signoff/pending:
+
+| item | what is missed | attempts |
+|---|---|---|
+| lock_window | R-1: ff_cold locks 0.246 V above the control window's bottom, against a goal of 0.3 V inside at every corner | three (doc/attempts/lock_window.md) |
+| transient_range | R-10 and R-13: the whole-circuit transient can stop on a new trajectory, because the compiled transistor models have no voltage limiting | three (doc/attempts/transient_range.md) |
+| ota_noise | DR-11: the transconductor's noise excess factor is 5.0 to 5.4 against a design target of 2.7 | three (doc/attempts/ota_noise.md) |
+| ota_linearity | the transconductor's Gm drop at 350 mV is 3.2 % at ff_cold against a design target of 0.7 %; the repair waits for the core's transistor rows to be redrawn | three, not out of reach (doc/attempts/ota_linearity.md) |
+| vcm_crossing | vcm moves +7.4 % and -7.3 % at the process crossings against +-3 % | three (doc/attempts/vcm_crossing.md) |
+| ci_time | CI's benches take about 191 core-minutes against 160 | three (doc/attempts/ci_time.md) |

@@ -30,7 +30,9 @@ The rows measured in run AO sum to about 176 core-minutes. The model bench and i
 
 ## 2. Whole run
 
-Run BH is `bash .ci/run` on a fresh clone of main (commit dbbf9c9) with a copy of shared beside it, started at 16:59 on 24 December on 8 cores with nothing else running after its first minute. Its sign-off of signoff/ometune.toml took 3597 s for the spec benches and 211 s for the four planted faults, all caught. It ended SIGNOFF FAIL only on the three flow rows: the flow bench refused its run folder, which sign-off puts inside the tree's build folder (doc/failures.md item 59). Every other row was met or on signoff/pending, and signoff/vco.toml ended SIGNOFF PASS. The lock bench printed count 16 and the flag set at every corner, 16.1 to 33.6 us after its own lock, and ff_cold locked at 48.0 us, where run AT's locked at 90.0 us. Trim sample 7 found no operating point at its held vctl and was held 50 uV lower (doc/failures.md item 57), which gave fc 1.99699 MHz and code 9 as in run AT, in 1726 s against the bench's 30 minutes. The lock bench's other figures moved little on its new trajectories (fc_mid by at most 0.03 %, the amplitude by at most 0.1 mV). hd3 read -88.89 dBc against -89.17. The pll, cmfb, nodes, cpfollow, startup, model and noise benches printed run AT's figures within 0.03 % of each, and the trim samples' centres moved by at most 0.006 % with the same codes. Run BJ ran the fixed flow bench by `signoff sim signoff/ometune.toml flow` in a fresh clone, with its run folder in that clone's build folder, at 18:18: the three rows were met with the figures of run BA, in 99 s of CPU. Run BI, `bash .ci/run` on a fresh clone of commit 832c818, which carries that fix, was started at 18:19. The commits after it change documents only.
+Run BW is `bash .ci/run` on a fresh clone of commit 5eaa1f9 with a copy of shared beside it, started at 00:21 on 25 December on 8 cores. For its first 50 minutes the landing trial of the transconductor's attempt 3 (runs A3) ran up to three whole-circuit lock runs beside it, so its times are upper bounds: its lock runs took 25 to 31 minutes each against 13 to 16 in run AO. It passed in 2944 s of wall time. signoff/ometune.toml ended SIGNOFF PASS, with 2557 s for the spec benches, every row met, and 150 s for the four planted faults, all caught. signoff/vco.toml ended SIGNOFF PASS. Every corner of the lock bench ran through by gear integration and locked at 35.0 to 49.0 us, with count 16 and the flag set 16.1 to 32.6 us after the bench's own lock. Trim sample 10 found no operating point at its held vctl of 1.332419 V and was held 50 uV lower (doc/failures.md item 62), which gave code 8 and fc 1.99899 MHz. Its figures are those of the README's results table and the datasheet's characteristics table, and its folder drew the datasheet's plots (run PL15).
+
+Run BH is `bash .ci/run` on a fresh clone of main (commit dbbf9c9) with a copy of shared beside it, started at 16:59 on 24 December on 8 cores with nothing else running after its first minute. Its sign-off of signoff/ometune.toml took 3597 s for the spec benches and 211 s for the four planted faults, all caught. It ended SIGNOFF FAIL only on the three flow rows: the flow bench refused its run folder, which sign-off puts inside the tree's build folder (doc/failures.md item 59). Every other row was met or on signoff/pending, and signoff/vco.toml ended SIGNOFF PASS. The lock bench printed count 16 and the flag set at every corner, 16.1 to 33.6 us after its own lock, and ff_cold locked at 48.0 us, where run AT's locked at 90.0 us. Trim sample 7 found no operating point at its held vctl and was held 50 uV lower (doc/failures.md item 57), which gave fc 1.99699 MHz and code 9 as in run AT, in 1726 s against the bench's 30 minutes. The lock bench's other figures moved little on its new trajectories (fc_mid by at most 0.03 %, the amplitude by at most 0.1 mV). hd3 read -88.89 dBc against -89.17. The pll, cmfb, nodes, cpfollow, startup, model and noise benches printed run AT's figures within 0.03 % of each, and the trim samples' centres moved by at most 0.006 % with the same codes. Run BJ ran the fixed flow bench by `signoff sim signoff/ometune.toml flow` in a fresh clone, with its run folder in that clone's build folder, at 18:18: the three rows were met with the figures of run BA, in 99 s of CPU. Run BI, `bash .ci/run` on a fresh clone of commit 832c818, which carries that fix, was started at 18:19. Its verdict is not recorded.
 
 Run BG (16:45, commit 2a08a2b) and run BC (15:55, commit fff8741) were the same command, stopped unfinished for the trim bench's and the lock bench's changes.
 
@@ -75,7 +77,7 @@ Run U was `bash .ci/run` on a fresh clone of main with a copy of shared beside i
 | AC | `signoff sim signoff/ometune.toml lock` at four more points of the range on the netlist that CI signs off (section 5) | 22:58 |
 | H | `make crossings` benches: every block bench at the four corners and the three crossings below | 09:45 and 12:48 |
 
-Runs AF to BJ and the model's and the self-test's runs were made on 24 December, on the machine of runs X to AE.
+Runs AF to BJ and the model's and the self-test's runs were made on 24 December, on the machine of runs X to AE. Runs BK to BW, PL1 to PL15, TP1 to TP3, OP1, OP2, FS and S10 were made from the evening of 24 December on later machines of the same kind (8 cores), each shut down at the end of its session; runs BQ, BR, BS and BV were cut off so and left no record.
 
 | run | what | started |
 |---|---|---|
@@ -122,9 +124,12 @@ Runs AF to BJ and the model's and the self-test's runs were made on 24 December,
 | FS | run BT's ff_cold lock deck by hand to 14.52 us with every node saved: the same stop at 14.5131 us, in a detector reset (item 63) | 23:34 |
 | S10 | run BT's trim sample 10 slave deck by hand, held 50 uV lower at 1.332369 V: converged with no stepping (item 62) | 23:40 |
 | BU | `signoff sim signoff/ometune.toml lock --corner C --out FOLDER`, one run a corner, on a copy of commit 1ec6ad0's tree with gear integration in the lock deck: all four corners locked (ff_cold at 49.005 us, tt 35.005, ss_cold 41.506, ss_hot 43.507 us) and met every lock-bench row (item 63) | 23:38 |
-| BV | `bash .ci/run` on a fresh clone of commit 81a6b4e with a copy of shared beside it (section 2) | 00:10 |
+| BV | `bash .ci/run` on a fresh clone of commit 81a6b4e with a copy of shared beside it, cut off with its machine | 00:10 |
+| BW | `bash .ci/run` on a fresh clone of commit 5eaa1f9 with a copy of shared beside it (section 2) | 00:21 on 25 December |
 | OP1, OP2 | run PL10's tt slave deck by hand at 1.32961, 1.32966 and 1.32971 V, the middle one from the transient's nodesets (all converged), and lock_post.tcl with the nodesets on a copy of run PL10's folder (fc 2.00968 MHz, doc/failures.md item 60) | 21:58 to 22:00 |
 | PL1 to PL14 | the datasheet plots while `make plots` was built (doc/plots/); PL9, `make plots RUN=` run BI's folder, drew the committed trim, lock and waveform plots; PL10, `signoff sim signoff/ometune.toml lock --corner tt` on commit 281a7b8, locked at 35.006 us and found no held operating point | 20:55 to 21:40 |
+| PL15 | `make layout plots RUN=` run BW's folder: the committed datasheet plots, filter_response.png among them | 01:14 on 25 December |
+| TP1 to TP3 | `make trim-procedure` on mismatch sample 8 at tt, listed with their commands in doc/trim.md: TP3, on the equal plates, picked code 9 as the trim bench | 21:05 to 21:41 |
 | LA1 to LA4 | `signoff sim signoff/ometune.toml lvlshift` at the four corners on the shifter's first cut (0.45 and 0.13 um gates): duty error 2.23 to 2.63 points, 21 to 23 s of CPU a corner | 14:52 |
 | LB1 to LB5 | the logic bench while it was built: LB2 `signoff sim signoff/ometune.toml logic` (failures 0, x_outputs 0, 21.4 s of CPU), LB3 the same on a copy patched with tests/faults/lock_tolerance.patch (failures 2, cases slip and offset), LB4 copies of the counter built as each review finding's failing case (doc/design_review.rst, section 5), LB5 with Debian's Icarus 12 (as LB2) | 14:50 to 15:05 |
 | LC1 to LC3, C-flow1 | the flow by hand while its settings were found (doc/failures.md item 53), then `signoff sim signoff/ometune.toml flow`: 0 violations, 59.82 ns setup and 0.12 ns hold slack, 503 cells on 42 % of the core, 98 s of CPU | 14:42 to 15:08 |
