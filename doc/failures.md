@@ -316,3 +316,8 @@ Fix: spice::run puts the log's first error line into its message when ngspice ex
 Symptom: in run BT, with each node's plates drawn equal, the ff_cold lock run stopped with "timestep too small" at 14.5 us, so every lock-bench row had no value at ff_cold. tt, ss_cold and ss_hot ran through.
 Cause: R-10's stop (item 25) on the redrawn core's trajectory. A record of every node up to the stop (run FS) shows it in a reset of the phase detector during the pull-in: the reference edge had set the up flop 30 ns after the feedback edge, and the step collapsed while the reset net fell, with every node between -0.005 and 3.63 V at the last accepted step.
 Fix: the lock deck integrates by second-order gear, as the step bench and the model bench's master decks do. All four corners then ran through: ff_cold locked at 49.0 us, and tt, ss_cold and ss_hot moved by at most 0.15 % in fc_mid and 0.02 mV in amplitude against run BT (run BU). The stop stays in signoff/pending under transient_range.
+
+## 64. Transconductor attempt 3: the master dies at the top of the tuning window
+Symptom: with attempt 3 of the linearity record in the drawn core and the slave, the pll bench found no 2 MHz bracket at tt and ff_cold. The master started on the supply ramp at vctl = vdd - 0.8 V and died within 4 us (0.5 mV peak at tt), so pll_pm and cover_low had no value (run A3-P). At ss_hot the slave locked 1.9 % high with -1.6 dB of gain at 2 MHz (run A3-L3).
+Cause: the attempt's 46 k load resistors drop 0.98 V at 85 uA of tail current at tt, where the load devices leave saturation and the CMFB loses the output common mode (1.35 V at 100 uA, 2.67 V at 115 uA at ss_cold). ss_hot's locked current of 81 uA already lifts the outputs to 1.269 V. The landed 18 k loads hold 1.21 V up to 130 uA (run A3-D).
+Fix: attempt 3 was not landed, and the landed cell stands (doc/attempts/ota_linearity.md, section 8). Its loads must be shortened before another trial.

@@ -77,7 +77,7 @@ Run U was `bash .ci/run` on a fresh clone of main with a copy of shared beside i
 | AC | `signoff sim signoff/ometune.toml lock` at four more points of the range on the netlist that CI signs off (section 5) | 22:58 |
 | H | `make crossings` benches: every block bench at the four corners and the three crossings below | 09:45 and 12:48 |
 
-Runs AF to BJ and the model's and the self-test's runs were made on 24 December, on the machine of runs X to AE. Runs BK to BW, PL1 to PL15, TP1 to TP3, OP1, OP2, FS and S10 were made from the evening of 24 December on later machines of the same kind (8 cores), each shut down at the end of its session; runs BQ, BR, BS and BV were cut off so and left no record.
+Runs AF to BJ and the model's and the self-test's runs were made on 24 December, on the machine of runs X to AE. Runs BK to BW, PL1 to PL15, TP1 to TP3, OP1, OP2, FS, S10 and the A3 runs were made from the evening of 24 December on later machines of the same kind (8 cores), each shut down at the end of its session; runs BQ, BR, BS and BV were cut off so and left no record.
 
 | run | what | started |
 |---|---|---|
@@ -136,6 +136,14 @@ Runs AF to BJ and the model's and the self-test's runs were made on 24 December,
 | MA1 to MA11 | the model's first runs on its hand-written typical parameters (tests/cases/model_tt.txt) and the block benches that set them (doc/model.md) | 08:00 to 08:20 |
 | MB1 to MB6 | `signoff sim signoff/ometune.toml model` at the four corners while the model bench was built; MB4, on the bench as CI runs it, printed the figures of run AS at every corner with 39 to 66 s of CPU a corner; MB5 is the captrim_unit fault on a patched copy at tt (trim_step 1.227 LSB against 0.190), MB6 the bench with negres taken out of the master (no transistor figure, so model_fc fails as not measured) | 08:01 to 08:25 |
 | MR1 to MR3 | the model bench at five corners and the long records on the model (section 6) | 08:20 to 08:47 |
+| A3-B | `signoff sim benches/blocks.toml ota_gm ota_ac ota_cmfb ota_noise --corner tt,ss_cold,ss_hot,ff_cold -j 2` on a copy of the tree with the transconductor's attempt 3 in the cell and the drawn core (doc/attempts/ota_linearity.md, section 8): section 6's figures again, 25 s of CPU | 00:23 |
+| A3-V1 | `signoff run signoff/vco.toml -j 2` on the core with attempt 3's devices and the landed plates: SIGNOFF PASS, vco_amp 131.17 to 245.21 mV, 792 s of CPU | 00:24 |
+| A3-N0, A3-N1, A3-N2 | `signoff sim signoff/ometune.toml nodes --corner tt,ff_cold -j 2` on the landed tree, on attempt 3 with the landed plates, and on attempt 3 with the re-cut plates: node_err_pct 0.390 and 0.327, 0.426 and 0.617, 0.404 and 0.325 % | 00:32 to 00:35 |
+| A3-V2 | `signoff run signoff/vco.toml -j 1` on the re-cut core: SIGNOFF PASS, vco_amp 130.55 to 245.37 mV, 709 s of CPU | 00:36 |
+| A3-P | `signoff sim signoff/ometune.toml pll`, one corner a run, on the re-cut core: no bracket at tt and ff_cold (master dead at the window's top), pm 59.755 deg at ss_cold and 56.223 deg at ss_hot, 147 to 412 s of CPU a corner | 00:36 to 00:48 |
+| A3-L1 to A3-L4 | `signoff sim signoff/ometune.toml lock`, one corner a run, on the re-cut core: tt, ff_cold, ss_hot and ss_cold (doc/attempts/ota_linearity.md, section 8) | 00:47 to 01:28 |
+| A3-C | `signoff sim signoff/ometune.toml cmfb --corner tt,ff_cold -j 1` on the re-cut core: pm 70.56 and 67.25 deg, 37 s of CPU | 01:08 |
+| A3-D | a DC sweep of the tail current from 40 to 130 uA, the attempt's cell beside the landed one with the outputs held only by the CMFB, at tt, ss_cold and ff_cold, by hand on the block benches' models (doc/failures.md item 64) | 01:27 |
 
 ## 4. Crossings
 

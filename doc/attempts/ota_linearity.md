@@ -116,4 +116,73 @@ The attempt was not kept, for three reasons:
 
 ## 7. Result
 
-The linearity target is reachable: attempt 3 meets it at every corner and crossing with a worst |dGm| at 350 mV of 0.61 %, against 3.17 % landed. It does not meet every target, because the noise excess factor stays at 4.51 to 4.57 and the slow corners' locked supply current rises by up to 5.6 %. cells/ota.spice and the drawn core's device list (layout/vcocore.tcl) are unchanged. Before attempt 3 could land, the lock, pll and cmfb benches of the whole circuit would have to show the master's coverage and lock points with it, and the drawn core would need the new resistor and the changed loads.
+The linearity target is reachable: attempt 3 meets it at every corner and crossing with a worst |dGm| at 350 mV of 0.61 %, against 3.17 % landed. It does not meet every target, because the noise excess factor stays at 4.51 to 4.57 and the slow corners' locked supply current rises by up to 5.6 %. Section 8 gives its trial in the drawn core and the whole circuit, which it does not pass.
+
+## 8. Trial in the drawn core and the whole circuit
+
+Attempt 3 was applied to cells/ota.spice exactly as listed in section 6, and the drawn core's device table in layout/vcocore.tcl was given the same sizes and Rg between sp and sn. The block benches reproduce section 6 at the four corners, at each corner's recorded tune, as the table below shows (run A3-B, 25 s of CPU for the 16 runs).
+
+| figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| 200 mV at the recorded tune, % | 0.22 | 0.31 | 0.23 | 0.08 |
+| 350 mV at the recorded tune, % | 0.09 | 0.01 | 0.58 | 0.58 |
+| Gm0 at the typical current, uA/V | 74.9 | 78.8 | 66.4 | 83.3 |
+| DC gain, dB | 44.6 | 45.2 | 43.5 | 45.2 |
+| excess phase at 2 MHz, deg | 0.001 | 0.011 | 0.007 | 0.008 |
+| CMFB margin, deg | 67.9 | 67.4 | 68.3 | 67.6 |
+| noise excess factor, 2 MHz | 4.54 | 4.51 | 4.54 | 4.55 |
+
+### 8.1 Drawn core
+
+The core passes DRC and LVS with the new devices (runs A3-V1 and A3-V2). Rg (231 um) and the load resistors (180 um) are drawn straight, so the resistor row sets the core's height, and the core grows from 246 x 450 um (110,830 um^2) to 248 x 625 um (155,100 um^2). The longer tracks add 19.4, 18.4, 13.6 and 13.7 fF of wiring on ap, an, op and on (263.4, 263.9, 159.6 and 154.9 fF in all). With the landed plates this moved the master's node pair by +0.27 to +0.35 % against the slave's resonators (nodes bench, run A3-N1), so every plate was re-cut by the same amount to 27.33 um on ap and an and 28.35 um on op and on. That put the master back where the landed core sits, as the table below shows (runs A3-N2 and A3-N0, where A3-N0 is the landed tree).
+
+| nodes bench, master pair against the slave's first / second resonator, % | tt | ff_cold |
+|---|---|---|
+| landed core | -0.390 / +0.011 | +0.327 / +0.275 |
+| attempt 3, landed plates | -0.112 / +0.426 | +0.520 / +0.617 |
+| attempt 3, re-cut plates | -0.404 / +0.132 | +0.229 / +0.325 |
+
+The vco bench on the re-cut core (signoff/vco.toml, SIGNOFF PASS, run A3-V2) gives the figures below. The amplitude row holds at every corner, but the extracted core now runs 3.17 to 3.90 % below the schematic core, against 2.54 to 3.15 % landed, and ff_cold's amplitude falls from 154.0 to 130.6 mV.
+
+| corner | 2 MHz point, V | amplitude, mV | schematic core at 1.5 V, MHz | extracted core at 1.5 V, MHz | shift, % |
+|---|---|---|---|---|---|
+| tt | 1.3306 | 192.63 | 2.3510 | 2.2688 | -3.498 |
+| ss_cold | 1.4817 | 198.18 | 2.0962 | 2.0296 | -3.174 |
+| ss_hot | 1.8118 | 245.37 | 1.7380 | 1.6830 | -3.167 |
+| ff_cold | 1.0016 | 130.55 | 3.1673 | 3.0439 | -3.899 |
+
+### 8.2 Whole circuit
+
+Every whole-circuit run below uses the re-cut core. The pll bench finds no bracket at tt and ff_cold (run A3-P), and its figures are given below with the landed ones in parentheses. At the window's top (2.5 V at tt, 2.8 V at ff_cold) the master starts on the supply ramp and dies within 4 us (0.5 and 0.4 mV peak), and at 0.8 V it swings only 62.7 and 88.5 mV, under the search's 100 mV. So pll_pm has no value at tt and ff_cold, and cover_low has none at ff_cold. At ss_cold and ss_hot the window's top is 2.2 V, and the master still runs there.
+
+| pll bench | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| f_high_mhz at vdd - 0.8 V | dead | 3.0723 (3.2895) | 2.5539 (2.5716) | dead |
+| f_low_mhz at 0.8 V | under 100 mV | under 100 mV | under 100 mV | under 100 mV (1.4546) |
+| vctl_lock, V | none | 1.4798 | 1.8117 | none |
+| pm_deg | none (60.9) | 59.755 (61.7) | 56.223 (60.8) | none (59.8) |
+| CPU, s | 147 | 323 | 412 | 161 |
+
+The cause is the loads' headroom. A DC sweep of the tail current with the outputs held only by the CMFB (both cells side by side, run A3-D) shows the attempt's 46 k load resistors dropping 0.98 V at 85 uA at tt, where the load device leaves saturation and the CMFB loses the output common mode. It reads 1.226 V at 85 uA, 1.347 V at 100 uA and 1.762 V at 130 uA, against 1.205 to 1.212 V for the landed cell. At ss_cold it reaches 2.67 V at 115 uA, which turns the pair off. The master dies once its current passes that level, and ss_hot's locked current (1.47 x 55 uA, 81 uA) already reaches it.
+
+The lock bench gives the figures below, with the landed ones in parentheses (runs A3-L1 to A3-L4).
+
+| lock bench | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| t_lock, us | 49.005 (35.0) | 43.506 (41.5) | 70.507 (43.5) | 62.505 (49.0) |
+| fc_mid, MHz | 2.0135 (2.0099) | 2.0154 (2.0061) | 2.0514 (2.0138) | 2.0128 (2.0096) |
+| vctl, V | 1.3284 (1.3298) | 1.4811 (1.4484) | 1.8120 (1.7262) | 1.0016 (1.0457) |
+| bw, MHz | 1.2130 (1.2125) | 1.2242 (1.2197) | 1.2310 (1.2132) | 1.2149 (1.2127) |
+| att1m, dB | 15.76 | 15.66 | 14.77 | 15.77 |
+| vco amplitude, mV | 192.27 (196.8) | 198.25 (187.9) | 245.49 (263.2) | 130.70 (153.9) |
+| tone gain, dB | 0.398 | 0.364 | -1.609 | 0.419 |
+| scan count, flag delay, us | 16, 16.6 | 16, 14.1 | 16, 3.1 | 16, 27.1 |
+| CPU, s | 1239 | 1343 | 1558 | 1684 |
+
+The supply power is 3.828 mW at tt (3.834 landed), 3.533 mW at ss_cold, 5.114 mW at ss_hot and 3.105 mW at ff_cold. At ss_hot the slave's centre is 1.9 % above the landed one and its 2 MHz gain falls to -1.609 dB, because that corner's locked current (81 uA) already lifts the outputs' common mode to 1.269 V in the sweep above, against 1.207 V for the landed cell (run A3-D).
+
+The cmfb bench gives 70.56 deg at tt and 67.25 deg at ff_cold (73.4 and 70.5 landed), met, with the slave's margin the lower one at vctl = 0.8 V (run A3-C).
+
+### 8.3 Result of the trial
+
+Attempt 3 cannot land as it stands. The drawn core passes DRC, LVS and the vco bench, and the loop locks at every corner run, but the loads that attempt 3 took from attempt 1 for noise leave too little headroom. The master dies in the upper part of the tuning window at tt and ff_cold, so the pll bench has no 2 MHz bracket there and pll_pm and cover_low go unmeasured. At ss_hot the locked current itself sits on the edge, and the slave's centre and gain move by +1.9 % and -2.0 dB against tt. t_lock grows by 2.0 us at ss_cold and by 13.5 to 27.0 us at the other corners, ff_cold locks 0.20 V inside the window's bottom (0.246 V landed, 0.3 V goal) and its amplitude falls to 130.7 mV. Before another trial, the load resistors must be shortened until the CMFB holds the outputs at the window's top current at every corner, and the pair and Rg must then be re-sized for that load, which the noise target opposes.
