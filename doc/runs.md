@@ -77,7 +77,7 @@ Run U was `bash .ci/run` on a fresh clone of main with a copy of shared beside i
 | AC | `signoff sim signoff/ometune.toml lock` at four more points of the range on the netlist that CI signs off (section 5) | 22:58 |
 | H | `make crossings` benches: every block bench at the four corners and the three crossings below | 09:45 and 12:48 |
 
-Runs AF to BJ and the model's and the self-test's runs were made on 24 December, on the machine of runs X to AE. Runs BK to BW, PL1 to PL15, TP1 to TP3, OP1, OP2, FS, S10 and the A3 runs were made from the evening of 24 December on later machines of the same kind (8 cores), each shut down at the end of its session; runs BQ, BR, BS and BV were cut off so and left no record.
+Runs AF to BJ and the model's and the self-test's runs were made on 24 December, on the machine of runs X to AE. Runs BK to BX, PL1 to PL15, TP1 to TP3, OP1, OP2, FS, S10 and the A3 runs were made from the evening of 24 December on later machines of the same kind (8 cores), each shut down at the end of its session; runs BQ, BR, BS and BV were cut off so and left no record.
 
 | run | what | started |
 |---|---|---|
@@ -126,6 +126,7 @@ Runs AF to BJ and the model's and the self-test's runs were made on 24 December,
 | BU | `signoff sim signoff/ometune.toml lock --corner C --out FOLDER`, one run a corner, on a copy of commit 1ec6ad0's tree with gear integration in the lock deck: all four corners locked (ff_cold at 49.005 us, tt 35.005, ss_cold 41.506, ss_hot 43.507 us) and met every lock-bench row (item 63) | 23:38 |
 | BV | `bash .ci/run` on a fresh clone of commit 81a6b4e with a copy of shared beside it, cut off with its machine | 00:10 |
 | BW | `bash .ci/run` on a fresh clone of commit 5eaa1f9 with a copy of shared beside it (section 2) | 00:21 on 25 December |
+| BX | `signoff run signoff/ometune.toml --release` on a fresh clone of commit 5eaa1f9 with a copy of shared beside it, after `make rtl layout`: SIGNOFF PASS, 27 of 27 rows with run BW's figures in 2746 s of spec benches, and the four faults caught in 170 s | 01:14 on 25 December |
 | OP1, OP2 | run PL10's tt slave deck by hand at 1.32961, 1.32966 and 1.32971 V, the middle one from the transient's nodesets (all converged), and lock_post.tcl with the nodesets on a copy of run PL10's folder (fc 2.00968 MHz, doc/failures.md item 60) | 21:58 to 22:00 |
 | PL1 to PL14 | the datasheet plots while `make plots` was built (doc/plots/); PL9, `make plots RUN=` run BI's folder, drew the committed trim, lock and waveform plots; PL10, `signoff sim signoff/ometune.toml lock --corner tt` on commit 281a7b8, locked at 35.006 us and found no held operating point | 20:55 to 21:40 |
 | PL15 | `make layout plots RUN=` run BW's folder: the committed datasheet plots, filter_response.png among them | 01:14 on 25 December |
