@@ -321,3 +321,13 @@ Fix: the lock deck integrates by second-order gear, as the step bench and the mo
 Symptom: with attempt 3 of the linearity record in the drawn core and the slave, the pll bench found no 2 MHz bracket at tt and ff_cold. The master started on the supply ramp at vctl = vdd - 0.8 V and died within 4 us (0.5 mV peak at tt), so pll_pm and cover_low had no value (run A3-P). At ss_hot the slave locked 1.9 % high with -1.6 dB of gain at 2 MHz (run A3-L3).
 Cause: the attempt's 46 k load resistors drop 0.98 V at 85 uA of tail current at tt, where the load devices leave saturation and the CMFB loses the output common mode (1.35 V at 100 uA, 2.67 V at 115 uA at ss_cold). ss_hot's locked current of 81 uA already lifts the outputs to 1.269 V. The landed 18 k loads hold 1.21 V up to 130 uA (run A3-D).
 Fix: attempt 3 was not landed, and the landed cell stands (doc/attempts/ota_linearity.md, section 8). Its loads must be shortened before another trial.
+
+## 65. Transconductor attempt 4: the master swings under 100 mV at the window's bottom
+Symptom: with attempt 4 of the linearity record (attempt 3's pair, triode devices and Rg over the landed loads), the pll bench found the master settled at 88.6 mV peak at vctl = 0.8 V at ff_cold, under the search's 100 mV, so cover_low had no value (run A4-P). The landed master swings 116.4 mV there (run AF).
+Cause: not traced in full. With Rg the cell's Gm follows the tail current less (0.78 of Gm0 at 0.6 times the typical current, against 0.74), which would keep the master's loss Gm2 high against negres's Gm1 at low current and leave less excess gain for the amplitude. Attempt 3 gave 88.5 mV at the same point with its own loads.
+Fix: attempt 4 was not landed, and the landed cell stands (doc/attempts/ota_linearity.md, section 9).
+
+## 66. cmfb and lock benches: the slave's operating point missed at tt with attempt 4
+Symptom: with attempt 4, the cmfb bench's slave deck at vctl = 0.8 V at tt found no operating point, with gmin and source stepping failing at the bias's xbias.s2, so cmfb_pm had no value at tt (run A4-C). The tt lock run locked at 48.5 us, but its slave AC deck at the held vctl (1.32269 V) missed its operating point in the same way, even from the transient's nodesets, so fc_mid, bw and att1m had no value there (run A4-L1).
+Cause: a numerical miss and not a circuit fault. The cmfb deck converged 0.1 mV above and below 0.8 V. The held slave deck missed 50 uV below the held point and converged 50 uV above it with the held operating point equal to the transient's, but missed again with the hold 2e-16 V higher.
+Fix: none, since attempt 4 was not landed. By hand the cmfb bench gives 73.62 deg at tt with the window's bottom at 0.8001 V (run A4-C1), and the held slave gives fc 2.01314 MHz, bw 1.21517 MHz and att1m 15.75 dB at 1.3227416 V (run A4-L1h). The trim bench's 50 uV retry (item 62) would not have caught the lock bench's miss.

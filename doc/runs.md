@@ -77,7 +77,7 @@ Run U was `bash .ci/run` on a fresh clone of main with a copy of shared beside i
 | AC | `signoff sim signoff/ometune.toml lock` at four more points of the range on the netlist that CI signs off (section 5) | 22:58 |
 | H | `make crossings` benches: every block bench at the four corners and the three crossings below | 09:45 and 12:48 |
 
-Runs AF to BJ and the model's and the self-test's runs were made on 24 December, on the machine of runs X to AE. Runs BK to BX, PL1 to PL15, TP1 to TP3, OP1, OP2, FS, S10 and the A3 runs were made from the evening of 24 December on later machines of the same kind (8 cores), each shut down at the end of its session; runs BQ, BR, BS and BV were cut off so and left no record.
+Runs AF to BJ and the model's and the self-test's runs were made on 24 December, on the machine of runs X to AE. Runs BK to BX, PL1 to PL15, TP1 to TP3, OP1, OP2, FS, S10 and the A3 and A4 runs were made from the evening of 24 December on later machines of the same kind (8 cores), each shut down at the end of its session; runs BQ, BR, BS and BV were cut off so and left no record.
 
 | run | what | started |
 |---|---|---|
@@ -145,6 +145,15 @@ Runs AF to BJ and the model's and the self-test's runs were made on 24 December,
 | A3-L1 to A3-L4 | `signoff sim signoff/ometune.toml lock`, one corner a run, on the re-cut core: tt, ff_cold, ss_hot and ss_cold (doc/attempts/ota_linearity.md, section 8) | 00:47 to 01:28 |
 | A3-C | `signoff sim signoff/ometune.toml cmfb --corner tt,ff_cold -j 1` on the re-cut core: pm 70.56 and 67.25 deg, 37 s of CPU | 01:08 |
 | A3-D | a DC sweep of the tail current from 40 to 130 uA, the attempt's cell beside the landed one with the outputs held only by the CMFB, at tt, ss_cold and ff_cold, by hand on the block benches' models (doc/failures.md item 64) | 01:27 |
+| A4-B, A4-B0 | `signoff sim benches/blocks.toml ota_gm ota_ac ota_cmfb ota_noise --corner tt,ss_cold,ss_hot,ff_cold -j 3` on a copy of the tree with the transconductor's attempt 4 in the cell and the drawn core (doc/attempts/ota_linearity.md, section 9), and the same benches through a copy of benches/blocks.toml on the landed ota.spice: |dGm| at 350 mV 0.01 to 0.58 %, Gm0 within -1.92 to +0.56 % of the landed cell's, 30 and 28 s of CPU | 01:56 |
+| A4-D | run A3-D's DC sweep with attempt 4's cell beside the landed cell and attempt 3's, at tt, ss_cold, ss_hot and ff_cold: attempt 4 within 0.05 mV of the landed cell, 1.207 to 1.263 V at 130 uA | 01:57 |
+| A4-N | `signoff sim signoff/ometune.toml nodes --corner tt,ff_cold -j 2` on attempt 4's core with attempt 3's plates: node_err_pct 0.329 and 0.311 %, 68 s of CPU | 01:57 |
+| A4-V | `signoff run signoff/vco.toml -j 1` on attempt 4's core: SIGNOFF PASS, vco_amp 129.30 to 282.78 mV, 684 s of CPU | 01:58 |
+| A4-P | `signoff sim signoff/ometune.toml pll`, one corner a run: a bracket at every corner, pm 58.196 to 59.858 deg, cover_high 3.0224 MHz at ss_cold and 2.4148 MHz at ss_hot, no cover_low at ff_cold (doc/failures.md item 65), 367 to 464 s of CPU a corner | 01:58 to 02:10 |
+| A4-L1 to A4-L4 | `signoff sim signoff/ometune.toml lock`, one corner a run: tt, ff_cold, ss_hot and ss_cold, every corner locked; at tt the held slave missed its operating point (item 66) | 02:06 to 02:33 |
+| A4-C | `signoff sim signoff/ometune.toml cmfb --corner tt,ff_cold -j 1`: 70.70 deg at ff_cold, no value at tt (item 66), 118 s of CPU | 02:23 |
+| A4-C1 | scripts/cmfb_bench.tcl by hand at tt on run A4-C's netlist, with the window's bottom at 0.8001 V: 73.62 deg, 16 s of CPU | 02:27 |
+| A4-L1h | scripts/lock_post.tcl by hand on a copy of run A4-L1's folder, with the held vctl 50 uV lower and higher, and its slave deck at 1.3227416 V: fc 2.01314 MHz, bw 1.21517 MHz, att1m 15.75 dB, the held operating point equal to the transient's (item 66) | 02:33 |
 
 ## 4. Crossings
 

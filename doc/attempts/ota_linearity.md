@@ -116,7 +116,7 @@ The attempt was not kept, for three reasons:
 
 ## 7. Result
 
-The linearity target is reachable: attempt 3 meets it at every corner and crossing with a worst |dGm| at 350 mV of 0.61 %, against 3.17 % landed. It does not meet every target, because the noise excess factor stays at 4.51 to 4.57 and the slow corners' locked supply current rises by up to 5.6 %. Section 8 gives its trial in the drawn core and the whole circuit, which it does not pass.
+The linearity target is reachable: attempt 3 meets it at every corner and crossing with a worst |dGm| at 350 mV of 0.61 %, against 3.17 % landed. It does not meet every target, because the noise excess factor stays at 4.51 to 4.57 and the slow corners' locked supply current rises by up to 5.6 %. Section 8 gives its trial in the drawn core and the whole circuit, which it does not pass. Section 9 gives attempt 4, attempt 3's pair over the landed loads, which runs in the whole circuit but leaves the master too small an amplitude at the window's bottom at ff_cold.
 
 ## 8. Trial in the drawn core and the whole circuit
 
@@ -186,3 +186,121 @@ The cmfb bench gives 70.56 deg at tt and 67.25 deg at ff_cold (73.4 and 70.5 lan
 ### 8.3 Result of the trial
 
 Attempt 3 cannot land as it stands. The drawn core passes DRC, LVS and the vco bench, and the loop locks at every corner run, but the loads that attempt 3 took from attempt 1 for noise leave too little headroom. The master dies in the upper part of the tuning window at tt and ff_cold, so the pll bench has no 2 MHz bracket there and pll_pm and cover_low go unmeasured. At ss_hot the locked current itself sits on the edge, and the slave's centre and gain move by +1.9 % and -2.0 dB against tt. t_lock grows by 2.0 us at ss_cold and by 13.5 to 27.0 us at the other corners, ff_cold locks 0.20 V inside the window's bottom (0.246 V landed, 0.3 V goal) and its amplitude falls to 130.7 mV. Before another trial, the load resistors must be shortened until the CMFB holds the outputs at the window's top current at every corner, and the pair and Rg must then be re-sized for that load, which the noise target opposes.
+
+## 9. Attempt 4: attempt 3's pair with the landed loads
+
+Attempt 4 keeps attempt 3's pair, triode devices and Rg and puts the landed loads back, so that the CMFB holds the outputs over the whole tuning window. cells/ota.spice and the drawn core's device table in layout/vcocore.tcl were changed alike. The diode XD and its resistor XRd follow the load unit, as before. The table below lists the sizes.
+
+| item | landed | attempt 3 | attempt 4 |
+|---|---|---|---|
+| wpair per finger (4 fingers) | 3.75u | 4.16u | 4.16u |
+| XM1p, XM1n length | 0.7u | 0.77u | 0.77u |
+| wdeg | 3u | 2.22u | 2.22u |
+| XM2p, XM2n length | 1.1u | 1.12u | 1.12u |
+| XRg, sp to sn | none | rppd w=1u, l=231u | rppd w=1u, l=231u |
+| wload | 8u | 20u | 8u |
+| XLp1 to XLn2 and XD length | 4u | 2u | 4u |
+| lload | 70u | 180u | 70u (18 k) |
+
+### 9.1 Block figures
+
+The block benches at the four corners, at each corner's recorded tune, give the figures below (run A4-B, 30 s of CPU for the 16 runs). The landed cell's figures come from the same benches on a copy of cells/ with the landed ota.spice (run A4-B0, 28 s of CPU).
+
+| figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| 200 mV at the recorded tune, % | 0.22 | 0.31 | 0.23 | 0.08 |
+| 350 mV at the recorded tune, % | 0.09 | 0.01 | 0.58 | 0.58 |
+| landed cell, 350 mV at the recorded tune, % | 0.42 | 0.23 | 0.66 | 3.17 |
+| Gm0 at the typical current, uA/V | 74.88 | 78.78 | 66.43 | 83.33 |
+| landed cell's Gm0, uA/V | 74.46 | 80.32 | 66.37 | 82.16 |
+| change of Gm0, % | +0.56 | -1.92 | +0.09 | +1.42 |
+| Gm at 0.6 / 1.7 times the typical current, against Gm0 | 0.781 / 1.288 | 0.779 / 1.291 | 0.781 / 1.287 | 0.781 / 1.289 |
+| landed cell, the same | 0.740 / 1.345 | 0.743 / 1.341 | 0.742 / 1.341 | 0.738 / 1.350 |
+| DC gain, dB | 45.5 | 46.4 | 44.7 | 46.0 |
+| excess phase at 2 MHz, deg | 0.001 | 0.011 | 0.007 | 0.008 |
+| CMFB margin, deg | 73.7 | 74.0 | 73.9 | 73.4 |
+| noise excess factor, 2 MHz | 5.15 | 5.11 | 5.15 | 5.15 |
+
+The Gm curve is attempt 3's to the printed digit, because the loads do not enter it, and Gm0 stays within 2 % of the landed cell's at every corner. The CMFB margin returns to the landed cell's (73.4 to 74.0 deg), DC gain is 0.7 to 0.9 dB above it (44.0 to 45.7 dB landed), and the noise excess factor returns to the landed 5.03 to 5.24, so the noise target stays missed by as much as before.
+
+The DC sweep of run A3-D was repeated with three cells side by side (run A4-D). The table below gives the output common mode with the outputs held only by the CMFB. Attempt 4 reads the landed cell's values within 0.05 mV at every point, and its load device stays in saturation up to 130 uA at every corner.
+
+| tail current, uA | 40 | 55 | 70 | 85 | 100 | 115 | 130 |
+|---|---|---|---|---|---|---|---|
+| tt, attempt 4, V | 1.201 | 1.202 | 1.204 | 1.205 | 1.206 | 1.209 | 1.212 |
+| tt, attempt 3, V | 1.202 | 1.204 | 1.207 | 1.226 | 1.347 | 1.520 | 1.762 |
+| ss_cold, attempt 4, V | 1.202 | 1.203 | 1.204 | 1.206 | 1.209 | 1.214 | 1.231 |
+| ss_cold, attempt 3, V | 1.203 | 1.205 | 1.209 | 1.261 | 1.459 | 2.668 | 2.738 |
+| ss_hot, attempt 4, V | 1.202 | 1.203 | 1.205 | 1.207 | 1.212 | 1.222 | 1.263 |
+| ss_hot, attempt 3, V | 1.203 | 1.206 | 1.214 | 1.309 | 1.577 | 2.615 | 2.686 |
+| ff_cold, attempt 4, V | 1.201 | 1.202 | 1.203 | 1.204 | 1.205 | 1.206 | 1.207 |
+| ff_cold, attempt 3, V | 1.202 | 1.203 | 1.205 | 1.208 | 1.242 | 1.366 | 1.521 |
+
+### 9.2 Drawn core
+
+Rg (231 um) still sets the resistor row's height, so the core shrinks only to 248 x 615 um (152,620 um^2, against 155,100 for attempt 3 and 110,830 landed). The extracted wiring is 252.6, 253.4, 155.1 and 150.0 fF on ap, an, op and on, which is 4.5 to 10.7 fF less than attempt 3's and 7.9 to 9.1 fF more than the landed core's. The restored loads also carry less capacitance than attempt 3's wide ones, on the slave's nodes as on the master's. With attempt 3's re-cut plates (27.33 um on ap and an, 28.35 um on op and on) the nodes bench gives the figures below (run A4-N, 68 s of CPU).
+
+| nodes bench, master pair against the slave's first / second resonator, % | tt | ff_cold |
+|---|---|---|
+| landed core | -0.390 / +0.011 | +0.327 / +0.275 |
+| attempt 3, re-cut plates | -0.404 / +0.132 | +0.229 / +0.325 |
+| attempt 4, attempt 3's plates | -0.328 / +0.075 | +0.311 / +0.264 |
+
+Against the landed core the master sits 0.06 % higher at tt and 0.01 to 0.02 % lower at ff_cold, and node_err_pct is 0.329 and 0.311 % (0.390 and 0.327 landed). A 10 nm step on every plate moves the pair by about 0.06 %, and a step on one node's plates by about half that, so any re-cut would move one corner further from the landed core than it brings the other closer. The plates were therefore kept. Only the comment in cells/vcocore.spice that gives the wiring was brought up to date.
+
+The vco bench on this core (signoff/vco.toml, SIGNOFF PASS with DRC, LVS, extraction and the plate fault caught, run A4-V, 684 s of CPU) gives the figures below.
+
+| corner | 2 MHz point, V | amplitude, mV | schematic core at 1.5 V, MHz | extracted core at 1.5 V, MHz | shift, % |
+|---|---|---|---|---|---|
+| tt | 1.3246 | 191.57 | 2.3626 | 2.2803 | -3.485 |
+| ss_cold | 1.4763 | 197.43 | 2.1051 | 2.0386 | -3.158 |
+| ss_hot | 1.7798 | 282.78 | 1.7452 | 1.6907 | -3.123 |
+| ff_cold | 0.9952 | 129.30 | 3.1912 | 3.0676 | -3.874 |
+
+The amplitude row holds at every corner (129.3 to 282.8 mV, against 153.9 to 263.0 mV landed). The extracted core runs 3.12 to 3.87 % below the schematic core, as attempt 3's did.
+
+### 9.3 Whole circuit
+
+With the loads restored the master runs over the whole window at every corner. The pll bench finds its bracket at all four corners (run A4-P), and its figures are given below with the landed ones in parentheses.
+
+| pll bench | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| f_high_mhz at vdd - 0.8 V | 3.5727 | 3.0224 (3.2908) | 2.4148 (2.5725) | 5.4299 |
+| master at 0.8 V, mV peak | 63.2 | 32.4 | 4.2 | 88.6 (116.4) |
+| vctl_lock, V | 1.3226 (1.330) | 1.4753 (1.449) | 1.7813 (1.727) | 0.9971 (1.046) |
+| kvco, MHz/V | 1.6117 | 1.5849 | 1.0575 | 2.0549 |
+| pm_deg | 59.292 (60.9) | 59.858 (61.7) | 58.382 (60.8) | 58.196 (59.8) |
+| CPU, s | 463 | 385 | 367 | 464 |
+
+pll_pm and cover_high are met. cover_low has no value at ff_cold, because at 0.8 V the master settles at 88.6 mV peak within 8 us and stays there, under the search's 100 mV. The landed master swings 116.4 mV at the same point (run AF). The likely cause, not checked further, is the pair with Rg, whose Gm follows the tail current less (0.78 of Gm0 at 0.6 times the typical current, against 0.74 landed). Gm2, the master's loss, therefore falls less than negres's Gm1 at the window's bottom, and less excess gain is left to build the amplitude. Attempt 3 showed the same 88.5 mV at this point (section 8.2). For the same reason the window's top comes down at the slow corners, so cover_high keeps only 0.21 MHz of margin at ss_hot (0.37 MHz landed).
+
+The lock bench gives the figures below, with the landed ones in parentheses (runs A4-L1 to A4-L4).
+
+| lock bench | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| t_lock, us | 48.505 (35.0) | 43.506 (41.5) | 58.507 (43.5) | 63.505 (49.0) |
+| fc_mid, MHz | 2.0131, by hand (2.0099) | 2.0148 (2.0061) | 2.0204 (2.0138) | 2.0126 (2.0096) |
+| vctl, V | 1.3227 (1.3298) | 1.4755 (1.4484) | 1.7808 (1.7262) | 0.9968 (1.0457) |
+| bw, MHz | 1.2152, by hand (1.2125) | 1.2262 (1.2197) | 1.2162 (1.2132) | 1.2171 (1.2127) |
+| att1m, dB | 15.75, by hand | 15.66 | 15.79 | 15.75 |
+| vco amplitude, mV | 191.22 (196.8) | 197.49 (187.9) | 283.12 (263.2) | 129.78 (153.9) |
+| tone gain, dB | 0.433 (0.423) | 0.415 (0.424) | 0.349 (0.355) | 0.438 (0.423) |
+| supply power, mW | 3.799 (3.834) | 3.505 | 4.956 | 3.082 |
+| scan count, flag delay, us | 16, 17.1 | 16, 14.1 | 16, 7.1 | 16, 26.1 |
+| CPU, s | 1338 | 1263 | 1324 | 1611 |
+
+Every corner locks, and every lock-bench row is met wherever the bench gave a value. At tt the held slave's AC deck found no operating point (doc/failures.md item 66), so the bench printed no fc_mid, bw or att1m there, and the table gives them from the same deck held 50 uV higher, where its operating point equals the transient's (run A4-L1h). The slave's centre sits 0.15 to 0.43 % above the landed one, and ss_hot's gain at 2 MHz is back to 0.349 dB (-1.609 dB for attempt 3). The supply power falls by 0.9 % at tt, and at ss_hot it is 3.1 % below attempt 3's. t_lock grows by 2.0 us at ss_cold and by 13.5 to 15.0 us at the other corners, as it did for attempt 3 at tt and ff_cold, so the longer lock comes from the pair and Rg and not from the loads. ff_cold locks 0.197 V inside the window's bottom (0.246 V landed), and its amplitude falls to 129.8 mV.
+
+The cmfb bench gives 70.70 deg at ff_cold (70.5 landed) and no value at tt (run A4-C). There the slave's deck at vctl = 0.8 V found no operating point, with gmin and source stepping failing at the bias's start-up node xbias.s2. The same deck converged 0.1 mV higher and lower (73.62 deg at both), and the whole bench at tt with the window's bottom held at 0.8001 V gives 73.62 deg (73.4 landed), with the slave's node r1a the lower one at the bottom (run A4-C1).
+
+### 9.4 Result of the trial
+
+Attempt 4 cannot land as it stands, but the loads were the cause of attempt 3's failure in the whole circuit. With the landed loads the output common mode holds up to 130 uA at every corner, the master runs over the whole window, the pll bench brackets 2 MHz at every corner, and the loop locks at every corner with the lock-bench rows met. The cell keeps attempt 3's linearity (at most 0.58 % at 350 mV at the recorded tune, against 3.17 % landed), Gm0 within 2 % of the landed cell's, and the landed CMFB margin.
+
+Against it stand the following:
+- cover_low has no value at ff_cold, because the master settles at 88.6 mV at vctl = 0.8 V (doc/failures.md item 65). This is a failed row of the sign-off, and it comes from the pair and Rg.
+- The cmfb bench at tt and the lock bench's AC figures at tt have no value from the benches themselves, because the slave's operating point misses (item 66). The hand runs give 73.62 deg and fc 2.0131 MHz, but the sign-off run would fail these rows as not measured until the slave decks find their operating point.
+- t_lock is 13.5 to 15.0 us longer at tt, ss_hot and ff_cold, ff_cold locks 0.197 V above the window's bottom, cover_high keeps 0.21 MHz at ss_hot, and pll_pm falls by 1.6 to 2.4 deg. Every figure is within its limit.
+- The noise excess factor is the landed cell's (5.11 to 5.15), so attempt 4 trades nothing on noise and buys linearity alone.
+
+The trim, hd3, noise and crossing benches, the start-up and model benches and the full sign-off run were not run on attempt 4. hd3 is the row where the linearity gain would show. Before a landing, the window's bottom at ff_cold must be restored (for example a negres whose Gm1 keeps more excess over Gm2 at low current), and the slave decks' operating point at tt must converge without a hand-held point.
