@@ -1,6 +1,6 @@
 # Transconductor linearity
 
-The landed transconductor's Gm changes by 3.2 % at 350 mV peak at ff_cold's locked current (tune = 0.68) and by 0.66 % at ss_hot's (tune = 1.39), against the first-cut target of 0.7 %. The Gm curve depends mainly on the tail current against Gm. At every corner the cell expands at low current and compresses at high current, and ff_cold locks at the lowest current, where a 350 mV peak input moves each half's current by 61 %. The family of curves spans about 3.8 % between ff_cold's and ss_hot's locked currents, and re-sizing the pair and its degeneration only moves the whole family up or down. The headroom is not the limit here: at ss_cold the pair, tail and load keep 0.59, 0.60 and 0.44 V of margin with 0.2 V of single-ended swing. For noise the cell's contributions are pair 0.88, triode degeneration 1.19, tails 1.53 and loads 1.60 at tt (the noise record, section 1). Three attempts were made, each aimed at both this target and the noise target. Attempt 3, which puts a fixed rppd share of the degeneration across the sources, meets this target at every corner and crossing (at most 0.61 %) but misses the noise target, so it was not landed.
+The landed transconductor's Gm changes by 3.2 % at 350 mV peak at ff_cold's locked current (tune = 0.68) and by 0.66 % at ss_hot's (tune = 1.39), against the first-cut target of 0.7 %. The Gm curve depends mainly on the tail current against Gm. At every corner the cell expands at low current and compresses at high current, and ff_cold locks at the lowest current, where a 350 mV peak input moves each half's current by 61 %. The family of curves spans about 3.8 % between ff_cold's and ss_hot's locked currents, and re-sizing the pair and its degeneration only moves the whole family up or down. The headroom is not the limit here: at ss_cold the pair, tail and load keep 0.59, 0.60 and 0.44 V of margin with 0.2 V of single-ended swing. For noise the cell's contributions are pair 0.88, triode degeneration 1.19, tails 1.53 and loads 1.60 at tt (the noise record, section 1). Three attempts were made in the cell, each aimed at both this target and the noise target. Attempt 3, which puts a fixed rppd share of the degeneration across the sources, meets this target at every corner and crossing (at most 0.61 %) but misses the noise target. Its trial in the drawn core and the whole circuit failed at the tuning window's top (section 8), and attempt 4, its pair over the landed loads, failed cover_low at the window's bottom at ff_cold (section 9), so neither was landed.
 
 ## 1. Gm curve of the landed cell
 
@@ -116,7 +116,7 @@ The attempt was not kept, for three reasons:
 
 ## 7. Result
 
-The linearity target is reachable: attempt 3 meets it at every corner and crossing with a worst |dGm| at 350 mV of 0.61 %, against 3.17 % landed. It does not meet every target, because the noise excess factor stays at 4.51 to 4.57 and the slow corners' locked supply current rises by up to 5.6 %. Section 8 gives its trial in the drawn core and the whole circuit, which it does not pass. Section 9 gives attempt 4, attempt 3's pair over the landed loads, which runs in the whole circuit but leaves the master too small an amplitude at the window's bottom at ff_cold.
+The linearity target is reachable in the cell: attempt 3 meets it at every corner and crossing with a worst |dGm| at 350 mV of 0.61 %, against 3.17 % landed. It does not meet every target, because the noise excess factor stays at 4.51 to 4.57 and the slow corners' locked supply current rises by up to 5.6 %. Section 8 gives its trial in the drawn core and the whole circuit, which it does not pass. Section 9 gives attempt 4, attempt 3's pair over the landed loads, which runs in the whole circuit but leaves the master too small an amplitude at the window's bottom at ff_cold.
 
 ## 8. Trial in the drawn core and the whole circuit
 
