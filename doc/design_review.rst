@@ -69,10 +69,12 @@ are named as in the README's results section.
      - ota_gm at each corner's locked current (doc/runs.md, section 4); nodes bench, row
        node_match (master pair against each slave resonator, by AC at 50 MHz)
      - dGm at 200 mV at most 0.64 % (ff_cold); at 350 mV 3.2 % at ff_cold (open,
-       ota_linearity); node_match on the schematic master 0.60 % at tt, 0.99 % at ss_cold,
+       ota_linearity: attempts 3 and 4 meet it in the cell and fail in the whole circuit,
+       runs A3-P and A4-P); node_match on the schematic master 0.60 % at tt, 0.99 % at ss_cold,
        0.10 % at ff_cold and 1.18 % at ss_hot, and with the extracted core 0.27, 0.85, 0.94
        and 1.03 % at vctl = vdd / 2 (run G); at each corner's locked bias 0.35, 0.89, 0.37
-       and 0.92 % (run W, met at every corner)
+       and 0.92 % (run W, met at every corner), and on the redrawn core 0.39, 0.92, 0.96 and
+       0.33 % at tt, ss_cold, ss_hot and ff_cold (run BW)
    * - DR-6
      - VCO amplitude scales as I/C, not sqrt(I)
      - medium
