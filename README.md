@@ -47,7 +47,7 @@ A read holds scan_en low for at least 3 reference cycles, gives one capture edge
 
 ## 3. Results
 
-CI runs `make test`, which signs off signoff/ometune.toml and signoff/vco.toml. Only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure stands on signoff/pending. Run BW, `bash .ci/run` on a fresh clone of commit 5eaa1f9 at 00:21 on 25 December, ended SIGNOFF PASS on both configurations in 2944 s of wall time on 8 cores: every row of signoff/ometune.toml was met and its four planted faults were caught, and signoff/vco.toml passed DRC, LVS and its bench. The rows on signoff/pending are the project's own design targets, which no sign-off row judges. The release form, `signoff run --release`, passes both configurations (runs BO and BX, section 3.2).
+CI runs `make test`, which signs off signoff/ometune.toml and signoff/vco.toml. Only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure stands on signoff/pending. Run BW, `bash .ci/run` on a fresh clone of commit 5eaa1f9 at 00:21 on 25 December, ended SIGNOFF PASS on both configurations in 2944 s of wall time on 8 cores: every row of signoff/ometune.toml was met and its four planted faults were caught, and signoff/vco.toml passed DRC, LVS and its bench. The rows on signoff/pending are the project's own design targets, which no sign-off row judges. Run BY, the same command on commit bde8fbb, which differs from 5eaa1f9 in documents only, passed in 2418 s alone on the machine with the same figures. The release form, `signoff run --release`, passes both configurations (runs BO and BX, section 3.2).
 
 ### 3.1 Figures
 
