@@ -102,7 +102,7 @@ The model's centre lies 1.4 % below to 0.1 % above the transistors'. The model's
 
 ### 3.3 The layout's frequency shift (R-12)
 
-The master's core is drawn (layout/vcocore.tcl) and every whole-circuit bench simulates its extraction, capacitance only, so the shift is the same at every corner's process spread. The vco bench runs the drawn core alone at vctl = 1.5 V with the schematic core and with the extracted one (run BK):
+The master's core is drawn (layout/vcocore.tcl) and every whole-circuit bench simulates its extraction. The extraction holds capacitance only, so the same wiring stands at every corner, and the shift in frequency moves only with the devices' corner. The vco bench runs the drawn core alone at vctl = 1.5 V with the schematic core and with the extracted one (run BK):
 
 | corner | schematic core, MHz | extracted core, MHz | shift, % |
 |---|---|---|---|
