@@ -447,3 +447,26 @@ failed its own case, except the one for R-23's counting edge (see its row).
        metastability and the model no jitter. In the lock bench the co-simulated counter's
        flag set 30.6 (tt), 16.1 (ss_cold), 22.1 (ss_hot) and 32.6 us (ff_cold) after the bench's
        own lock, with count 16 at every corner (run BW, rows scan_count and flag_after_lock)
+
+6. Review of the published conditions
+=====================================
+
+One finding was made after the release by whole-circuit transistor runs on slower supply ramps
+than the lock bench's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 6 25 20 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   * - D-1
+     - t_lock omits its supply ramp, and slower ramps lock late or never
+     - medium
+     - State the 5 us ramp, slow-ramp failure and lock rule
+     - a read
+     - done: datasheet sections 4 and 5, README 3.1; circuit repair, R-25, not built

@@ -59,7 +59,7 @@ The table below gives each row of the specification with its limit, the worst fi
 | fc_trim, centre after trim, 10 samples | 1.97 to 2.03 MHz | 1.9898 to 2.0066 MHz, codes 8 and 9 (sample 2 lowest) | tt | extracted core | met | BW |
 | bw, -3 dB bandwidth | 1.02 to 1.38 MHz | 1.2197 MHz | ss_cold | extracted core | met | BW |
 | att1m, attenuation at 1 MHz | at least 10 dB | 15.53 dB | ss_cold | extracted core | met | BW |
-| t_lock, start and lock from power-up | at most 150 us | 49.0 us (tt 35.0, ss_cold 41.5, ss_hot 43.5) | ff_cold | extracted core | met | BW |
+| t_lock, start and lock from power-up, 4 corners, 5 us supply ramp, from the ramp's start to the reference edge after which every feedback edge lies within 10 ns | at most 150 us | 49.0 us (tt 35.0, ss_cold 41.5, ss_hot 43.5) | ff_cold | extracted core | met | BW |
 | vco_amp, differential peak, locked | 100 to 400 mV | 153.9 mV (ff_cold) to 263.2 mV (ss_hot); the drawn core alone 153.9 to 263.0 mV (signoff/vco.toml) | all | extracted core | met | BW |
 | power, tt 3.3 V 27 C | at most 8 mW | 3.834 mW | tt | extracted core | met | BW |
 | main_tt, 2 MHz tone gain | -1 to +1 dB | +0.423 dB | tt | extracted core | met | BW |

@@ -54,12 +54,15 @@ The filter is specified under the conditions below. Every bench drives the input
 | vdd | 3.0 | 3.3 | 3.6 | V |
 | vddd | 1.08 | 1.2 | 1.32 | V |
 | ambient temperature | -20 | 27 | 85 | C |
+| supply ramp, vdd and vddd from 0 | | 5 | | us |
 | reference frequency | | 2.000 | | MHz |
 | reference source impedance, edges | | 1 kohm, 5 ns | | |
 | input source impedance, each side | | 1 | | kohm |
 | input common mode | | vcm | | |
 | input level, differential peak | | 50 | | mV |
 | output load, each side | | 0.5 | | pF |
+
+Start-up and lock are specified for supplies that rise from 0 in 5 us, with the reference applied from the end of the ramp. On a slower ramp the preset releases C1 while the supply is still low, so the lock comes later. On a 1 ms ramp with the reference running, the loop fails to lock at ff_cold, because the pump drives vctl up to vdd before the master can start, and the master does not run there.
 
 The process corners are those of the kit: tt at 3.3 V and 27 C; ss MOS with wcs passives at 3.0 V and -20 C (ss_cold) and 85 C (ss_hot); ff MOS with bcs passives at 3.6 V and -20 C (ff_cold). The mismatch run draws ten fixed-seed samples at tt.
 
@@ -74,7 +77,7 @@ The figures below were printed by run BW, CI on commit 5eaa1f9, whose circuits a
 | -3 dB bandwidth (bw) | 4 corners | 1.2125 | 1.2125 | 1.2197 | MHz | 1.02 to 1.38 | extracted core | BW |
 | attenuation at 1 MHz (att1m) | 4 corners | 15.53 | 15.68 | 15.69 | dB | at least 10 | extracted core | BW |
 | gain at 2 MHz, 50 mV tone (main_tt, main_all) | 4 corners | +0.355 | +0.423 | +0.424 | dB | -1 to +1 at tt, -2 to +2 | extracted core | BW |
-| start and lock from power-up (t_lock) | 4 corners | 35.0 | 35.0 | 49.0 | us | at most 150 | extracted core | BW |
+| start and lock from power-up (t_lock) | 4 corners, 5 us supply ramp, from the ramp's start to the reference edge after which every feedback edge lies within 10 ns | 35.0 | 35.0 | 49.0 | us | at most 150 | extracted core | BW |
 | master amplitude, differential peak, locked (vco_amp) | 4 corners | 153.9 | 196.8 | 263.2 | mV | 100 to 400 | extracted core | BW |
 | supply power (power) | tt, 3.3 V, 27 C | | 3.834 | | mW | at most 8 | extracted core | BW |
 | supply power, other corners (printed only) | ff_cold, ss_cold, ss_hot | 3.312 | | 4.692 | mW | | extracted core | BW |

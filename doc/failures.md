@@ -331,3 +331,8 @@ Fix: attempt 4 was not landed, and the landed cell stands (doc/attempts/ota_line
 Symptom: with attempt 4, the cmfb bench's slave deck at vctl = 0.8 V at tt found no operating point, with gmin and source stepping failing at the bias's xbias.s2, so cmfb_pm had no value at tt (run A4-C). The tt lock run locked at 48.5 us, but its slave AC deck at the held vctl (1.32269 V) missed its operating point in the same way, even from the transient's nodesets, so fc_mid, bw and att1m had no value there (run A4-L1).
 Cause: a numerical miss and not a circuit fault. The cmfb deck converged 0.1 mV above and below 0.8 V. The held slave deck missed 50 uV below the held point and converged 50 uV above it with the held operating point equal to the transient's, but missed again with the hold 2e-16 V higher.
 Fix: none, since attempt 4 was not landed. By hand the cmfb bench gives 73.62 deg at tt with the window's bottom at 0.8001 V (run A4-C1), and the held slave gives fc 2.01314 MHz, bw 1.21517 MHz and att1m 15.75 dB at 1.3227416 V (run A4-L1h). The trim bench's 50 uV retry (item 62) would not have caught the lock bench's miss.
+
+## 67. Datasheet: t_lock published without its supply ramp
+Symptom: the datasheet and the README gave t_lock as start and lock from power-up with no supply ramp, no reference timing and no lock rule. Whole-circuit transistor runs on slower ramps, which are not in the run table, locked later than 150 us at ss_cold and ss_hot on a 100 us ramp, and never locked at ff_cold on a 1 ms ramp.
+Cause: the lock bench ramps the supplies in 5 us and starts the reference at the ramp's end. On a slower ramp the preset releases C1 while the supply is still low, and the pump then drives vctl across the window, at ff_cold up to vdd, where the master does not run. The model's 100 us record shifts its 5 us record, so it could not show this.
+Fix: the datasheet's operating conditions name the 5 us ramp and the slow-ramp failure, and the t_lock rows of the datasheet and the README give the ramp and the lock rule. The circuit is unchanged.

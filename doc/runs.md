@@ -247,7 +247,7 @@ Each corner was started from supply ramps of 5 us and 100 us, with the reference
 | ff_cold | 5 | 50.0 | 1.0463 | 2.01350 | 1.23008 | 156.3 | 15 | 38.3 |
 | ff_cold | 100 | 132.5 | 1.0463 | 2.01350 | 1.23008 | 156.3 | 14 | 121.8 |
 
-Every corner locks within 150 us with both ramps. The 100 us ramp moves the bias, and with it the whole acquisition, by 0.9 of the extra 95 us, so the lock comes 82.5 to 85.5 us later and holds 17.5 us of margin at ff_cold.
+On the model, every corner locks within 150 us with both ramps. The 100 us record shifts the 5 us one, so it does not show the preset releasing C1 at low supply. On the transistors, a 100 us ramp fails t_lock at ss_cold and ss_hot when counted from the ramp's start. On the model the 100 us ramp moves the bias, and with it the whole acquisition, by 0.9 of the extra 95 us, so the lock comes 82.5 to 85.5 us later and holds 17.5 us of margin at ff_cold.
 
 ### 6.2 Reference late and lost
 
