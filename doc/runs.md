@@ -30,6 +30,8 @@ The rows measured in run AO sum to about 176 core-minutes. The model bench and i
 
 ## 2. Whole run
 
+Run CA is `bash .ci/run` on a fresh clone of commit 848640a, whose changes after commit 77fb82a are documents only, with a copy of shared beside it, started at 15:31 on 25 December on 8 cores with nothing else running. It passed in 3515 s of wall time. signoff/ometune.toml ended SIGNOFF PASS with 3017 s for the spec benches and 198 s for the four planted faults, all caught, and signoff/vco.toml ended SIGNOFF PASS. Every figure equals run BW's, trim sample 10 was again held 50 uV lower, and the tcltest suites passed 360 tests. Its lock runs took 30 to 37 minutes each and its trim samples 10 to 12 minutes each (21 for sample 10), against 18 to 24 and 7 in run BY, so this machine ran the same decks about 1.5 times as slowly.
+
 Run BZ, the same command on commit 77fb82a, which adds documents and the ci_time reason to commit bde8fbb, passed in 2321 s with the same verdicts and figures. The commits after it change documents only.
 
 Run BY is `bash .ci/run` on a fresh clone of commit bde8fbb, whose changes after commit 5eaa1f9 are documents only, with a copy of shared beside it, started at 03:05 on 25 December on 8 cores with nothing else running. It passed in 2418 s of wall time. signoff/ometune.toml ended SIGNOFF PASS with 2078 s for the spec benches and 137 s for the four planted faults, all caught, and signoff/vco.toml ended SIGNOFF PASS. Every figure equals run BW's, trim sample 10 was again held 50 uV lower, and the tcltest suites passed 360 tests. With every core busy its lock runs took 18 to 24 minutes each and its trim samples 7 minutes each (16 for sample 10).
@@ -81,7 +83,7 @@ Run U was `bash .ci/run` on a fresh clone of main with a copy of shared beside i
 | AC | `signoff sim signoff/ometune.toml lock` at four more points of the range on the netlist that CI signs off (section 5) | 22:58 |
 | H | `make crossings` benches: every block bench at the four corners and the three crossings below | 09:45 and 12:48 |
 
-Runs AF to BJ and the model's and the self-test's runs were made on 24 December, on the machine of runs X to AE. Runs BK to BZ, PL1 to PL15, TP1 to TP3, OP1, OP2, FS, S10 and the A3 and A4 runs were made from the evening of 24 December on later machines of the same kind (8 cores), each shut down at the end of its session; runs BQ, BR, BS and BV were cut off so and left no record.
+Runs AF to BJ and the model's and the self-test's runs were made on 24 December, on the machine of runs X to AE. Runs BK to BZ, CA, PL1 to PL15, TP1 to TP3, OP1, OP2, FS, S10 and the A3 and A4 runs were made from the evening of 24 December on later machines of the same kind (8 cores), each shut down at the end of its session; runs BQ, BR, BS and BV were cut off so and left no record.
 
 | run | what | started |
 |---|---|---|
@@ -133,6 +135,7 @@ Runs AF to BJ and the model's and the self-test's runs were made on 24 December,
 | BX | `signoff run signoff/ometune.toml --release` on a fresh clone of commit 5eaa1f9 with a copy of shared beside it, after `make rtl layout`: SIGNOFF PASS, 27 of 27 rows with run BW's figures in 2746 s of spec benches, and the four faults caught in 170 s | 01:14 on 25 December |
 | BY | `bash .ci/run` on a fresh clone of commit bde8fbb with a copy of shared beside it (section 2) | 03:05 on 25 December |
 | BZ | `bash .ci/run` on a fresh clone of commit 77fb82a with a copy of shared beside it, alone on the machine: passed in 2321 s on 8 cores, both configurations SIGNOFF PASS with run BW's figures, 360 tcltests | 03:46 on 25 December |
+| CA | `bash .ci/run` on a fresh clone of commit 848640a with a copy of shared beside it (section 2) | 15:31 on 25 December |
 | OP1, OP2 | run PL10's tt slave deck by hand at 1.32961, 1.32966 and 1.32971 V, the middle one from the transient's nodesets (all converged), and lock_post.tcl with the nodesets on a copy of run PL10's folder (fc 2.00968 MHz, doc/failures.md item 60) | 21:58 to 22:00 |
 | PL1 to PL14 | the datasheet plots while `make plots` was built (doc/plots/); PL9, `make plots RUN=` run BI's folder, drew the committed trim, lock and waveform plots; PL10, `signoff sim signoff/ometune.toml lock --corner tt` on commit 281a7b8, locked at 35.006 us and found no held operating point | 20:55 to 21:40 |
 | PL15 | `make layout plots RUN=` run BW's folder: the committed datasheet plots, filter_response.png among them | 01:14 on 25 December |
